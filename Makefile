@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------------------
+# Makefile -- netlists, sequencer build, benches and sign-off
+# ----------------------------------------------------------------------------
+
+PDK      := ihp-sg13g2
+export PDK
+
+CELLS    := driver testcap feedback ota bias demod
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIG   ?= signoff/asaph_sense.toml
+BENCH    ?= chain
+CORNER   ?= tt
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+            --tcl 'set top_is_subckt 1; set undo_type memory'
+
+NETLISTS := $(CELLS:%=build/%.spice)
+
+.PHONY: all netlists rtl bench chain signoff test clean
+
+all: netlists rtl
+
+# ----------------------------------------------------------------------------
+# Leaf cell netlists
+# ----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem leaves no netlist where HOME has no .xschem folder
+build/%.spice: xschem/%.sch | build
+	@mkdir -p "$(HOME)/.xschem"
+	$(XSCHEM) -o build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ holds no .subckt $*"; rm -f $@; exit 1; }
+
+build:
+	mkdir -p build
+
+# ----------------------------------------------------------------------------
+# Sequencer for d_cosim
+# ----------------------------------------------------------------------------
+
+rtl: build/sequencer.vvp
+
+build/sequencer.vvp: rtl/sequencer.sv | build
+	iverilog -g2012 -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Benches and sign-off
+# ----------------------------------------------------------------------------
+
+# one bench at one corner, while designing
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the whole chain at tt, printing the 5 fF step
+chain: all
+	signoff sim $(CONFIG) chain --corner tt
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: all
+	tclsh tests/all.tcl
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build spec

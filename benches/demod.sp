@@ -1,0 +1,78 @@
+asaph-sense demodulator gain bench
+* ----------------------------------------------------------------------------
+* demod.sp -- demodulated output for a 5 fF step
+* ----------------------------------------------------------------------------
+*
+* Two runs from a real reset, at 0 and 5 fF. The filtered output is averaged
+* over two whole carrier periods once the low-pass has settled. Vc is half
+* the swing of PM between its plateaus, and Cfb is measured on a spare
+* feedback cell by a charge step, so the figure is judged against the
+* corner's own values.
+
+.include spice/afe.spice
+.include spice/sensor.spice
+.include benches/controls.spice
+.options num_threads=1 method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8
+
+* supply and reference
+VSUP   vsup   0      {vdd}
+RSUP   vsup   VDD    1
+IREF   VDD    IBIAS  10u
+
+* controls, front end and sensor
+xctl   CAR RST CLP DEM DEN TDP TDN 0 controls
+xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN VOP VON afe
+.param delta = 0
+xsen   PM SP SN 0 sensor dc={delta} brownian=0
+
+* Cfb probe: 100 mV step on one plate, charge into the other
+xcfb   FSP FSN FOP FON 0 0 FVOCM VDD 0 feedback
+VFSP   FSP    0      pwl(0 0.35 1u 0.35 1.01u 0.45)
+VFSN   FSN    0      0.35
+VFOP   FOP    0      0.35
+VFON   FON    0      0.35
+VFOCM  FVOCM  0      0.35
+
+.control
+set num_threads=1
+
+foreach delta 0 5
+  alterparam delta = $delta
+  reset
+  save v(PM) v(SP) v(SN) v(VOP) v(VON) v(xafe.xcore.vocm) i(VFON)
+  tran 0.5n 13u 0 2n
+  let vout = v(VOP) - v(VON)
+  meas tran out_avg avg vout from=11u to=13u
+  meas tran pm_high avg v(PM) from=11.1u to=11.4u
+  meas tran pm_low avg v(PM) from=11.6u to=11.9u
+  meas tran cfb_charge integ i(VFON) from=0.9u to=1.5u
+  let cm = (v(SP) + v(SN)) / 2 - v(xafe.xcore.vocm)
+  meas tran cm_max max cm from=2.4u to=13u
+  meas tran cm_min min cm from=2.4u to=13u
+  set run_$delta = $curplot
+end
+
+let vc = (pm_high - pm_low) / 2
+let cfb = abs(cfb_charge) / 0.1
+let cfb_ff = cfb * 1e15
+let ideal_mv = 1000 * vc * 5e-15 / cfb
+let step_mv = 1000 * (out_avg - {$run_0}.out_avg)
+let gain_pct = 100 * step_mv / ideal_mv
+let vc_mv = 1000 * vc
+let cm_max_0 = {$run_0}.cm_max
+let cm_min_0 = {$run_0}.cm_min
+let cm_max_mv = 500 * (cm_max + cm_max_0 + abs(cm_max - cm_max_0))
+let cm_min_mv = 500 * (cm_min + cm_min_0 - abs(cm_min - cm_min_0))
+print vc_mv cfb_ff ideal_mv step_mv gain_pct cm_max_mv cm_min_mv
+
+* input range: VOCM - dVcm - 30 mV to VOCM + 30 mV
+let range_low_mv = -1000 * vc * 2 * 50e-15 / 320e-15 - 30
+if cm_max_mv > 30
+  echo "Error: input common mode rises $&cm_max_mv mV above VOCM, beyond 30 mV"
+end
+if cm_min_mv < range_low_mv
+  echo "Error: input common mode falls $&cm_min_mv mV below VOCM, beyond $&range_low_mv mV"
+end
+.endc
+
+.end

@@ -1,0 +1,80 @@
+asaph-sense noise bench
+* ----------------------------------------------------------------------------
+* noise.sp -- input-referred noise at the carrier from .noise
+* ----------------------------------------------------------------------------
+*
+* The operating point is the one just after a reset: reset open, PM high.
+* A noiseless 100 MOhm across each reset switch carries the input pair's gate
+* current so the inputs sit at VOCM, as a transient one cycle after a reset
+* shows. Noise is read differentially at the amplifier outputs at 1 MHz and
+* referred to the input through the corner's own Cfb and Vc. .noise sees no
+* clocked behaviour, so the figure is an estimate.
+
+.include spice/afe.spice
+.include spice/sensor.spice
+.options num_threads=1
+
+* supply and reference
+VSUP   vsup   0      {vdd}
+RSUP   vsup   VDD    1
+IREF   VDD    IBIAS  10u
+
+* controls held after a reset
+VCAR   car0   0      dc {vdd} ac 1
+VRST   rst0   0      0
+VCLP   clp0   0      0
+VDEM   dem0   0      {vdd}
+VDEN   den0   0      {vdd}
+VTDP   tdp0   0      0
+VTDN   tdn0   0      0
+RCAR   car0   CAR    1k
+RRST   rst0   RST    1k
+RCLP   clp0   CLP    1k
+RDEM   dem0   DEM    1k
+RDEN   den0   DEN    1k
+RTDP   tdp0   TDP    1k
+RTDN   tdn0   TDN    1k
+
+* front end and sensor
+xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN OUTP OUTN CMC CMC VOP VON afe_core
+.param delta = 0
+xsen   PM SP SN 0 sensor dc={delta} brownian=0
+
+* post-reset bias
+RBP    SP     OUTN   100meg noisy=0
+RBN    SN     OUTP   100meg noisy=0
+
+* Cfb probe
+xcfb   FSP FSN FOP FON 0 0 FVOCM VDD 0 feedback
+VFSP   FSP    0      dc 0.35 ac 1
+VFSN   FSN    0      0.35
+VFOP   FOP    0      0.35
+VFON   FON    0      0.35
+VFOCM  FVOCM  0      0.35
+
+.control
+set num_threads=1
+op
+let cm_offset_mv = 1000 * (v(SP) - v(xafe.vocm))
+let dm_offset_mv = 1000 * (v(OUTP) - v(OUTN))
+let vc = v(PM) / 2
+print cm_offset_mv dm_offset_mv vc
+if abs(cm_offset_mv) > 5
+  echo "Error: operating point: V(SP) - VOCM is $&cm_offset_mv mV, above 5 mV"
+end
+if abs(dm_offset_mv) > 5
+  echo "Error: operating point: V(OUTP) - V(OUTN) is $&dm_offset_mv mV, above 5 mV"
+end
+
+ac lin 1 1meg 1meg
+let cfb = abs(imag(i(VFON))) / (2 * pi * 1e6)
+let cfb_ff = cfb * 1e15
+print cfb_ff
+
+noise v(OUTP, OUTN) VCAR lin 1 1meg 1meg
+let out_nv = noise1.onoise_spectrum * 1e9
+let in_zf = noise1.onoise_spectrum * ac1.cfb / op1.vc * 1e21
+print out_nv in_zf
+.endc
+
+.end
