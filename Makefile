@@ -17,7 +17,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists rtl bench chain signoff test clean
+.PHONY: all netlists rtl logic-check bench chain signoff test clean
 
 all: netlists rtl
 
@@ -45,6 +45,12 @@ rtl: build/sequencer.vvp
 build/sequencer.vvp: rtl/sequencer.sv | build
 	iverilog -g2012 -o $@ $<
 
+# self-checking cycle testbench; it prints PASS or FAIL with a count
+logic-check: rtl/sequencer.sv tb/sequencer_tb.sv | build
+	iverilog -g2012 -o build/sequencer_tb.vvp tb/sequencer_tb.sv rtl/sequencer.sv
+	vvp -n build/sequencer_tb.vvp | tee build/sequencer_tb.log
+	@grep -qx PASS build/sequencer_tb.log
+
 # ----------------------------------------------------------------------------
 # Benches and sign-off
 # ----------------------------------------------------------------------------
@@ -70,6 +76,7 @@ signoff: all
 
 test: all
 	tclsh tests/all.tcl
+	$(MAKE) --no-print-directory logic-check
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -8,7 +8,9 @@ asaph-sense noise bench
 * current so the inputs sit at VOCM, as a transient one cycle after a reset
 * shows. Noise is read differentially at the amplifier outputs at 1 MHz and
 * referred to the input through the corner's own Cfb and Vc. .noise sees no
-* clocked behaviour, so the figure is an estimate.
+* clocked behaviour, so the figure is an estimate. The current in each
+* 100 MOhm resistor is the net leakage into that input node, read with PM
+* held high and again with PM held low.
 
 .include spice/afe.spice
 .include spice/sensor.spice
@@ -19,8 +21,12 @@ VSUP   vsup   0      {vdd}
 RSUP   vsup   VDD    1
 IREF   VDD    IBIAS  10u
 
+* nominal input of .noise, which reads output noise only
+VREF   nref   0      dc 0 ac 1
+RREF   nref   0      1meg noisy=0
+
 * controls held after a reset
-VCAR   car0   0      dc {vdd} ac 1
+VCAR   car0   0      {vdd}
 VRST   rst0   0      0
 VCLP   clp0   0      0
 VDEM   dem0   0      {vdd}
@@ -58,6 +64,11 @@ op
 let cm_offset_mv = 1000 * (v(SP) - v(xafe.vocm))
 let dm_offset_mv = 1000 * (v(OUTP) - v(OUTN))
 let vc = v(PM) / 2
+set op_plot = $curplot
+let supply = v(vsup)
+set supply = "$&supply"
+let leak_high_pa = 1e12 * (v(SP) - v(OUTN)) / 100e6
+let leak_high_n_pa = 1e12 * (v(SN) - v(OUTP)) / 100e6
 print cm_offset_mv dm_offset_mv vc
 if abs(cm_offset_mv) > 5
   echo "Error: operating point: V(SP) - VOCM is $&cm_offset_mv mV, above 5 mV"
@@ -66,14 +77,30 @@ if abs(dm_offset_mv) > 5
   echo "Error: operating point: V(OUTP) - V(OUTN) is $&dm_offset_mv mV, above 5 mV"
 end
 
+* input leakage with PM low
+alter vcar dc = 0
+op
+let leak_low_pa = 1e12 * (v(SP) - v(OUTN)) / 100e6
+let leak_low_n_pa = 1e12 * (v(SN) - v(OUTP)) / 100e6
+let leak_high_pa = {$op_plot}.leak_high_pa
+let leak_high_n_pa = {$op_plot}.leak_high_n_pa
+let leak_pa = abs(leak_high_pa)
+foreach other leak_high_n_pa leak_low_pa leak_low_n_pa
+  let next = abs($other)
+  let leak_pa = (leak_pa + next + abs(leak_pa - next)) / 2
+end
+print leak_high_pa leak_low_pa leak_pa
+alter vcar dc = $supply
+
 ac lin 1 1meg 1meg
 let cfb = abs(imag(i(VFON))) / (2 * pi * 1e6)
 let cfb_ff = cfb * 1e15
+set ac_plot = $curplot
 print cfb_ff
 
-noise v(OUTP, OUTN) VCAR lin 1 1meg 1meg
-let out_nv = noise1.onoise_spectrum * 1e9
-let in_zf = noise1.onoise_spectrum * ac1.cfb / op1.vc * 1e21
+noise v(OUTP, OUTN) VREF lin 1 1meg 1meg
+let out_nv = onoise_spectrum * 1e9
+let in_zf = onoise_spectrum * {$ac_plot}.cfb / {$op_plot}.vc * 1e21
 print out_nv in_zf
 .endc
 

@@ -3,30 +3,42 @@ asaph-sense start-up bench
 * startup.sp -- output common mode at the end of the first reset
 * ----------------------------------------------------------------------------
 *
-* Four starts, each with the sequencer acting: a 1 us supply ramp with RST_N
-* released after it, a 50 us ramp with RST_N released early (5 us) and late
-* (60 us), and the supply already up with SP, SN, OUTP and OUTN all at VDD,
-* the state in which a PMOS-input amplifier with its loop closed stays off.
-* The figure is the output common mode against VOCM as the first reset
-* opens. After the early release the first reset ends with the supply still
-* low, so that start is also judged at the first reset that ends with the
-* supply settled, one frame later.
+* Four starts in one run, with the sequencer acting, the supply switched off
+* between them and RST_N held low from a microsecond before each power-down.
+* d_cosim cannot run its Icarus simulation a second time after a reset, so
+* the starts share one transient.
+*
+*   start       supply                          RST_N released   first reset ends
+*   all-high    up at 0 us, SP SN OUTP OUTN     1 us             5.5 us
+*               preset to VDD
+*   fast        1 us ramp from 20 us            25 us            29.5 us
+*   late        50 us ramp from 40 us           95 us            99.5 us
+*   early       50 us ramp from 110 us          115 us           119.5 us, and
+*                                                                375.5 us with the
+*                                                                supply settled
+*
+* The figure is the output common mode against VOCM as each of those resets
+* opens, the worst of the five.
 
 .include spice/afe.spice
 .include spice/sensor.spice
 .include spice/sequencer.spice
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear reltol=1e-3
 
-.param ramp = 1u  release = 5u  high = 0
-
-* supply ramp and reference
-VSUP   vsup   0      pwl(0 {high * vdd} {ramp} {vdd})
+* supply with four starts, and reference
+VSUP   vsup   0      pwl(0 {vdd} 10u {vdd} 10.5u 0
++                        20u 0 21u {vdd} 33u {vdd} 33.5u 0
++                        40u 0 90u {vdd} 102u {vdd} 102.5u 0
++                        110u 0 160u {vdd})
 RSUP   vsup   VDD    1
 BREF   VDD    IBIAS  I = 10u * min(1, max(0, v(VDD) / 0.8))
 
 * clock and pins through 1 kOhm
 VCLK   clk0   0      pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
-VRSTN  rstn0  0      pwl(0 0 {release} 0 {release + 1n} {vdd})
+VRSTN  rstn0  0      pwl(0 0 1u 0 1.001u {vdd} 9u {vdd} 9.001u 0
++                        25u 0 25.001u {vdd} 32u {vdd} 32.001u 0
++                        95u 0 95.001u {vdd} 101u {vdd} 101.001u 0
++                        115u 0 115.001u {vdd})
 VTEST  test0  0      0
 RCLK   clk0   CLK    1k
 RRSTN  rstn0  RST_N  1k
@@ -35,76 +47,48 @@ RTEST  test0  TEST   1k
 * sequencer, front end and sensor
 xseq   CLK RST_N TEST CAR RST CLP TDP TDN DEM DEN sequencer
 xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN VOP VON afe
-.param delta = 5
-xsen   PM SP SN 0 sensor dc={delta} brownian=0
+xsen   PM SP SN 0 sensor dc=5 brownian=0
 
 * all-high start
-.ic v(SP)={high * vdd} v(SN)={high * vdd} v(OUTP)={high * vdd} v(OUTN)={high * vdd}
+.ic v(SP)={vdd} v(SN)={vdd} v(OUTP)={vdd} v(OUTN)={vdd}
 
 .control
 set num_threads=1
 save v(RST) v(OUTP) v(OUTN) v(xafe.xcore.vocm) v(VDD)
-
-* fast ramp, late release
-alterparam ramp = 1u
-alterparam release = 5u
-alterparam high = 0
-reset
-tran 1n 12u 0 5n
+tran 2n 377u 0 5n
 let cm = (v(OUTP) + v(OUTN)) / 2 - v(xafe.xcore.vocm)
-meas tran fast_end when v(RST)=0.6 fall=1
-meas tran fast_cm find cm when v(RST)=0.6 fall=1
+
+* each reset as it opens
+meas tran high_end when v(RST)=0.6 fall=1
+meas tran high_cm find cm when v(RST)=0.6 fall=1
+meas tran fast_end when v(RST)=0.6 fall=2
+meas tran fast_cm find cm when v(RST)=0.6 fall=2
+meas tran late_end when v(RST)=0.6 fall=3
+meas tran late_cm find cm when v(RST)=0.6 fall=3
+meas tran early_end when v(RST)=0.6 fall=4
+meas tran early_supply find v(VDD) when v(RST)=0.6 fall=4
+meas tran early_cm find cm when v(RST)=0.6 fall=4
+meas tran settled_end when v(RST)=0.6 fall=5
+meas tran settled_cm find cm when v(RST)=0.6 fall=5
+let high_mv = 1000 * high_cm
 let fast_mv = 1000 * fast_cm
-set fast_plot = $curplot
-
-* slow ramp, late release
-alterparam ramp = 50u
-alterparam release = 60u
-alterparam high = 0
-reset
-tran 1n 67u 0 5n
-let cm = (v(OUTP) + v(OUTN)) / 2 - v(xafe.xcore.vocm)
-meas tran late_cm find cm when v(RST)=0.6 fall=1
 let late_mv = 1000 * late_cm
-set late_plot = $curplot
-
-* slow ramp, early release, judged at the first two resets
-alterparam ramp = 50u
-alterparam release = 5u
-alterparam high = 0
-reset
-tran 1n 270u 0 5n
-let cm = (v(OUTP) + v(OUTN)) / 2 - v(xafe.xcore.vocm)
-meas tran early_end when v(RST)=0.6 fall=1
-meas tran early_supply find v(VDD) when v(RST)=0.6 fall=1
-meas tran early_cm find cm when v(RST)=0.6 fall=1
-meas tran settled_end when v(RST)=0.6 fall=2
-meas tran settled_cm find cm when v(RST)=0.6 fall=2
 let early_mv = 1000 * early_cm
 let settled_mv = 1000 * settled_cm
-set early_plot = $curplot
+let high_end_us = 1e6 * high_end
+let fast_end_us = 1e6 * fast_end
+let late_end_us = 1e6 * late_end
+let early_end_us = 1e6 * early_end
+let settled_end_us = 1e6 * settled_end
+print high_end_us fast_end_us late_end_us early_end_us settled_end_us early_supply
 
-* supply up, all four amplifier nodes at VDD
-alterparam ramp = 1n
-alterparam release = 1u
-alterparam high = 1
-reset
-tran 1n 8u 0 5n
-let cm = (v(OUTP) + v(OUTN)) / 2 - v(xafe.xcore.vocm)
-meas tran high_cm find cm when v(RST)=0.6 fall=1
-let high_mv = 1000 * high_cm
-
-let fast_mv = {$fast_plot}.fast_mv
-let late_mv = {$late_plot}.late_mv
-let early_mv = {$early_plot}.early_mv
-let settled_mv = {$early_plot}.settled_mv
 * worst of the five, as max(a, b) = (a + b + |a - b|) / 2
-let cm_error_mv = abs(fast_mv)
-foreach case late_mv early_mv settled_mv high_mv
-  let other = abs($case)
+let cm_error_mv = abs(high_mv)
+foreach start fast_mv late_mv early_mv settled_mv
+  let other = abs($start)
   let cm_error_mv = (cm_error_mv + other + abs(cm_error_mv - other)) / 2
 end
-print fast_mv late_mv early_mv settled_mv high_mv cm_error_mv
+print high_mv fast_mv late_mv early_mv settled_mv cm_error_mv
 .endc
 
 .end

@@ -1,0 +1,278 @@
+// ----------------------------------------------------------------------------
+// sequencer_tb.sv -- self-checking cycle testbench for the sequencer
+// ----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module sequencer_tb;
+
+  localparam real HALF_PERIOD = 500.0;
+
+  logic CLK   = 1'b0;
+  logic RST_N;
+  logic TEST;
+  logic CAR, RST, CLP, TDP, TDN, DEM, DEN;
+
+  sequencer dut (.*);
+
+  // Clock, bounded by cycle count
+  int clock_cycles = 0;
+  initial begin
+    repeat (2 * 3000) begin
+      #(HALF_PERIOD) CLK = ~CLK;
+      if (CLK) clock_cycles++;
+    end
+    $display("FAIL clock budget spent before the stimulus ended");
+    $finish;
+  end
+
+  // Reference cycle index
+  int  errors         = 0;
+  int  checks         = 0;
+  int  edges_released = -1;
+  bit  framed         = 0;
+  int  n              = 0;
+  int  frames_seen    = 0;
+  bit  reset_seen      = 1;
+  real reset_fall_time = 0.0;
+
+  task automatic fail(input string what);
+    errors++;
+    if (errors <= 40) $display("FAIL %0t ns  %s", $realtime, what);
+  endtask
+
+  always @(negedge RST_N) begin
+    framed          = 0;
+    edges_released  = -1;
+    reset_seen      = 1;
+    reset_fall_time = $realtime;
+  end
+
+  always @(posedge RST_N) edges_released = 0;
+
+  always @(posedge CLK) begin
+    if (RST_N && !framed && edges_released >= 0) begin
+      edges_released++;
+      if (edges_released == 3) begin
+        framed = 1;
+        n      = 0;
+      end
+    end else if (framed) begin
+      n = (n + 1) % 256;
+      if (n == 0) frames_seen++;
+    end
+  end
+
+  // Expected levels at mid-phase samples
+  task automatic check_levels(input bit high_phase);
+    bit car_x, rst_x, clp_x, den_x;
+    checks++;
+    if ((^{CAR, RST, CLP, TDP, TDN, DEM, DEN}) === 1'bx)
+      fail($sformatf("unknown output CAR=%b RST=%b CLP=%b TDP=%b TDN=%b DEM=%b DEN=%b",
+                     CAR, RST, CLP, TDP, TDN, DEM, DEN));
+    if (!framed) begin
+      car_x = 1; rst_x = 0; clp_x = 1; den_x = 0;
+      if (TDP || TDN) fail("test drive active before the first frame");
+    end else begin
+      car_x = high_phase ? 1'b1 : (n <= 1);
+      rst_x = high_phase ? (n == 1) : (n <= 1);
+      clp_x = (n == 0);
+      den_x = (n >= 3);
+    end
+    if (CAR !== car_x) fail($sformatf("CAR=%b expected %b (cycle %0d, %s)", CAR, car_x, n, high_phase ? "high" : "low"));
+    if (RST !== rst_x) fail($sformatf("RST=%b expected %b (cycle %0d, %s)", RST, rst_x, n, high_phase ? "high" : "low"));
+    if (CLP !== clp_x) fail($sformatf("CLP=%b expected %b (cycle %0d)", CLP, clp_x, n));
+    if (DEN !== den_x) fail($sformatf("DEN=%b expected %b (cycle %0d)", DEN, den_x, n));
+    if (DEM !== CAR)   fail("DEM differs from CAR");
+    if (TDP && !CAR)   fail("TDP high while CAR low");
+    if (TDN && !CAR)   fail("TDN high while CAR low");
+    if (TDP && TDN)    fail("TDP and TDN both high");
+  endtask
+
+  always @(posedge CLK) if (reset_seen) begin #250; check_levels(1); end
+  always @(negedge CLK) if (reset_seen) begin #250; check_levels(0); end
+
+  // Edge timing and glitches
+  real car_time = -1.0e9, rst_time = -1.0e9, tdp_time = -1.0e9, tdn_time = -1.0e9;
+  real clp_time = -1.0e9, den_time = -1.0e9;
+  real car_rise_time = -1.0e9, car_fall_time = -1.0e9;
+
+  function automatic bit at_reset(input real t);
+    return t == reset_fall_time;
+  endfunction
+
+  always @(CAR) if (reset_seen) begin
+    if ($realtime == car_time) fail("CAR glitch");
+    if (!at_reset($realtime) && !at_reset(car_time) && $realtime - car_time < 400.0)
+      fail($sformatf("CAR pulse of %0.1f ns", $realtime - car_time));
+    if (!at_reset($realtime) && $realtime - rst_time < 100.0)
+      fail($sformatf("CAR edge %0.1f ns after an RST edge", $realtime - rst_time));
+    car_time = $realtime;
+    if (CAR) car_rise_time = $realtime; else car_fall_time = $realtime;
+  end
+
+  always @(RST) if (reset_seen) begin
+    if ($realtime == rst_time) fail("RST glitch");
+    if (!at_reset($realtime) && $realtime - car_time < 100.0)
+      fail($sformatf("RST edge %0.1f ns after a CAR edge", $realtime - car_time));
+    rst_time = $realtime;
+  end
+
+  always @(CLP) if (reset_seen) begin
+    if ($realtime == clp_time) fail("CLP glitch");
+    clp_time = $realtime;
+  end
+
+  always @(DEN) if (reset_seen) begin
+    if ($realtime == den_time) fail("DEN glitch");
+    den_time = $realtime;
+  end
+
+  // Test drives move only with PM
+  always @(TDP) if (reset_seen) begin
+    if ($realtime == tdp_time) fail("TDP glitch");
+    tdp_time = $realtime;
+    #0.001;
+    if (TDP && car_rise_time != tdp_time) fail("TDP rise off a CAR rise");
+    if (!TDP && car_fall_time != tdp_time && !at_reset(tdp_time)) fail("TDP fall off a CAR fall");
+  end
+
+  always @(TDN) if (reset_seen) begin
+    if ($realtime == tdn_time) fail("TDN glitch");
+    tdn_time = $realtime;
+    #0.001;
+    if (TDN && car_rise_time != tdn_time) fail("TDN rise off a CAR rise");
+    if (!TDN && car_fall_time != tdn_time && !at_reset(tdn_time)) fail("TDN fall off a CAR fall");
+  end
+
+  int enable_changes = 0;
+  always @(dut.enable_p or dut.enable_n) if (reset_seen) begin
+    real t;
+    t = $realtime;
+    enable_changes++;
+    #0.001;
+    if (!at_reset(t) && !(car_fall_time == t && CAR == 1'b0))
+      fail("enable changed while PM was not falling");
+  end
+
+  // Holds met with a test drive high
+  int holds_with_tdp = 0;
+  int holds_with_tdn = 0;
+  always @(posedge CLK) begin
+    #1;
+    if (framed && n == 1 && TDP) holds_with_tdp++;
+    if (framed && n == 1 && TDN) holds_with_tdn++;
+  end
+
+  // Test pattern, counted in PM pulses
+  int  run_kind    = 0;
+  int  run_length  = 0;
+  int  runs_full   = 0;
+  int  pulses_after_test_off = 0;
+  real test_fall_time = -1.0;
+  real test_rise_time = -1.0;
+
+  always @(negedge TEST) begin test_fall_time = $realtime; pulses_after_test_off = 0; end
+  always @(posedge TEST) test_rise_time = $realtime;
+  always @(negedge RST_N) begin run_kind = 0; run_length = 0; end
+
+  always @(posedge CAR) if (framed) begin
+    int kind;
+    #1;
+    kind = TDP ? 1 : (TDN ? 2 : 0);
+    if (!TEST && kind != 0) begin
+      pulses_after_test_off++;
+      if (pulses_after_test_off > 3) fail("test drive still active 3 PM pulses after TEST fell");
+    end
+    if (kind == run_kind) begin
+      run_length++;
+      if (kind != 0 && run_length > 16) fail($sformatf("test run of %0d pulses", run_length));
+    end else begin
+      if (run_kind != 0 && kind != 0 && run_length != 16)
+        fail($sformatf("test run of %0d pulses before a switch", run_length));
+      if (run_kind != 0 && kind != 0) runs_full++;
+      if (run_kind == 0 && kind == 2) fail("test pattern started with TDN");
+      run_kind   = kind;
+      run_length = 1;
+    end
+  end
+
+  // Stimulus
+  task automatic wait_cycles(input int count);
+    repeat (count) @(posedge CLK);
+  endtask
+
+  task automatic wait_frame_cycle(input int target);
+    int guard;
+    guard = 0;
+    do begin
+      @(posedge CLK);
+      #1;
+      guard++;
+    end while (!(framed && n == target) && guard < 600);
+    if (guard >= 600) fail("frame cycle never reached");
+  endtask
+
+  task automatic pulse_reset(input real offset, input real width, input string label);
+    #(offset) RST_N = 1'b0;
+    #(width)  RST_N = 1'b1;
+    $display("RST_N pulse %-24s at %0.1f ns, %0.0f ns wide", label, reset_fall_time, width);
+  endtask
+
+  initial begin
+    $timeformat(-9, 1, "", 10);
+    RST_N = 1'b0;
+    TEST  = 1'b0;
+    #5200 RST_N = 1'b1;
+
+    // Three frames, test pattern across two frame boundaries
+    wait_frame_cycle(100);
+    #(300) TEST = 1'b1;
+    repeat (2) wait_frame_cycle(0);
+    wait_frame_cycle(200);
+    #(170) TEST = 1'b0;
+    wait_frame_cycle(0);
+    wait_cycles(20);
+
+    // Reset pulses in each phase, test pattern running
+    #(130) TEST = 1'b1;
+    wait_frame_cycle(0);
+    pulse_reset(200, 150, "cycle 0, CLK high");
+    wait_frame_cycle(1);
+    pulse_reset(700, 100, "cycle 1, RST closed");
+    wait_frame_cycle(2);
+    pulse_reset(200, 100, "cycle 2, CLK high");
+    wait_frame_cycle(2);
+    pulse_reset(650, 100, "cycle 2, CLK low");
+    wait_frame_cycle(40);
+    wait (dut.enable_p);
+    pulse_reset(720, 2300, "enable_p, CLK low");
+    wait_frame_cycle(40);
+    wait (dut.enable_n);
+    @(posedge CLK);
+    pulse_reset(100, 20, "enable_n, CLK high");
+    wait_frame_cycle(255);
+    pulse_reset(900, 40, "cycle 255, CLK low");
+    wait_frame_cycle(120);
+    #(410) TEST = 1'b0;
+
+    // Hold inside enable_p
+    wait_frame_cycle(240);
+    #(620) TEST = 1'b1;
+    wait_frame_cycle(3);
+    #(380) TEST = 1'b0;
+    wait_cycles(30);
+
+    // Summary
+    $display("frames %0d, cycles %0d, level checks %0d, enable changes %0d, full test runs %0d",
+             frames_seen, clock_cycles, checks, enable_changes, runs_full);
+    $display("holds with TDP high %0d, with TDN high %0d", holds_with_tdp, holds_with_tdn);
+    if (holds_with_tdp == 0 || holds_with_tdn == 0) fail("hold not covered in both test phases");
+    if (frames_seen < 3) fail("fewer than three frames");
+    if (runs_full < 4)   fail("fewer than four complete test runs");
+    if (errors == 0) $display("PASS");
+    else             $display("FAIL %0d errors", errors);
+    $finish;
+  end
+
+endmodule
