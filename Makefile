@@ -32,6 +32,7 @@ build/%.spice: xschem/%.sch | build
 	@mkdir -p "$(HOME)/.xschem"
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ holds no .subckt $*"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "error: $@ has devices that xschem did not find"; rm -f $@; exit 1; }
 
 build:
 	mkdir -p build
