@@ -5,7 +5,7 @@
 PDK      := ihp-sg13g2
 export PDK
 
-CELLS    := driver testcap feedback ota bias demod
+CELLS    := driver testcap feedback ota bias demod por
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIG   ?= signoff/asaph_sense.toml
 BENCH    ?= chain

@@ -28,8 +28,8 @@ RRSTN  rstn0  RST_N  1k
 RTEST  test0  TEST   1k
 
 * sequencer, front end and sensor
-xseq   CLK RST_N TEST CAR RST CLP TDP TDN DEM DEN sequencer
-xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN VOP VON afe
+xseq   CLK RST_N PORN TEST CAR RST CLP TDP TDN DEM DEN sequencer
+xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN VOP VON PORN afe
 xsen   PM SP SN DC 0 sensor_moving brownian=0
 VDC    DC     0      pwl(0 0 22u 0 22.5u 5)
 

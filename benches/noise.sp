@@ -42,7 +42,7 @@ RTDP   tdp0   TDP    1k
 RTDN   tdn0   TDN    1k
 
 * front end and sensor
-xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN OUTP OUTN CMC CMC VOP VON afe_core
+xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN OUTP OUTN CMC CMC VOP VON PORN afe_core
 .param delta = 0
 xsen   PM SP SN 0 sensor dc={delta} brownian=0
 

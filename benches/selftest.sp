@@ -21,7 +21,7 @@ IREF   VDD    IBIAS  10u
 
 * controls with the test pattern, front end and sensor
 xctl   CAR RST CLP DEM DEN TDP TDN 0 controls p_on=2.75u p_off=18.75u n_on=18.75u n_off=34.75u
-xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN VOP VON afe
+xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN VOP VON PORN afe
 .param delta = 0
 xsen   PM SP SN 0 sensor dc={delta} brownian=0
 

@@ -20,7 +20,7 @@ IREF   VDD    IBIAS  10u
 
 * controls, front end and sensor
 xctl   CAR RST CLP DEM DEN TDP TDN 0 controls
-xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN VOP VON afe
+xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN VOP VON PORN afe
 .param delta = 5
 xsen   PM SP SN 0 sensor dc={delta} brownian=0
 

@@ -38,7 +38,7 @@ RTDP   tdp0   TDP    1k
 RTDN   tdn0   TDN    1k
 
 * front end with the loop broken, sensor
-xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OTAP OTAN OUTP OUTN CMO CMI VOP VON afe_core
+xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OTAP OTAN OUTP OUTN CMO CMI VOP VON PORN afe_core
 .param delta = 0
 xsen   PM SP SN 0 sensor dc={delta} brownian=0
 

@@ -13,9 +13,10 @@ asaph-sense start-up bench
 *               preset to VDD
 *   fast        1 us ramp from 20 us            25 us            29.5 us
 *   late        50 us ramp from 40 us           95 us            99.5 us
-*   early       50 us ramp from 110 us          115 us           119.5 us, and
-*                                                                375.5 us with the
-*                                                                supply settled
+*   early       50 us ramp from 110 us          115 us           152.5 us at tt, held
+*                                                                by PORN, and 256 us
+*                                                                later with the supply
+*                                                                settled
 *
 * The figure is the output common mode against VOCM as each of those resets
 * opens, the worst of the five.
@@ -45,8 +46,8 @@ RRSTN  rstn0  RST_N  1k
 RTEST  test0  TEST   1k
 
 * sequencer, front end and sensor
-xseq   CLK RST_N TEST CAR RST CLP TDP TDN DEM DEN sequencer
-xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN VOP VON afe
+xseq   CLK RST_N PORN TEST CAR RST CLP TDP TDN DEM DEN sequencer
+xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN VOP VON PORN afe
 xsen   PM SP SN 0 sensor dc=5 brownian=0
 
 * all-high start
@@ -55,7 +56,7 @@ xsen   PM SP SN 0 sensor dc=5 brownian=0
 .control
 set num_threads=1
 save v(RST) v(OUTP) v(OUTN) v(xafe.xcore.vocm) v(VDD)
-tran 2n 377u 0 5n
+tran 2n 430u 0 5n
 let cm = (v(OUTP) + v(OUTN)) / 2 - v(xafe.xcore.vocm)
 
 * each reset as it opens

@@ -7,6 +7,7 @@
 module sequencer (
   input  logic CLK,
   input  logic RST_N,
+  input  logic POR_N,
   input  logic TEST,
   output logic CAR,
   output logic RST,
@@ -17,6 +18,7 @@ module sequencer (
   output logic DEN
 );
 
+  logic       reset_n;
   logic [1:0] reset_pipe;
   logic       reset_n_sync;
   logic [1:0] test_pipe;
@@ -35,9 +37,13 @@ module sequencer (
   logic       enable_n;
 
   // Reset and test synchronisers
-  always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N) reset_pipe <= 2'b00;
-    else        reset_pipe <= {reset_pipe[0], 1'b1};
+  // Either reset input holds the logic, and both release through the same
+  // two flops.
+  assign reset_n = RST_N & POR_N;
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) reset_pipe <= 2'b00;
+    else          reset_pipe <= {reset_pipe[0], 1'b1};
 
   assign reset_n_sync = reset_pipe[1];
 

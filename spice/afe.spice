@@ -12,7 +12,7 @@
 * The front end ties each pair; the stability bench breaks the loops there.
 
 .subckt afe_core VDD VSS IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN
-+                OTAP OTAN OUTP OUTN CMO CMI VOP VON
++                OTAP OTAN OUTP OUTN CMO CMI VOP VON PORN
 
 xbias    IBIAS IB VOCM VDD VSS                   bias
 xdriver  CAR PM SP SN VDD VSS                    driver
@@ -20,6 +20,7 @@ xtest    TDP TDN SP SN VDD VSS                   testcap
 xota     SP SN OTAP OTAN VOCM IB CMO CMI VDD VSS ota
 xfb      SP SN OUTP OUTN RST CLP VOCM VDD VSS    feedback
 xdemod   OUTP OUTN DEM DEN VOP VON VDD VSS       demod
+xpor     IBIAS PORN VDD VSS                      por
 
 * wiring between the cells, estimated
 CWSP     SP    VSS  3f
@@ -34,8 +35,9 @@ CWON     OUTN  VSS  10f
 * ----------------------------------------------------------------------------
 
 .subckt afe VDD VSS IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN VOP VON
++           PORN
 
 xcore    VDD VSS IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN
-+        OUTP OUTN OUTP OUTN CMC CMC VOP VON     afe_core
++        OUTP OUTN OUTP OUTN CMC CMC VOP VON PORN afe_core
 
 .ends afe

@@ -10,10 +10,15 @@ module sequencer_tb;
 
   logic CLK   = 1'b0;
   logic RST_N;
+  logic POR_N;
   logic TEST;
   logic CAR, RST, CLP, TDP, TDN, DEM, DEN;
 
   sequencer dut (.*);
+
+  // Either reset input holds the sequencer
+  logic reset_in_n;
+  assign reset_in_n = RST_N & POR_N;
 
   // Clock, bounded by cycle count
   int clock_cycles = 0;
@@ -41,17 +46,17 @@ module sequencer_tb;
     if (errors <= 40) $display("FAIL %0t ns  %s", $realtime, what);
   endtask
 
-  always @(negedge RST_N) begin
+  always @(negedge reset_in_n) begin
     framed          = 0;
     edges_released  = -1;
     reset_seen      = 1;
     reset_fall_time = $realtime;
   end
 
-  always @(posedge RST_N) edges_released = 0;
+  always @(posedge reset_in_n) edges_released = 0;
 
   always @(posedge CLK) begin
-    if (RST_N && !framed && edges_released >= 0) begin
+    if (reset_in_n && !framed && edges_released >= 0) begin
       edges_released++;
       if (edges_released == 3) begin
         framed = 1;
@@ -64,9 +69,12 @@ module sequencer_tb;
   end
 
   // Expected levels at mid-phase samples
+  int por_only_checks = 0;
+
   task automatic check_levels(input bit high_phase);
     bit car_x, rst_x, clp_x, den_x;
     checks++;
+    if (RST_N && !POR_N) por_only_checks++;
     if ((^{CAR, RST, CLP, TDP, TDN, DEM, DEN}) === 1'bx)
       fail($sformatf("unknown output CAR=%b RST=%b CLP=%b TDP=%b TDN=%b DEM=%b DEN=%b",
                      CAR, RST, CLP, TDP, TDN, DEM, DEN));
@@ -174,7 +182,7 @@ module sequencer_tb;
 
   always @(negedge TEST) begin test_fall_time = $realtime; pulses_after_test_off = 0; end
   always @(posedge TEST) test_rise_time = $realtime;
-  always @(negedge RST_N) begin run_kind = 0; run_length = 0; end
+  always @(negedge reset_in_n) begin run_kind = 0; run_length = 0; end
 
   always @(posedge CAR) if (framed) begin
     int kind;
@@ -219,11 +227,35 @@ module sequencer_tb;
     $display("RST_N pulse %-24s at %0.1f ns, %0.0f ns wide", label, reset_fall_time, width);
   endtask
 
+  int por_pulses = 0;
+
+  task automatic pulse_por(input real offset, input real width, input string label);
+    #(offset) POR_N = 1'b0;
+    #(width)  POR_N = 1'b1;
+    por_pulses++;
+    $display("POR_N pulse %-24s at %0.1f ns, %0.0f ns wide", label, reset_fall_time, width);
+  endtask
+
+  // Overlapping resets, released in the given order
+  task automatic pulse_both(input real offset, input real first, input real second,
+                            input bit por_last, input string label);
+    #(offset) begin RST_N = 1'b0; POR_N = 1'b0; end
+    #(first)  if (por_last) RST_N = 1'b1; else POR_N = 1'b1;
+    #(second) if (por_last) POR_N = 1'b1; else RST_N = 1'b1;
+    por_pulses++;
+    $display("both pulse  %-24s at %0.1f ns, %s released last", label, reset_fall_time,
+             por_last ? "POR_N" : "RST_N");
+  endtask
+
   initial begin
     $timeformat(-9, 1, "", 10);
     RST_N = 1'b0;
+    POR_N = 1'b0;
     TEST  = 1'b0;
-    #5200 RST_N = 1'b1;
+
+    // Supply still low when RST_N is released
+    #5200  RST_N = 1'b1;
+    #12340 POR_N = 1'b1;
 
     // Three frames, test pattern across two frame boundaries
     wait_frame_cycle(100);
@@ -256,6 +288,16 @@ module sequencer_tb;
     wait_frame_cycle(120);
     #(410) TEST = 1'b0;
 
+    // Supply-good pulses and overlaps with RST_N
+    wait_frame_cycle(2);
+    pulse_por(650, 100, "cycle 2, CLK low");
+    wait_frame_cycle(1);
+    pulse_por(200, 1300, "cycle 1, CLK high");
+    wait_frame_cycle(60);
+    pulse_both(300, 900, 1450, 1'b1, "cycle 60");
+    wait_frame_cycle(60);
+    pulse_both(800, 2100, 30, 1'b0, "cycle 60");
+
     // Hold inside enable_p
     wait_frame_cycle(240);
     #(620) TEST = 1'b1;
@@ -270,6 +312,9 @@ module sequencer_tb;
     if (holds_with_tdp == 0 || holds_with_tdn == 0) fail("hold not covered in both test phases");
     if (frames_seen < 3) fail("fewer than three frames");
     if (runs_full < 4)   fail("fewer than four complete test runs");
+    $display("POR_N pulses %0d, level checks with only POR_N low %0d", por_pulses, por_only_checks);
+    if (por_pulses < 3)          fail("fewer than three POR_N pulses");
+    if (por_only_checks < 20)    fail("POR_N alone held the reset for under ten cycles");
     if (errors == 0) $display("PASS");
     else             $display("FAIL %0d errors", errors);
     $finish;
