@@ -140,12 +140,31 @@ and the test drives are also gated by the synchronised reset.
 3.3 First reset with the supply still low
 -----------------------------------------
 
-With RST_N released 5 us into a 50 us supply ramp, the first reset ends with
-VDD at 0.23 V and the output common mode 202 mV from VOCM, against 20 mV. The
-next reset, one frame later, reads -3.7 mV, as every other start does, so
-the clamp at every reset recovers the amplifier. The first reset must still
-wait for the supply: a supply-good detector that holds the sequencer in
-reset is being added. Open.
+With RST_N released 5 us into a 50 us supply ramp, the first reset ended
+with VDD at 0.23 V and the output common mode 202 mV from VOCM, against
+20 mV. The next reset, one frame later, read -3.7 mV, as every other start
+did, so the clamp at every reset recovered the amplifier, but the first
+reset must wait for the supply. A supply-good detector (por) now holds the
+sequencer in its reset state through a second reset input, POR_N, until VDD
+passes 0.86 to 1.02 V depending on the corner. The early start's first
+reset then ends with VDD at 1.02 V and reads -2.9 mV at tt.
+
+3.4 Supply-good detector reading good at 0.5 V
+----------------------------------------------
+
+The first detector compared a divider tap of VDD with VOCM. VOCM collapses at
+low supply, so the detector read good at about 0.5 V. The reference is now a
+drop of 0.29 V below VDD, made by a current from the IBIAS mirror in an rppd
+resistor, so that any bias present at low supply reads bad, and a missing
+bias leaves PORN low.
+
+3.5 Supply-good output following VDD
+------------------------------------
+
+At low supply the comparator's output node was pulled low by a bias-only
+sink while its PMOS devices were still off, and PORN followed VDD up. The
+pull-down now runs in series with the bias sink, and a capacitor ties the
+node to VDD so that it follows a fast ramp.
 
 4 Benches
 =========
@@ -205,7 +224,9 @@ the input.
 
 After a reset, d_cosim reports that the VVP simulation has already run and
 leaves the sequencer with no ports. The start-up bench therefore runs its
-four starts in one transient, switching the supply off between them.
+four starts in one transient, switching the supply off between them. The
+detector of 3.3 delays the early start's first reset by about 35 us, so the
+run was lengthened to 430 us to reach the reset one frame later.
 
 4.8 Netlists from the wrong kit
 -------------------------------

@@ -49,10 +49,9 @@ the list of open items.
        opens inside it, so every reset, not only the first, starts from a
        known state.
      - startup bench, row startup (cm_error_mv).
-     - All-high start, 1 us ramp, 50 us ramp with late release, and the
-       first reset with the supply settled: -3.7 mV. Release 5 us into a
-       50 us ramp: 202 mV at the first reset, with VDD at 0.23 V. Unmet,
-       listed; a supply-good detector is being added.
+     - See the results table of the README. Before the supply-good
+       detector, a release 5 us into a 50 us ramp read 202 mV at the first
+       reset, with VDD at 0.23 V.
    * - D3
      - The reset closing on the same clock edge as the carrier shorts
        Cfb * dVcm (17 fC) and leaves the inputs 50 to 70 mV high. A hold
@@ -174,10 +173,11 @@ Each was checked against the circuit as built.
      - serious
      - The clamp closes at the start of every reset. The start-up bench also
        judges the first reset that ends with the supply settled, and reports
-       the worse figure. A supply-good detector that holds the sequencer in
-       reset is being added.
+       the worse figure. A supply-good detector holds the sequencer in reset
+       until VDD passes 0.86 to 1.02 V.
      - startup bench, figures early_mv and settled_mv.
-     - settled_mv -3.7 mV; early_mv 202 mV. Unmet, listed.
+     - At tt early_mv -2.9 mV with the first reset ending at VDD = 1.02 V,
+       settled_mv -3.7 mV (202 mV before the detector).
    * - R3
      - No check covers the drift at the end of a 256-cycle frame. A check
        across 100 MOhm that fails above 5 mV lets 45 pA pass, which moves the
@@ -188,3 +188,47 @@ Each was checked against the circuit as built.
        drift after a frame is not built yet.
      - Project row input_leakage (noise bench, leak_pa).
      - 43 pA with PM high and low alike. Unmet, listed.
+
+3 Changes to the plan
+=====================
+
+The front end as built departs from the plan in four places. Each was worked
+through a concrete case in the same way as the findings above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 44 36
+
+   * - Change
+     - Case worked
+     - Outcome
+   * - Common-mode cancellation: an inverted carrier on two 50 fF cap_cmim
+       in the driver cell
+     - At the bcs capacitor corner the cancellation capacitors are 10 %
+       small against the fixed 50 fF stators, which leaves a common-mode
+       step of 1.32 V * 5 fF / 330 fF, about 20 mV, per PM edge. A mismatch
+       of the two capacitors acts as a delta C with the inverted carrier, of
+       about 0.09 fF sigma at the kit's 1 %/sqrt(um2). The added 50 fF per
+       input raises Ctot, and so the input-referred noise, by about 15 %.
+     - The input range rule of the plan is kept as it was. The offset row is
+       met with the cancellation in place. The noise cost is part of the
+       noise row, which is open.
+   * - Two held cycles per reset, with the clamp on for the first
+     - PM is held high for cycles 0 and 1 of each frame, the reset closes in
+       cycle 0 with the clamp on, the clamp opens at the start of cycle 1 and
+       the reset opens at the start of cycle 2. The demodulator is held for
+       three cycles of 256, and the self-test counts the held PM pulse as one
+       of its sixteen.
+     - Every reset, not only the first after RST_N, starts from inputs at
+       VOCM. The sequencer testbench checks every edge of this pattern.
+   * - CMO and CMI ports on the amplifier
+     - The front end ties them with a wire. Only the stability bench breaks
+       them.
+     - No change to the circuit.
+   * - Supply-good detector (por) and the POR_N input of the sequencer
+     - The detector's rising threshold is 0.86 V at fast_hot and 1.02 V at
+       slow_hot, below the 1.08 V minimum supply, with 35 to 46 mV of
+       hysteresis. A dip below the falling threshold restarts the sequencer
+       with a clamped reset. With IBIAS missing, PORN stays low. It draws
+       about 7 uA.
+     - The start-up row is judged with the detector in place.

@@ -17,7 +17,8 @@ An inverted copy of the carrier cancels the stators' common-mode charge, so
 the amplifier inputs stay at VOCM. A switching demodulator with an RC
 low-pass returns the signal to baseband, 5 fF test capacitors give a
 full-scale self-test, and a SystemVerilog sequencer times the reset, clamp,
-demodulator hold and test pattern. The output is VOP - VON = Vc * dC / Cfb,
+demodulator hold and test pattern. A supply-good detector holds the
+sequencer in its reset state until the supply can run the amplifier. The output is VOP - VON = Vc * dC / Cfb,
 30 mV for a 5 fF step at 1.2 V. The supply is 1.08 to 1.32 V over -20 to
 85 C.
 
@@ -34,6 +35,7 @@ demodulator hold and test pattern. The output is VOP - VON = Vc * dC / Cfb,
          │           │          └─────────┘                └───────────────────┘             │
          │           │ DEM, DEN                                                              │
          │           ├───────────────────────────────────────────────────────────────────────┘
+         │           │◄── POR_N ──── por ◄── IBIAS, VDD
          └───────────┘      IBIAS ──► bias ──► IB, VOCM ──► ota, feedback
 ```
 
@@ -89,7 +91,7 @@ The parts of the project are kept as follows.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: driver, testcap, feedback, ota, bias, demod |
+| `xschem/` | leaf cells: driver, testcap, feedback, ota, bias, demod, por |
 | `spice/afe.spice` | the front end above the leaf cells |
 | `spice/sensor.spice` | bench model of the sensor, fixed and moving |
 | `spice/sequencer.spice` | d_cosim wrapper of the sequencer |
@@ -114,3 +116,4 @@ The front end (`afe`) has the ports below.
 | SP, SN | input | stator connections |
 | OUTP, OUTN | output | charge amplifier outputs, for test |
 | VOP, VON | output | demodulated and filtered differential output |
+| PORN | output | supply good, to the sequencer's POR_N |
