@@ -36,8 +36,8 @@ half period, and the output crept by 260 uV between 100 ns and the end of the
 half period, against a 0.1 % band of 60 uV, so settling took 386 ns. A PMOS
 cascode was placed under the input pair, with its gate taken from a diode on
 the tail node so that the pair keeps its drain-source voltage as the input
-common mode moves, and the NMOS loads were made 2 um long. Settling is now
-77 ns.
+common mode moves, and the NMOS loads were made 2 um long. Settling at tt
+is now 48 ns.
 
 1.3 Common-mode loop with 16 degrees of margin
 ----------------------------------------------
@@ -46,16 +46,16 @@ After that change the common-mode loop crossed at 49 MHz with 16 degrees of
 margin, and the reset configuration had 6 degrees. About 84 um2 of 2 um long
 gate (the CMFB loads and their diode) sat on a diode of 0.25 mS, which put a
 pole near the crossover. The loads and the diode were shortened to 0.8 um at
-the same ratio. The loop now has 68 degrees at tt and at least 51 degrees in
-reset at every corner.
+the same ratio. The loop now has 70 degrees at tt, and the reset
+configuration at least 47 degrees at every corner.
 
 1.4 Reset loop at fast_hot
 --------------------------
 
 The differential reset loop (feedback factor near 1, crossover 150 MHz) had
-43 degrees at fast_hot. The nulling resistor was raised from about 1.4 to
-2.2 kOhm, which moves the zero into the left half plane and adds phase lead
-there. The margin is now 63 degrees.
+43 degrees at fast_hot. The nulling resistor was raised from about
+1.4 kOhm to 2.2 kOhm, which moves the zero into the left half plane and adds
+phase there. The margin is now 60 degrees.
 
 1.5 Output common mode off by 20 mV across corners
 --------------------------------------------------
@@ -74,14 +74,39 @@ and 141 pA at fast_hot, with PM high or low alike. The drift budget allows
 13 pA, about 10 mV over a 256-cycle frame. Leakage grows with gate area, so it
 pulls against 1.1. Open.
 
-1.7 Cascode and pair headroom at the corners
---------------------------------------------
+1.7 Cascode headroom at fast_hot
+--------------------------------
 
-At fast_hot the NMOS cascodes of the first stage have 63 mV across them and
-the loop gain at 100 kHz falls from 43 to 30 dB. At slow_cold the input pair
-sits 13 mV short of saturation at VOCM and 83 mV short at VOCM - 0.23 V,
-because the device that biases the PMOS cascode gate is itself in triode.
-Open.
+At fast_hot the first stage's output FP, set by the gate-source voltage of
+the second-stage device, sat about 60 mV above the cascode source, so the
+NMOS cascodes had 63 mV across them. The loop gain at 100 kHz fell from 43
+to 30 dB, the demodulated step read 94.9 % and settling took 424 ns. The
+second stage now runs denser devices at 78 uA, which lifts FP to 0.32 V at
+fast_hot, and the cascodes run at half their former current density. The
+loop gain at fast_hot is 39 dB and the step reads 96.1 %. Settling at
+fast_hot still takes 355 ns, with the output creeping 236 uV: the reset
+leaves the inputs about 60 mV below VOCM there, the inputs dip a further
+60 mV at the PM edges, and the tail node, at about 0.55 V, leaves too little
+room for the pair, its cascode and the loads. Open.
+
+1.8 Input pair at the bottom of its range
+-----------------------------------------
+
+At slow_cold the input pair sat 13 mV short of saturation at VOCM, because
+the device that sinks the cascode-gate bias was itself in triode. A shorter
+diode for the cascode gate keeps the pair saturated from VOCM - 0.08 V to
+VOCM + 0.03 V. At VOCM - 0.23 V the pair is still 70 mV short of
+saturation. Since the common-mode cancellation keeps the inputs within about
+0.1 V of VOCM, the full range of the plan's rule 3 is not used in operation,
+but it is not held either. Open.
+
+1.9 Trials that were dropped
+----------------------------
+
+Tying the input pair's bulk to VDD raised the tail by 0.1 V at fast_hot but
+added about 70 pA of gate leakage. A larger fixed share of the load current
+let the stability bench's reset operating point settle in the all-high
+state. Narrower second-stage devices cost CMFB margin. Each was undone.
 
 2 Feedback, driver and demodulator
 ==================================

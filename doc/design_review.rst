@@ -35,10 +35,14 @@ the list of open items.
      - A noiseless 100 MOhm across each reset switch in the noise and
        stability benches.
      - noise and stability benches print cm_offset_mv and dm_offset_mv after
-       the operating point and fail above 5 mV. The comparison with a
-       transient one cycle after a reset at slow_cold and fast_hot is not run
-       yet.
-     - Met at tt: 0.48 mV and below 0.001 mV.
+       the operating point and fail above 5 mV. The settle bench prints the
+       input common mode 0.4 us after the reset opens (cm_high), for the
+       comparison with a transient.
+     - Operating point within 4.6 mV of VOCM at every corner, differential
+       below 0.001 mV. The transient sits 27 mV (slow_cold) to 61 mV
+       (fast_hot) below VOCM, from the reset switch injection, which the
+       operating point leaves out. Noise and margins at that point are not
+       run yet; listed.
    * - D2
      - With the reset closed, the state with SP, SN, OUTP and OUTN at VDD is
        stable (PMOS pair off). A supply ramp with the reset closed, or a
@@ -98,8 +102,9 @@ the list of open items.
      - settle bench prints settle_ns and creep_uv (output change from 100 ns
        to the end of the half period). The stability bench prints the loop
        gain at 100 kHz (pm_signal_dc_db).
-     - 76.5 ns at tt (386 ns with the first amplifier). Corner figures in
-       the results table of the README.
+     - 48 ns at tt with 48 uV of creep (386 ns with the first amplifier),
+       43 to 49 ns at the slow corners, 355 ns at fast_hot with 236 uV of
+       creep. Loop gain at 100 kHz 39 to 45 dB. fast_hot unmet, listed.
    * - D7
      - 25 kOhm per side in the low-pass adds 33 nV/rtHz at baseband, 6.7
        zF/rtHz referred to the input, which the 1 MHz noise row cannot see.

@@ -130,11 +130,11 @@ T {15 x IB, 78 uA, gm of MN8 against the demodulator load} 460 1095 0 0 0.2 0.2 
 C {sg13g2_pr/rppd.sym} 1040 1040 0 0 {name=RZP w=1u l=8.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1010 0 1 {name=l73 lab=FP}
 C {lab_pin.sym} 1040 1070 0 1 {name=l74 lab=ZP}
-T {2.25 kOhm, LHP zero for reset-loop phase lead} 980 1095 0 0 0.2 0.2 {}
+T {2.25 kOhm, LHP zero for reset-loop phase margin} 980 1095 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 1040 0 0 {name=RZN w=1u l=8.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1010 0 1 {name=l75 lab=FN}
 C {lab_pin.sym} 1560 1070 0 1 {name=l76 lab=ZN}
-T {2.25 kOhm, LHP zero for reset-loop phase lead} 1500 1095 0 0 0.2 0.2 {}
+T {2.25 kOhm, LHP zero for reset-loop phase margin} 1500 1095 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CCP model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 1 {name=l77 lab=OUTP}
 C {lab_pin.sym} 0 1330 0 1 {name=l78 lab=ZP}

@@ -41,13 +41,44 @@ sequencer in its reset state until the supply can run the amplifier. The output 
 
 ## 1 Results
 
-The table below is the `spec/table.md` of the sign-off run named under it,
-copied unchanged. Every figure comes from the schematic: no block is drawn
-yet, and each leaf cell is simulated from its xschem netlist with junction
-areas and estimated wire loads. Rows not met are listed, with their reason,
-in `signoff/pending`.
+The table below is the `spec/table.md` that the sign-off run named under it
+wrote in `build/signoff/asaph_sense`, copied unchanged. Every figure comes
+from the schematic: no block is drawn yet, and each leaf cell is simulated
+from its xschem netlist with junction areas and estimated wire loads. Rows
+not met are listed, with their reason, in `signoff/pending`.
 
-RESULTS-TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| input-referred noise at 1 MHz, estimated from .noise | at most 5 | 10.475 | zF/rtHz | slow_hot | 7.8345 | 10.475 | missed on the schematic |
+| demodulated output for a 5 fF delta C, as a share of Vc * delta C / Cfb | at least 95, at most 105 | 96.08 | % | fast_hot | 96.08 | 99.789 | met on the schematic |
+| self-test step as a share of Vc * Ctest / Cfb | at least 95, at most 105 | 98.229 | % | slow_hot | 98.229 | 98.507 | met on the schematic |
+| input-referred offset under mismatch, no trim | at least -0.5, at most 0.5 | -0.44429 | fF | tt, 3sigma of 12 samples | -0.44429 | 0.38209 | met on the schematic |
+| 50 kHz tone at the demodulator output before the low-pass, for 10 mV at 1.05 MHz on VDD, delta C = 0 | at most 100 | 22.051 | uV | tt, 3sigma of 12 samples | -10.37 | 22.051 | met on the schematic |
+| phase margin of the signal loop with sensor and feedback load | at least 55 | 95.676 | deg | fast_hot | 95.676 | 109.89 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 55 | 58.888 | deg | fast_hot | 58.888 | 77.888 | met on the schematic |
+| phase margin with the reset switches closed (feedback factor near 1), differential and common mode, the lower of the two | at least 45 | 47.115 | deg | fast_hot | 47.115 | 56.573 | met on the schematic |
+| output common mode from VOCM at the end of the first reset, worst of slow and fast supply ramps and an all-high start | at most 20 | 11.529 | mV | fast_hot | 0.10563 | 11.529 | met on the schematic |
+| average supply current in operation, bias current included | at most 0.5 | 0.45291 | mA | tt | 0.45291 | 0.45291 | met on the schematic |
+| charge amplifier settles to 0.1 % after a carrier edge | at most 100 | 355.07 | ns | fast_hot | 42.737 | 355.07 | missed on the schematic |
+| whole chain with the sequencer acting, typical corner: 5 fF step as a share of Vc * delta C / Cfb | at least 95, at most 105 | 98.383 | % | tt | 98.383 | 98.383 | met on the schematic |
+| whole chain with the sequencer acting: 5 fF step as a share of Vc * delta C / Cfb | at least 95, at most 105 | 96.225 | % | fast_hot | 96.225 | 99.761 | met on the schematic |
+| model against transistors on the 5 fF step, model parameters from block runs at the same corner | at most 3 |  | % |  |  |  | not measured |
+| worked noise budget against the .noise estimate | at most 10 |  | % |  |  |  | not measured |
+| self-checking testbench of the sequencer around the model | at most 0 |  |  |  |  |  | not measured |
+| unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| input-referred noise at the sensor's Brownian floor | at most 3.5 | 10.475 | zF/rtHz | slow_hot | 7.8345 | 10.475 | missed on the schematic (stretch) |
+| 10 mV at 1.05 MHz on VDD against the 50 kHz tone at the demodulator output | at least 55 | 45.674 | dB | tt, 3sigma of 12 samples | 45.674 | 89.454 | missed on the schematic (stretch) |
+| net leakage into each input node, PM held high and held low | at most 13 | 144.52 | pA | fast_hot | 13.485 | 144.52 | missed on the schematic |
+
+Run: `signoff run signoff/asaph_sense.toml` on commit 77db41b, 2026-12-22,
+at the corners tt, slow_cold, slow_hot and fast_hot, with 12 mismatch samples
+at tt for the offset and supply-ripple rows. Noise is an estimate from
+.noise, since ngspice has no periodic noise analysis.
 
 ## 2 Use
 
