@@ -8,9 +8,14 @@ asaph-sense design notes
 ========================
 
 Each note below is a failure met while the first-cut front end was built,
-with its cause and the fix taken. Figures are from the schematic at tt unless
-a corner is named. Notes marked open have no fix yet and stand in the list of
-open items.
+with its cause and the fix taken. Every figure is from the schematic, at tt
+unless a corner is named. Most come from the project's own benches, run with
+``signoff sim`` on the state of the design at that change. The single-device
+noise of 1.1, the input range of 1.8, the switch and mirror figures of 2.2 to
+2.4 and the detector figures of 3.4 and 3.5 come from single-cell decks that
+were not kept in the project. The figures of the design as it stands are
+those of the sign-off run named in the README. Notes marked open have no fix
+yet and stand in the list of open items.
 
 1 Amplifier
 ===========

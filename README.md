@@ -98,7 +98,8 @@ source, runs `make test` and prints the open items.
 ## 3 Tools
 
 The project needs the tools below. Where the machine lacks one, `.ci/run`
-installs Debian's package of it.
+installs Debian's package of it. Those packages are older than the versions
+named here and have not been run with the project.
 
 | Tool | Used for |
 |---|---|
