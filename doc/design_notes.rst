@@ -113,6 +113,21 @@ added about 70 pA of gate leakage. A larger fixed share of the load current
 let the stability bench's reset operating point settle in the all-high
 state. Narrower second-stage devices cost CMFB margin. Each was undone.
 
+1.10 Outputs stuck at 0 V
+-------------------------
+
+With the cascoded first stage, the CMFB-driven loads could not sink the
+input pair's current, and both outputs sat at 0 V. The CMFB loads were made
+wider and the fixed loads smaller.
+
+1.11 Cascode noise
+------------------
+
+The first PMOS cascode under the input pair added about 15 nV/rtHz at the
+output, because the pair was left with only 77 mV between drain and source.
+A longer, narrower diode for the cascode gate and a cascode with its bulk on
+its own source gave the pair its headroom back.
+
 2 Feedback, driver and demodulator
 ==================================
 
