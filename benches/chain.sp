@@ -7,7 +7,8 @@ asaph-sense whole-chain bench
 * frame's reset comes from the sequencer itself. delta C is held at 0, then
 * stepped to 5 fF at 22 us. Each level is the filtered output averaged over
 * two whole periods once the low-pass has settled, and the step between them
-* is judged against the corner's own Vc * delta C / Cfb.
+* is judged against the corner's own Vc * delta C / Cfb. The first reset must
+* open by 12 us, eight low-pass time constants before the first level.
 
 .include spice/afe.spice
 .include spice/sensor.spice
@@ -46,7 +47,9 @@ set num_threads=1
 save v(PM) v(VOP) v(VON) v(RST) v(CLP) v(DEN) i(VFON)
 tran 0.5n 34u 0 2n
 let vout = v(VOP) - v(VON)
-meas tran release when v(RST)=0.6 fall=1
+meas tran release when v(RST)=0.6 fall=1 from=6u to=12u
+meas tran reset_late max v(RST) from=12u to=34u
+meas tran held_min min v(DEN) from=20u to=34u
 meas tran level_0 avg vout from=20u to=22u
 meas tran level_5 avg vout from=32u to=34u
 meas tran pm_high avg v(PM) from=30.6u to=30.9u
@@ -61,6 +64,14 @@ let release_us = release * 1e6
 let cfb_ff = cfb * 1e15
 let vc_mv = vc * 1000
 print release_us vc_mv cfb_ff ideal_mv step_mv step_pct
+
+* the levels need the first reset open 8 us ahead, with no reset or hold after it
+if reset_late > 0.6
+  echo "Error: a reset falls inside the level windows"
+end
+if held_min < 0.6
+  echo "Error: the demodulator is held inside the level windows"
+end
 .endc
 
 .end

@@ -19,11 +19,15 @@ asaph-sense start-up bench
 *                                                                settled
 *
 * The figure is the output common mode against VOCM as each of those resets
-* opens, the worst of the five.
+* opens, the worst of the five. Each reset is looked for in its own start's
+* window, so a missing reset fails the run and no start is read from
+* another's reset.
 
 .include spice/afe.spice
 .include spice/sensor.spice
 .include spice/sequencer.spice
+* reltol 1e-3 keeps the 430 us run near five minutes. A rerun at tt with
+* 1e-4 moved cm_error_mv from 4.82 to 4.86 mV and took 7.2 minutes.
 .options num_threads=1 method=gear reltol=1e-3
 
 * supply with four starts, and reference
@@ -60,17 +64,17 @@ tran 2n 430u 0 5n
 let cm = (v(OUTP) + v(OUTN)) / 2 - v(xafe.xcore.vocm)
 
 * each reset as it opens
-meas tran high_end when v(RST)=0.6 fall=1
-meas tran high_cm find cm when v(RST)=0.6 fall=1
-meas tran fast_end when v(RST)=0.6 fall=2
-meas tran fast_cm find cm when v(RST)=0.6 fall=2
-meas tran late_end when v(RST)=0.6 fall=3
-meas tran late_cm find cm when v(RST)=0.6 fall=3
-meas tran early_end when v(RST)=0.6 fall=4
-meas tran early_supply find v(VDD) when v(RST)=0.6 fall=4
-meas tran early_cm find cm when v(RST)=0.6 fall=4
-meas tran settled_end when v(RST)=0.6 fall=5
-meas tran settled_cm find cm when v(RST)=0.6 fall=5
+meas tran high_end when v(RST)=0.6 fall=1 from=0 to=15u
+meas tran high_cm find cm when v(RST)=0.6 fall=1 from=0 to=15u
+meas tran fast_end when v(RST)=0.6 fall=1 from=20u to=35u
+meas tran fast_cm find cm when v(RST)=0.6 fall=1 from=20u to=35u
+meas tran late_end when v(RST)=0.6 fall=1 from=40u to=105u
+meas tran late_cm find cm when v(RST)=0.6 fall=1 from=40u to=105u
+meas tran early_end when v(RST)=0.6 fall=1 from=110u to=200u
+meas tran early_supply find v(VDD) when v(RST)=0.6 fall=1 from=110u to=200u
+meas tran early_cm find cm when v(RST)=0.6 fall=1 from=110u to=200u
+meas tran settled_end when v(RST)=0.6 fall=1 from=370u to=430u
+meas tran settled_cm find cm when v(RST)=0.6 fall=1 from=370u to=430u
 let high_mv = 1000 * high_cm
 let fast_mv = 1000 * fast_cm
 let late_mv = 1000 * late_cm

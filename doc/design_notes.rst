@@ -280,3 +280,28 @@ With PDK set to another kit in the environment, xschem loaded that kit's
 settings and wrote every device as missing, while the netlist still held its
 .subckt line. The Makefile sets the kit itself and refuses a netlist with a
 missing device.
+
+4.9 Plot names in the noise bench
+---------------------------------
+
+After the second operating point, for the leakage with PM low, ngspice
+numbered the later .ac and .noise plots differently, and the bench's fixed
+plot names found nothing. The bench now keeps each plot's name as the plot
+is made.
+
+4.10 Probe node not saved
+-------------------------
+
+The self-test bench measured its Ctest probe on a node missing from its save
+list, so the measure failed. The node was added to the list.
+
+4.11 Starts read from the wrong reset
+-------------------------------------
+
+The start-up bench first took the n-th falling edge of RST as the n-th
+start's reset, so a missing or added reset would have moved every later
+figure onto another start. Each start's reset is now looked for in that
+start's own window. The chain bench likewise fails when its first reset
+opens after 12 us, or when a reset or a demodulator hold falls inside its
+level windows.
+
