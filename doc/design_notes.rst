@@ -175,7 +175,7 @@ low until the first clock edge. The wrapper passes RST_N high for its first
 nanosecond, so the logic sees the edge at once.
 
 3.2 Output hazards at reset assertion
------------------------------------
+-------------------------------------
 
 RST gated by the hold register raced the hold setting against the arming
 register clearing, and the test drives could pulse while CAR rose and an
@@ -296,7 +296,7 @@ The self-test bench measured its Ctest probe on a node missing from its save
 list, so the measure failed. The node was added to the list.
 
 4.11 Start-up resets counted by order
------------------------------------
+-------------------------------------
 
 The start-up bench first took the n-th falling edge of RST as the n-th
 start's reset, so a missing or added reset would have moved every later
