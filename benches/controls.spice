@@ -18,7 +18,7 @@ VCAR  car0  VSS  pulse({vdd} 0 {2.5u + delay} 1n 1n 0.499u 1u)
 VDEM  dem0  VSS  pulse({vdd} 0 {2.5u + delay} 1n 1n 0.499u 1u)
 
 * reset, clamp, demodulator enable
-VRST  rst0  VSS  pwl(0 0 0.5u 0 0.501u {vdd} 2u {vdd} 2.001u 0)
+VRST  rst0  VSS  pwl(0 0 1.5u 0 1.501u {vdd} 2u {vdd} 2.001u 0)
 VCLP  clp0  VSS  pwl(0 {vdd} 1u {vdd} 1.001u 0)
 VDEN  den0  VSS  pwl(0 0 3u 0 3.001u {vdd})
 

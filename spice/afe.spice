@@ -14,11 +14,11 @@
 .subckt afe_core VDD VSS IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN
 +                OTAP OTAN OUTP OUTN CMO CMI VOP VON PORN
 
-xbias    IBIAS IB VOCM VDD VSS                   bias
+xbias    IBIAS IB VOCM VCL VDD VSS               bias
 xdriver  CAR PM SP SN VDD VSS                    driver
 xtest    TDP TDN SP SN VDD VSS                   testcap
 xota     SP SN OTAP OTAN VOCM IB CMO CMI VDD VSS ota
-xfb      SP SN OUTP OUTN RST CLP VOCM VDD VSS    feedback
+xfb      SP SN OUTP OUTN RST CLP VCL VDD VSS     feedback
 xdemod   OUTP OUTN DEM DEN VOP VON VDD VSS       demod
 xpor     IBIAS PORN VDD VSS                      por
 
