@@ -145,7 +145,7 @@ N 1520 -60 1520 -30 {lab=OUTP}
 N 1380 -60 1380 30 {lab=OUTP}
 C {sg13g2_pr/cap_cmim.sym} 1380 60 2 0 {name=XC2 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
 T {100 fF Cfb,
-identical to XC1} 1400 40 0 0 0.2 0.2 {}
+identical to XC1} 1260 100 0 0 0.2 0.2 {}
 N 1380 90 1380 220 {lab=SN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=XM12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l33 lab=RSTG}
