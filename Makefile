@@ -17,7 +17,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists rtl logic-check bench chain signoff test clean
+.PHONY: all netlists rtl logic-check bench chain signoff crossings test clean
 
 all: netlists rtl
 
@@ -70,6 +70,16 @@ signoff: all
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# outside the sign-off run. The summary is kept in build/crossings.log.
+CROSS_CONFIG  := signoff/crossings/asaph_sense_crossings.toml
+CROSS_CORNERS := slow_cold,fast_hot_low,slow_cold_fast_rc,fast_hot_slow_rc
+CROSS_BENCHES := stability noise settle demod selftest supply startup
+
+crossings: all
+	signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
+	  --out build/crossings 2>&1 | tee build/crossings.log
 
 # ----------------------------------------------------------------------------
 # Tests
