@@ -10,7 +10,8 @@ asaph-sense noise bench
 * referred to the input through the corner's own Cfb and Vc. .noise sees no
 * clocked behaviour, so the figure is an estimate. The current in each
 * 100 MOhm resistor is the net leakage into that input node, read with PM
-* held high and again with PM held low.
+* held high and again with PM held low. The input pair's share of the
+* output noise power is printed beside the figure.
 
 .include spice/afe.spice
 .include spice/sensor.spice
@@ -98,10 +99,15 @@ let cfb_ff = cfb * 1e15
 set ac_plot = $curplot
 print cfb_ff
 
-noise v(OUTP, OUTN) VREF lin 1 1meg 1meg
+* The trailing 1 keeps every device's contribution in the noise plot.
+noise v(OUTP, OUTN) VREF lin 1 1meg 1meg 1
 let out_nv = onoise_spectrum * 1e9
 let in_zf = onoise_spectrum * {$ac_plot}.cfb / {$op_plot}.vc * 1e21
-print out_nv in_zf
+
+* input pair's share of the output noise power
+let pair_power = onoise_n.xafe.xota.xmp1.nsg13_lv_pmos^2 + onoise_n.xafe.xota.xmp2.nsg13_lv_pmos^2
+let pair_pct = 100 * pair_power / onoise_spectrum^2
+print out_nv in_zf pair_pct
 .endc
 
 .end

@@ -10,7 +10,16 @@ asaph-sense stability bench
 * common-mode loop closes inside the amplifier, so it is broken between the
 * common-mode feedback amplifier's output CMO and the load gates CMI. Each
 * loop takes two runs, one driving the probe voltage and one the probe
-* current.
+* current. A differential loop whose phase at 10 Hz is not near 0 deg is
+* reported as an error rather than given a margin, so an inverted loop
+* cannot pass.
+*
+* With the CMFB held open at CMI, the output common mode returns to the
+* inputs (100 MOhm and Cfb) and moves the tail current, which drives FP and
+* FN in common mode with a gain well above 1. The common-mode return ratio
+* therefore starts near -180 deg, and 180 deg plus the crossover phase is
+* still its margin. A reversed CMFB cannot pass either way, because it rails
+* the output common mode and fails the operating-point check above.
 
 .include spice/afe.spice
 .include spice/sensor.spice
@@ -71,20 +80,32 @@ if abs(dm_offset_mv) > 5
   echo "Error: operating point: V(OUTP) - V(OUTN) is $&dm_offset_mv mV, above 5 mV"
 end
 
+* first-stage saturation margin, Vds - vdss
+let sat_margin_mv = 1e3
+foreach device xmp0 xmp1 xmp2 xmp3 xmp4
+  let margin = 1000 * (@n.xafe.xota.{$device}.nsg13_lv_pmos[vds] - @n.xafe.xota.{$device}.nsg13_lv_pmos[vdss])
+  let sat_margin_mv = (sat_margin_mv + margin - abs(sat_margin_mv - margin)) / 2
+end
+foreach device xmn1 xmn2 xmn3 xmn4 xmn5 xmn6
+  let margin = 1000 * (@n.xafe.xota.{$device}.nsg13_lv_nmos[vds] - @n.xafe.xota.{$device}.nsg13_lv_nmos[vdss])
+  let sat_margin_mv = (sat_margin_mv + margin - abs(sat_margin_mv - margin)) / 2
+end
+print sat_margin_mv
+
 * amplify, differential
 alter @vtp[acmag] = 1
 alter @vtn[acmag] = 1
 alter @vtn[acphase] = 180
 alter @itp[acmag] = 0
 alter @itn[acmag] = 0
-ac dec 40 100k 10g
+ac dec 40 10 10g
 set voltage_run = $curplot
 alter @vtp[acmag] = 0
 alter @vtn[acmag] = 0
 alter @itp[acmag] = 1
 alter @itn[acmag] = 1
 alter @itn[acphase] = 180
-ac dec 40 100k 10g
+ac dec 40 10 10g
 let v1 = ({$voltage_run}.v(otap) - {$voltage_run}.v(otan)) / 2
 let i1 = ({$voltage_run}.i(vtp) - {$voltage_run}.i(vtn)) / 2
 let v2 = (v(otap) - v(otan)) / 2
@@ -94,21 +115,34 @@ alter @itn[acmag] = 0
 let t = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 let t_db = db(t)
 let t_deg = 180 / pi * cph(t)
+let pm_signal_lf_deg = t_deg[0]
+let fc = -1
+let phase = -1e3
 meas ac fc when t_db=0 fall=1
 meas ac phase find t_deg when t_db=0 fall=1
 let pm_signal_deg = 180 + phase
 let pm_signal_fc_mhz = fc / 1e6
 let pm_signal_dc_db = t_db[0]
-print pm_signal_deg pm_signal_fc_mhz pm_signal_dc_db
+if abs(pm_signal_lf_deg) > 30
+  echo "Error: signal loop phase at 10 Hz is $&pm_signal_lf_deg deg, not near 0"
+  let pm_signal_deg = -1e3
+else
+  if (fc < 0) | (phase < -900)
+    echo "Error: signal loop gain never crosses 0 dB"
+    let pm_signal_deg = -1e3
+  else
+    print pm_signal_deg pm_signal_fc_mhz pm_signal_dc_db pm_signal_lf_deg
+  end
+end
 set pm_signal_plot = $curplot
 
 * amplify, common mode
 alter @vtc[acmag] = 1
-ac dec 40 100k 10g
+ac dec 40 10 10g
 set voltage_run = $curplot
 alter @vtc[acmag] = 0
 alter @itc[acmag] = 1
-ac dec 40 100k 10g
+ac dec 40 10 10g
 let v1 = {$voltage_run}.v(cmo)
 let i1 = {$voltage_run}.i(vtc)
 let v2 = v(cmo)
@@ -117,16 +151,51 @@ alter @itc[acmag] = 0
 let t = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 let t_db = db(t)
 let t_deg = 180 / pi * cph(t)
+if t_deg[0] > 90
+  let t_deg = t_deg - 360
+end
+let pm_cmfb_lf_deg = t_deg[0]
+let fc = -1
+let phase = -1e3
 meas ac fc when t_db=0 fall=1
 meas ac phase find t_deg when t_db=0 fall=1
 let pm_cmfb_deg = 180 + phase
 let pm_cmfb_fc_mhz = fc / 1e6
 let pm_cmfb_dc_db = t_db[0]
-print pm_cmfb_deg pm_cmfb_fc_mhz pm_cmfb_dc_db
+if (abs(pm_cmfb_lf_deg) > 30) & (abs(pm_cmfb_lf_deg + 180) > 30)
+  echo "Error: common-mode loop phase at 10 Hz is $&pm_cmfb_lf_deg deg, neither near 0 nor near -180"
+  let pm_cmfb_deg = -1e3
+else
+  if (fc < 0) | (phase < -900)
+    echo "Error: common-mode loop gain never crosses 0 dB"
+    let pm_cmfb_deg = -1e3
+  else
+    print pm_cmfb_deg pm_cmfb_fc_mhz pm_cmfb_dc_db pm_cmfb_lf_deg
+  end
+end
 set pm_cmfb_plot = $curplot
 
 * reset closed
 alter vrst dc = $supply
+op
+let reset_cm_offset_mv = 1000 * (v(SP) - v(xafe.vocm))
+let reset_dm_offset_mv = 1000 * (v(OUTP) - v(OUTN))
+let sat_margin_reset_mv = 1e3
+foreach device xmp0 xmp1 xmp2 xmp3 xmp4
+  let margin = 1000 * (@n.xafe.xota.{$device}.nsg13_lv_pmos[vds] - @n.xafe.xota.{$device}.nsg13_lv_pmos[vdss])
+  let sat_margin_reset_mv = (sat_margin_reset_mv + margin - abs(sat_margin_reset_mv - margin)) / 2
+end
+foreach device xmn1 xmn2 xmn3 xmn4 xmn5 xmn6
+  let margin = 1000 * (@n.xafe.xota.{$device}.nsg13_lv_nmos[vds] - @n.xafe.xota.{$device}.nsg13_lv_nmos[vdss])
+  let sat_margin_reset_mv = (sat_margin_reset_mv + margin - abs(sat_margin_reset_mv - margin)) / 2
+end
+print reset_cm_offset_mv reset_dm_offset_mv sat_margin_reset_mv
+if abs(reset_cm_offset_mv) > 5
+  echo "Error: reset operating point: V(SP) - VOCM is $&reset_cm_offset_mv mV, above 5 mV"
+end
+if abs(reset_dm_offset_mv) > 5
+  echo "Error: reset operating point: V(OUTP) - V(OUTN) is $&reset_dm_offset_mv mV, above 5 mV"
+end
 
 * reset, differential
 alter @vtp[acmag] = 1
@@ -134,14 +203,14 @@ alter @vtn[acmag] = 1
 alter @vtn[acphase] = 180
 alter @itp[acmag] = 0
 alter @itn[acmag] = 0
-ac dec 40 100k 10g
+ac dec 40 10 10g
 set voltage_run = $curplot
 alter @vtp[acmag] = 0
 alter @vtn[acmag] = 0
 alter @itp[acmag] = 1
 alter @itn[acmag] = 1
 alter @itn[acphase] = 180
-ac dec 40 100k 10g
+ac dec 40 10 10g
 let v1 = ({$voltage_run}.v(otap) - {$voltage_run}.v(otan)) / 2
 let i1 = ({$voltage_run}.i(vtp) - {$voltage_run}.i(vtn)) / 2
 let v2 = (v(otap) - v(otan)) / 2
@@ -151,21 +220,34 @@ alter @itn[acmag] = 0
 let t = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 let t_db = db(t)
 let t_deg = 180 / pi * cph(t)
+let pm_reset_dm_lf_deg = t_deg[0]
+let fc = -1
+let phase = -1e3
 meas ac fc when t_db=0 fall=1
 meas ac phase find t_deg when t_db=0 fall=1
 let pm_reset_dm_deg = 180 + phase
 let pm_reset_dm_fc_mhz = fc / 1e6
 let pm_reset_dm_dc_db = t_db[0]
-print pm_reset_dm_deg pm_reset_dm_fc_mhz pm_reset_dm_dc_db
+if abs(pm_reset_dm_lf_deg) > 30
+  echo "Error: reset differential loop phase at 10 Hz is $&pm_reset_dm_lf_deg deg, not near 0"
+  let pm_reset_dm_deg = -1e3
+else
+  if (fc < 0) | (phase < -900)
+    echo "Error: reset differential loop gain never crosses 0 dB"
+    let pm_reset_dm_deg = -1e3
+  else
+    print pm_reset_dm_deg pm_reset_dm_fc_mhz pm_reset_dm_dc_db pm_reset_dm_lf_deg
+  end
+end
 set pm_reset_dm_plot = $curplot
 
 * reset, common mode
 alter @vtc[acmag] = 1
-ac dec 40 100k 10g
+ac dec 40 10 10g
 set voltage_run = $curplot
 alter @vtc[acmag] = 0
 alter @itc[acmag] = 1
-ac dec 40 100k 10g
+ac dec 40 10 10g
 let v1 = {$voltage_run}.v(cmo)
 let i1 = {$voltage_run}.i(vtc)
 let v2 = v(cmo)
@@ -174,18 +256,36 @@ alter @itc[acmag] = 0
 let t = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 let t_db = db(t)
 let t_deg = 180 / pi * cph(t)
+if t_deg[0] > 90
+  let t_deg = t_deg - 360
+end
+let pm_reset_cm_lf_deg = t_deg[0]
+let fc = -1
+let phase = -1e3
 meas ac fc when t_db=0 fall=1
 meas ac phase find t_deg when t_db=0 fall=1
 let pm_reset_cm_deg = 180 + phase
 let pm_reset_cm_fc_mhz = fc / 1e6
 let pm_reset_cm_dc_db = t_db[0]
-print pm_reset_cm_deg pm_reset_cm_fc_mhz pm_reset_cm_dc_db
+if (abs(pm_reset_cm_lf_deg) > 30) & (abs(pm_reset_cm_lf_deg + 180) > 30)
+  echo "Error: reset common-mode loop phase at 10 Hz is $&pm_reset_cm_lf_deg deg, neither near 0 nor near -180"
+  let pm_reset_cm_deg = -1e3
+else
+  if (fc < 0) | (phase < -900)
+    echo "Error: reset common-mode loop gain never crosses 0 dB"
+    let pm_reset_cm_deg = -1e3
+  else
+    print pm_reset_cm_deg pm_reset_cm_fc_mhz pm_reset_cm_dc_db pm_reset_cm_lf_deg
+  end
+end
 set pm_reset_cm_plot = $curplot
 
 * lower of the two reset loops
 let pm_reset_dm = {$pm_reset_dm_plot}.pm_reset_dm_deg
 let pm_reset_deg = (pm_reset_dm + pm_reset_cm_deg - abs(pm_reset_dm - pm_reset_cm_deg)) / 2
-print pm_reset_deg
+if pm_reset_deg > -900
+  print pm_reset_deg
+end
 .endc
 
 .end
