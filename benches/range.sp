@@ -62,8 +62,8 @@ let failed = 0
 let vcm_in = (v(SP) + v(SN)) / 2 - v(VOCM)
 let cm_pm_high = -1e3
 let cm_pm_low = -1e3
-meas tran cm_pm_high find vcm_in at=2.4u
-meas tran cm_pm_low find vcm_in at=5.45u
+meas tran cm_pm_high find vcm_in at=5.45u
+meas tran cm_pm_low find vcm_in at=5.95u
 if (cm_pm_high < -100) | (cm_pm_low < -100)
   echo "Error: input common mode not measured"
   let failed = 1
