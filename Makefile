@@ -41,16 +41,27 @@ build:
 # Sequencer for d_cosim
 # ----------------------------------------------------------------------------
 
-rtl: build/sequencer.vvp
+rtl: build/sequencer.vvp build/sequencer_preset.vvp
 
 build/sequencer.vvp: rtl/sequencer.sv | build
 	iverilog -g2012 -o $@ $<
 
-# self-checking cycle testbench; it prints PASS or FAIL with a count
+# sequencer powering up in cycle 1 of a frame, for the start-up bench
+build/sequencer_preset.vvp: tb/sequencer_preset.sv rtl/sequencer.sv | build
+	iverilog -g2012 -s sequencer_preset -o $@ $^
+
+# self-checking cycle testbench at the design's frame length and at
+# OTHER_FRAME; each run prints PASS or FAIL with a count
+OTHER_FRAME := 32
+
 logic-check: rtl/sequencer.sv tb/sequencer_tb.sv | build
 	iverilog -g2012 -o build/sequencer_tb.vvp tb/sequencer_tb.sv rtl/sequencer.sv
+	iverilog -g2012 -DOTHER_FRAME=$(OTHER_FRAME) -o build/sequencer_tb_other.vvp \
+	  tb/sequencer_tb.sv rtl/sequencer.sv
 	vvp -n build/sequencer_tb.vvp | tee build/sequencer_tb.log
+	vvp -n build/sequencer_tb_other.vvp | tee build/sequencer_tb_other.log
 	@grep -qx PASS build/sequencer_tb.log
+	@grep -qx PASS build/sequencer_tb_other.log
 
 # ----------------------------------------------------------------------------
 # Benches and sign-off

@@ -5,10 +5,19 @@ asaph-sense whole-chain bench
 *
 * The supply ramps up in 5 us and RST_N is released at 6 us, so the first
 * frame's reset comes from the sequencer itself. delta C is held at 0, then
-* stepped to 5 fF at 22 us. Each level is the filtered output averaged over
-* two whole periods once the low-pass has settled, and the step between them
-* is judged against the corner's own Vc * delta C / Cfb. The first reset must
-* open by 12 us, eight low-pass time constants before the first level.
+* stepped to 5 fF while the second frame's reset is closed. Each level is the
+* filtered output averaged over the demodulating part of one whole frame,
+* from the end of its demodulator hold to the start of the next reset, so
+* the frame's last cycles are in. The first frame gives the 0 fF level, and
+* the third the 5 fF level. The third frame follows a whole frame at 5 fF, so
+* its reset leaves the amplifier output where the second frame's did and the
+* low-pass resumes from its own ripple. The step between the levels is
+* judged against the corner's own Vc * delta C / Cfb.
+*
+* The inputs float from the opening of a reset to the closing of the next
+* clamp. Their common mode is read with PM low 600 ns after the reset opens
+* and 20 ns before the clamp closes, and the difference is scaled to the
+* whole floating time, which gives the drift of one frame.
 
 .include spice/afe.spice
 .include spice/sensor.spice
@@ -29,10 +38,10 @@ RRSTN  rstn0  RST_N  1k
 RTEST  test0  TEST   1k
 
 * sequencer, front end and sensor
-xseq   CLK RST_N PORN TEST CAR RST CLP TDP TDN DEM DEN sequencer
+xseq   CLK RST_N PORN TEST CAR RST CLP TDP TDN DEM DEN VDD 0 sequencer
 xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN VOP VON PORN afe
 xsen   PM SP SN DC 0 sensor_moving brownian=0
-VDC    DC     0      pwl(0 0 22u 0 22.5u 5)
+VDC    DC     0      pwl(0 0 33.7u 0 33.9u 5)
 
 * Cfb probe: 100 mV step on one plate, charge into the other
 xcfb   FSP FSN FOP FON 0 0 FVOCM VDD 0 feedback
@@ -44,34 +53,142 @@ VFOCM  FVOCM  0      0.35
 
 .control
 set num_threads=1
-save v(PM) v(VOP) v(VON) v(RST) v(CLP) v(DEN) i(VFON)
-tran 0.5n 34u 0 2n
+save v(PM) v(VOP) v(VON) v(SP) v(SN) v(RST) v(CLP) v(DEN) i(VFON)
+tran 0.5n 82u 0 2n
 let vout = v(VOP) - v(VON)
-meas tran release when v(RST)=0.6 fall=1 from=6u to=12u
-meas tran reset_late max v(RST) from=12u to=34u
-meas tran held_min min v(DEN) from=20u to=34u
-meas tran level_0 avg vout from=20u to=22u
-meas tran level_5 avg vout from=32u to=34u
+let cm = (v(SP) + v(SN)) / 2
+
+* ----------------------------------------------------------------------------
+* Frames
+* ----------------------------------------------------------------------------
+
+* resets
+let release_1 = -1
+let release_2 = -1
+let release_3 = -1
+let close_2 = -1
+let close_3 = -1
+let close_4 = -1
+meas tran release_1 when v(RST)=0.5 fall=1 from=6u
+meas tran release_2 when v(RST)=0.5 fall=2 from=6u
+meas tran release_3 when v(RST)=0.5 fall=3 from=6u
+meas tran close_2 when v(RST)=0.5 rise=2 from=6u
+meas tran close_3 when v(RST)=0.5 rise=3 from=6u
+meas tran close_4 when v(RST)=0.5 rise=4 from=6u
+if release_1 < 0 or release_2 < 0 or release_3 < 0 or close_2 < 0 or close_3 < 0 or close_4 < 0
+  echo "Error: fewer than three whole frames in the run"
+end
+let frame_us = 1e6 * (close_3 - close_2)
+let release_us = 1e6 * release_1
+
+* level windows, between the end of a hold and the next reset
+let level_0_start = -1
+let level_0_end = -1
+let level_5_start = -1
+let level_5_end = -1
+meas tran level_0_start when v(DEN)=0.5 rise=1 from=$&release_1
+meas tran level_0_end when v(DEN)=0.5 fall=1 from=$&level_0_start
+meas tran level_5_start when v(DEN)=0.5 rise=2 from=33.9u
+meas tran level_5_end when v(DEN)=0.5 fall=1 from=$&level_5_start
+if level_0_start < 0 or level_0_end < 0 or level_5_start < 0 or level_5_end < 0
+  echo "Error: a level window has no whole frame in the run"
+end
+if level_0_end > 33.7u
+  echo "Error: the 0 fF level window ends after the delta C step"
+end
+
+* The step must fall inside the second frame's reset, with the clamp open.
+let reset_at_step = -1
+let clamp_at_step = -1
+meas tran reset_at_step find v(RST) at=33.8u
+meas tran clamp_at_step find v(CLP) at=33.8u
+if reset_at_step < 0 or clamp_at_step < 0
+  echo "Error: the controls at the delta C step were not measured"
+end
+if reset_at_step < 0.5 or clamp_at_step > 0.5
+  echo "Error: the delta C step does not fall inside the second frame's reset"
+end
+
+* The windows must hold whole carrier periods with no reset or hold inside.
+let level_0_periods = 1e6 * (level_0_end - level_0_start)
+let level_5_periods = 1e6 * (level_5_end - level_5_start)
+if abs(level_0_periods - floor(level_0_periods + 0.5)) > 0.01 or abs(level_5_periods - floor(level_5_periods + 0.5)) > 0.01
+  echo "Error: a level window does not hold whole carrier periods"
+end
+let level_0_inner = level_0_start + 5n
+let level_0_outer = level_0_end - 5n
+let level_5_inner = level_5_start + 5n
+let level_5_outer = level_5_end - 5n
+let reset_0 = 1
+let held_0 = 0
+let reset_5 = 1
+let held_5 = 0
+meas tran reset_0 max v(RST) from=$&level_0_inner to=$&level_0_outer
+meas tran held_0 min v(DEN) from=$&level_0_inner to=$&level_0_outer
+meas tran reset_5 max v(RST) from=$&level_5_inner to=$&level_5_outer
+meas tran held_5 min v(DEN) from=$&level_5_inner to=$&level_5_outer
+if reset_0 > 0.5 or reset_5 > 0.5
+  echo "Error: a reset falls inside a level window"
+end
+if held_0 < 0.5 or held_5 < 0.5
+  echo "Error: the demodulator is held inside a level window"
+end
+
+* ----------------------------------------------------------------------------
+* Step
+* ----------------------------------------------------------------------------
+
+let level_0 = 1e9
+let level_5 = 1e9
+let pm_high = 1e9
+let pm_low = 1e9
+let cfb_charge = 1e9
+meas tran level_0 avg vout from=$&level_0_start to=$&level_0_end
+meas tran level_5 avg vout from=$&level_5_start to=$&level_5_end
 meas tran pm_high avg v(PM) from=30.6u to=30.9u
 meas tran pm_low avg v(PM) from=30.1u to=30.4u
 meas tran cfb_charge integ i(VFON) from=15.9u to=16.5u
+if pm_high > 1e8 or pm_low > 1e8 or cfb_charge > 1e8 or level_0 > 1e8 or level_5 > 1e8
+  echo "Error: a level, carrier or Cfb measure found nothing"
+end
 let vc = (pm_high - pm_low) / 2
 let cfb = abs(cfb_charge) / 0.1
 let ideal_mv = 1000 * vc * 5e-15 / cfb
 let step_mv = 1000 * (level_5 - level_0)
 let step_pct = 100 * step_mv / ideal_mv
-let release_us = release * 1e6
 let cfb_ff = cfb * 1e15
 let vc_mv = vc * 1000
-print release_us vc_mv cfb_ff ideal_mv step_mv step_pct
+let level_0_us = 1e6 * level_0_start
+let level_5_us = 1e6 * level_5_start
+print release_us frame_us level_0_us level_0_periods level_5_us level_5_periods
+print vc_mv cfb_ff ideal_mv step_mv step_pct
 
-* the levels need the first reset open 8 us ahead, with no reset or hold after it
-if reset_late > 0.6
-  echo "Error: a reset falls inside the level windows"
+* ----------------------------------------------------------------------------
+* Drift of the input common mode over each frame
+* ----------------------------------------------------------------------------
+
+let drift_mv = 0
+foreach frame 1 2 3
+  let opened = release_$frame
+  let clamped = -1
+  meas tran clamped when v(CLP)=0.5 rise=1 from=$&opened
+  if clamped < 0
+    echo "Error: no clamp closes after frame $frame"
+  end
+  let first = opened + 600n
+  let last = clamped - 20n
+  let cm_first = -1
+  let cm_last = -1
+  meas tran cm_first find cm at=$&first
+  meas tran cm_last find cm at=$&last
+  if cm_first < 0 or cm_last < 0
+    echo "Error: the input common mode of frame $frame was not found"
+  end
+  let drift_$frame = 1000 * (cm_last - cm_first) * (clamped - opened) / (last - first)
+  let size = abs(1000 * (cm_last - cm_first) * (clamped - opened) / (last - first))
+  let drift_mv = (drift_mv + size + abs(drift_mv - size)) / 2
 end
-if held_min < 0.6
-  echo "Error: the demodulator is held inside the level windows"
-end
+print drift_1 drift_2 drift_3 drift_mv
 .endc
 
 .end

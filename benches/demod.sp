@@ -42,13 +42,22 @@ foreach delta 0 5
   save v(PM) v(SP) v(SN) v(VOP) v(VON) v(xafe.xcore.vocm) i(VFON)
   tran 0.5n 13u 0 2n
   let vout = v(VOP) - v(VON)
+  let cm = (v(SP) + v(SN)) / 2 - v(xafe.xcore.vocm)
+  let out_avg = 1e9
+  let pm_high = 1e9
+  let pm_low = 1e9
+  let cfb_charge = 1e9
+  let cm_max = 1e9
+  let cm_min = 1e9
   meas tran out_avg avg vout from=11u to=13u
   meas tran pm_high avg v(PM) from=11.1u to=11.4u
   meas tran pm_low avg v(PM) from=11.6u to=11.9u
   meas tran cfb_charge integ i(VFON) from=0.9u to=1.5u
-  let cm = (v(SP) + v(SN)) / 2 - v(xafe.xcore.vocm)
   meas tran cm_max max cm from=2.4u to=13u
   meas tran cm_min min cm from=2.4u to=13u
+  if out_avg > 1e8 or pm_high > 1e8 or pm_low > 1e8 or cfb_charge > 1e8 or cm_max > 1e8 or cm_min > 1e8
+    echo "Error: a measure of the $delta fF run found nothing"
+  end
   set run_$delta = $curplot
 end
 

@@ -1,13 +1,15 @@
 asaph-sense self-test bench
 * ----------------------------------------------------------------------------
-* selftest.sp -- self-test step from the 16 + 16 cycle test pattern
+* selftest.sp -- self-test step from the test plates
 * ----------------------------------------------------------------------------
 *
-* The positive test plate moves with PM for 16 cycles, then the negative
-* plate for the next 16, each window opening and closing while PM is low.
-* The step is half the difference of the two filtered levels, each averaged
-* over the last two periods of its window, and is judged with its sign
-* against Vc * Ctest / Cfb. Ctest and Cfb are measured on spare cells.
+* Two runs from a real reset. In the first the positive test plate moves
+* with PM from the first PM low after the reset, in the second the negative
+* plate. Each level is the filtered output averaged over the same two
+* carrier periods after the reset as in the demodulator bench (11 to 13 us),
+* so both rows are judged at the same place in the frame. The step is half
+* the difference of the two levels and is judged with its sign against
+* Vc * Ctest / Cfb. Ctest and Cfb are measured on spare cells.
 
 .include spice/afe.spice
 .include spice/sensor.spice
@@ -19,11 +21,14 @@ VSUP   vsup   0      {vdd}
 RSUP   vsup   VDD    1
 IREF   VDD    IBIAS  10u
 
-* controls with the test pattern, front end and sensor
-xctl   CAR RST CLP DEM DEN TDP TDN 0 controls p_on=2.75u p_off=18.75u n_on=18.75u n_off=34.75u
+* controls with one test plate moving (side 1 positive, 2 negative), front
+* end and sensor
+.param side = 1
+xctl   CAR RST CLP DEM DEN TDP TDN 0 controls
++      p_on={side == 1 ? 2.75u : 99u} p_off=99u
++      n_on={side == 2 ? 2.75u : 99u} n_off=99u
 xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN VOP VON PORN afe
-.param delta = 0
-xsen   PM SP SN 0 sensor dc={delta} brownian=0
+xsen   PM SP SN 0 sensor dc=0 brownian=0
 
 * Cfb probe: 100 mV step on one plate, charge into the other
 xcfb   FSP FSN FOP FON 0 0 FVOCM VDD 0 feedback
@@ -41,17 +46,37 @@ VTSN   TSN    0      0.35
 
 .control
 set num_threads=1
-save v(PM) v(VOP) v(VON) v(xctp.tpp) i(VFON) i(VTSP)
-tran 0.5n 34.75u 0 2n
-let vout = v(VOP) - v(VON)
-meas tran level_p avg vout from=16.75u to=18.75u
-meas tran level_n avg vout from=32.75u to=34.75u
-meas tran pm_high avg v(PM) from=16.1u to=16.4u
-meas tran pm_low avg v(PM) from=16.6u to=16.9u
+
+foreach side 1 2
+  alterparam side = $side
+  reset
+  save v(PM) v(VOP) v(VON) v(xctp.tpp) i(VFON) i(VTSP)
+  tran 0.5n 13u 0 2n
+  let vout = v(VOP) - v(VON)
+  let level = 1e9
+  meas tran level avg vout from=11u to=13u
+  if level > 1e8
+    echo "Error: the level of test plate $side was not measured"
+  end
+  set run_$side = $curplot
+end
+
+let pm_high = 1e9
+let pm_low = 1e9
+let cfb_charge = 1e9
+let ctest_charge = 1e9
+let plate_swing = 1e9
+meas tran pm_high avg v(PM) from=11.1u to=11.4u
+meas tran pm_low avg v(PM) from=11.6u to=11.9u
 meas tran cfb_charge integ i(VFON) from=0.9u to=1.5u
 meas tran ctest_charge integ i(VTSP) from=0.9u to=1.5u
 meas tran plate_swing avg v(xctp.tpp) from=1.3u to=1.5u
+if pm_high > 1e8 or pm_low > 1e8 or cfb_charge > 1e8 or ctest_charge > 1e8 or plate_swing > 1e8
+  echo "Error: a carrier, Cfb or Ctest measure found nothing"
+end
 
+let level_p = {$run_1}.level
+let level_n = level
 let vc = (pm_high - pm_low) / 2
 let cfb = abs(cfb_charge) / 0.1
 let ctest = abs(ctest_charge) / plate_swing
@@ -60,7 +85,7 @@ let step_mv = 1000 * (level_p - level_n) / 2
 let gain_pct = 100 * step_mv / ideal_mv
 let cfb_ff = cfb * 1e15
 let ctest_ff = ctest * 1e15
-print cfb_ff ctest_ff ideal_mv step_mv gain_pct
+print cfb_ff ideal_mv step_mv ctest_ff gain_pct
 .endc
 
 .end

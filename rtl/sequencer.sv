@@ -4,7 +4,16 @@
 
 `timescale 1ns/1ps
 
-module sequencer (
+module sequencer #(
+  // Frame length in carrier cycles
+  // The reset is closed for 1.5 cycles of every frame, so FRAME >= 24 keeps
+  // its duty within 1/16. Between resets the gate leakage of the input pair
+  // (worst 145 pA at fast_hot) charges about 425 fF on each input, which is
+  // 0.34 mV per cycle, so FRAME - 1.5 <= 29 keeps the drift of one frame
+  // within 10 mV. The shortest frame that the duty allows is taken, which
+  // leaves room for 190 pA of leakage.
+  parameter int unsigned FRAME = 24
+) (
   input  logic CLK,
   input  logic RST_N,
   input  logic POR_N,
@@ -24,8 +33,11 @@ module sequencer (
   logic [1:0] test_pipe;
   logic       test_on;
 
-  logic [7:0] cycle;
-  logic [7:0] next_cycle;
+  localparam int unsigned WIDTH = $clog2(FRAME);
+  localparam logic [WIDTH-1:0] LAST = WIDTH'(FRAME - 1);
+
+  logic [WIDTH-1:0] cycle;
+  logic [WIDTH-1:0] next_cycle;
   logic       hold;
   logic       reset_window;
   logic       clamp;
@@ -54,29 +66,30 @@ module sequencer (
   assign test_on = test_pipe[1];
 
   // Frame counter and rising-edge phases
-  // The counter rests at 255 in reset, so the first edge after release starts
-  // cycle 0 and every phase below is decoded from the cycle about to begin.
-  assign next_cycle = cycle + 8'd1;
+  // The counter rests at the last cycle in reset, so the first edge after
+  // release starts cycle 0 and every phase below is decoded from the cycle
+  // about to begin.
+  assign next_cycle = (cycle == LAST) ? '0 : cycle + 1'b1;
 
   always_ff @(posedge CLK or negedge reset_n_sync)
     if (!reset_n_sync) begin
-      cycle        <= 8'd255;
+      cycle        <= LAST;
       hold         <= 1'b1;
       reset_window <= 1'b0;
       clamp        <= 1'b1;
       demod_enable <= 1'b0;
     end else begin
       cycle        <= next_cycle;
-      hold         <= next_cycle <= 8'd1;
-      reset_window <= next_cycle <= 8'd1;
-      clamp        <= next_cycle == 8'd0;
-      demod_enable <= next_cycle >= 8'd3;
+      hold         <= next_cycle <= 1;
+      reset_window <= next_cycle <= 1;
+      clamp        <= next_cycle == 0;
+      demod_enable <= next_cycle >= 3;
     end
 
   // Reset switch arming
   always_ff @(negedge CLK or negedge reset_n_sync)
     if (!reset_n_sync) reset_arm <= 1'b0;
-    else               reset_arm <= cycle <= 8'd1;
+    else               reset_arm <= cycle <= 1;
 
   // Test plate enables
   // The enables move only at a falling edge where PM falls. Inside the hold

@@ -14,7 +14,15 @@ module sequencer_tb;
   logic TEST;
   logic CAR, RST, CLP, TDP, TDN, DEM, DEN;
 
+  // The design's own frame length, or another one given at compile time
+`ifdef OTHER_FRAME
+  sequencer #(.FRAME(`OTHER_FRAME)) dut (.*);
+`else
   sequencer dut (.*);
+`endif
+
+  int frame;
+  initial frame = dut.FRAME;
 
   // Either reset input holds the sequencer
   logic reset_in_n;
@@ -23,7 +31,8 @@ module sequencer_tb;
   // Clock, bounded by cycle count
   int clock_cycles = 0;
   initial begin
-    repeat (2 * 3000) begin
+    #0;
+    repeat (2 * (600 + 12 * frame)) begin
       #(HALF_PERIOD) CLK = ~CLK;
       if (CLK) clock_cycles++;
     end
@@ -63,7 +72,7 @@ module sequencer_tb;
         n      = 0;
       end
     end else if (framed) begin
-      n = (n + 1) % 256;
+      n = (n + 1) % frame;
       if (n == 0) frames_seen++;
     end
   end
@@ -117,6 +126,14 @@ module sequencer_tb;
       fail($sformatf("CAR edge %0.1f ns after an RST edge", $realtime - rst_time));
     car_time = $realtime;
     if (CAR) car_rise_time = $realtime; else car_fall_time = $realtime;
+  end
+
+  // Reset closed for at most 1/16 of a frame
+  real rst_rise_time = -1.0;
+  always @(RST) if (reset_seen) begin
+    if (RST) rst_rise_time = $realtime;
+    else if (framed && !at_reset($realtime) && $realtime - rst_rise_time > frame * 2.0 * HALF_PERIOD / 16.0)
+      fail($sformatf("RST closed for %0.1f ns in a frame of %0d cycles", $realtime - rst_rise_time, frame));
   end
 
   always @(RST) if (reset_seen) begin
@@ -217,8 +234,8 @@ module sequencer_tb;
       @(posedge CLK);
       #1;
       guard++;
-    end while (!(framed && n == target) && guard < 600);
-    if (guard >= 600) fail("frame cycle never reached");
+    end while (!(framed && n == target) && guard < 2 * frame + 20);
+    if (guard >= 2 * frame + 20) fail("frame cycle never reached");
   endtask
 
   task automatic pulse_reset(input real offset, input real width, input string label);
@@ -257,11 +274,11 @@ module sequencer_tb;
     #5200  RST_N = 1'b1;
     #12340 POR_N = 1'b1;
 
-    // Three frames, test pattern across two frame boundaries
-    wait_frame_cycle(100);
+    // Test pattern across three frame boundaries
+    wait_frame_cycle(frame / 2);
     #(300) TEST = 1'b1;
-    repeat (2) wait_frame_cycle(0);
-    wait_frame_cycle(200);
+    repeat (3) wait_frame_cycle(0);
+    wait_frame_cycle(frame * 3 / 4);
     #(170) TEST = 1'b0;
     wait_frame_cycle(0);
     wait_cycles(20);
@@ -276,16 +293,16 @@ module sequencer_tb;
     pulse_reset(200, 100, "cycle 2, CLK high");
     wait_frame_cycle(2);
     pulse_reset(650, 100, "cycle 2, CLK low");
-    wait_frame_cycle(40);
+    wait_frame_cycle(frame / 4);
     wait (dut.enable_p);
     pulse_reset(720, 2300, "enable_p, CLK low");
-    wait_frame_cycle(40);
+    wait_frame_cycle(frame / 4);
     wait (dut.enable_n);
     @(posedge CLK);
     pulse_reset(100, 20, "enable_n, CLK high");
-    wait_frame_cycle(255);
-    pulse_reset(900, 40, "cycle 255, CLK low");
-    wait_frame_cycle(120);
+    wait_frame_cycle(frame - 1);
+    pulse_reset(900, 40, "last cycle, CLK low");
+    wait_frame_cycle(frame / 2);
     #(410) TEST = 1'b0;
 
     // Supply-good pulses and overlaps with RST_N
@@ -293,19 +310,27 @@ module sequencer_tb;
     pulse_por(650, 100, "cycle 2, CLK low");
     wait_frame_cycle(1);
     pulse_por(200, 1300, "cycle 1, CLK high");
-    wait_frame_cycle(60);
-    pulse_both(300, 900, 1450, 1'b1, "cycle 60");
-    wait_frame_cycle(60);
-    pulse_both(800, 2100, 30, 1'b0, "cycle 60");
+    wait_frame_cycle(frame / 4);
+    pulse_both(300, 900, 1450, 1'b1, "quarter frame");
+    wait_frame_cycle(frame / 4);
+    pulse_both(800, 2100, 30, 1'b0, "quarter frame");
 
     // Hold inside enable_p
-    wait_frame_cycle(240);
+    wait_frame_cycle(frame - 16);
+    #(620) TEST = 1'b1;
+    wait_frame_cycle(3);
+    #(380) TEST = 1'b0;
+    wait_cycles(30);
+
+    // Hold inside enable_n
+    wait_frame_cycle(frame - 20);
     #(620) TEST = 1'b1;
     wait_frame_cycle(3);
     #(380) TEST = 1'b0;
     wait_cycles(30);
 
     // Summary
+    $display("frame %0d cycles", frame);
     $display("frames %0d, cycles %0d, level checks %0d, enable changes %0d, full test runs %0d",
              frames_seen, clock_cycles, checks, enable_changes, runs_full);
     $display("holds with TDP high %0d, with TDN high %0d", holds_with_tdp, holds_with_tdn);

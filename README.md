@@ -12,7 +12,7 @@ cap_cmim and rppd. A CMOS driver swings the proof mass rail to rail at the
 1 MHz carrier, and the two 50 fF stators feed a fully differential charge
 amplifier: a two-stage Miller OTA with a PMOS input pair, an rppd nulling
 resistor and a differential-difference-pair CMFB, around 100 fF cap_cmim
-feedback capacitors that a low-duty reset returns to VOCM every 256 cycles.
+feedback capacitors that a low-duty reset returns to VOCM every 24 cycles.
 An inverted copy of the carrier cancels the stators' common-mode charge, so
 the amplifier inputs stay at VOCM. A switching demodulator with an RC
 low-pass returns the signal to baseband, 5 fF test capacitors give a
@@ -129,6 +129,7 @@ The parts of the project are kept as follows.
 | `spice/sequencer.spice` | d_cosim wrapper of the sequencer |
 | `rtl/sequencer.sv` | the sequencer |
 | `tb/sequencer_tb.sv` | self-checking testbench of the sequencer |
+| `tb/sequencer_preset.sv` | the sequencer with its flops preset inside a reset, for the start-up bench |
 | `benches/` | one ngspice deck per bench, and the bench control timing |
 | `scripts/` | Tcl measurement scripts |
 | `tests/` | tcltest tests of the scripts, and planted faults in `tests/faults/` |
