@@ -7,11 +7,14 @@
 module sequencer #(
   // Frame length in carrier cycles
   // The reset is closed for 1.5 cycles of every frame, so FRAME >= 24 keeps
-  // its duty within 1/16. Between resets the gate leakage of the input pair
-  // (worst 145 pA at fast_hot) charges about 425 fF on each input, which is
-  // 0.34 mV per cycle, so FRAME - 1.5 <= 29 keeps the drift of one frame
-  // within 10 mV. The shortest frame that the duty allows is taken, which
-  // leaves room for 190 pA of leakage.
+  // its duty within 1/16. The inputs float from the reset's release to the
+  // next clamp, FRAME - 2 cycles, and may drift 10 mV in that time. The
+  // noise bench's leakage (145 pA at fast_hot) on the 325 fF that each input
+  // carries in common mode gives 0.45 mV per cycle and FRAME <= 24. The
+  // chain bench reads 0.52 mV per cycle at fast_hot, because the reset
+  // leaves the inputs 60 mV below VOCM, where the pair leaks about 170 pA,
+  // which gives FRAME <= 21. The shortest frame that the duty allows is
+  // taken, and drifts 11.4 mV at fast_hot.
   parameter int unsigned FRAME = 24
 ) (
   input  logic CLK,
