@@ -105,8 +105,11 @@ meas tran clamp_at_step find v(CLP) at=33.8u
 if reset_at_step < 0 or clamp_at_step < 0
   echo "Error: the controls at the delta C step were not measured"
 end
-if reset_at_step < 0.5 or clamp_at_step > 0.5
+if reset_at_step < 0.5 or clamp_at_step > 0.5 or close_2 > 33.7u or release_2 < 33.9u
   echo "Error: the delta C step does not fall inside the second frame's reset"
+end
+if level_0_start < release_1 or level_0_end > close_2 or level_5_start < release_3 or level_5_end > close_4
+  echo "Error: the level windows are not the first and third frames"
 end
 
 * The windows must hold whole carrier periods with no reset or hold inside.

@@ -26,10 +26,10 @@ asaph-sense start-up bench
 * The figure is the output common mode against VOCM over the last 100 ns
 * before each judged reset opens, the worst of the six. The opening edge
 * itself is left out, because the buffered RST edge falls in tens of
-* picoseconds and a sample at its crossing lands on the switch injection. Each reset is looked for in its own start's
-* window, so a missing reset fails the run and no start is read from
-* another's reset. The lowest VOCM from the closing to the opening of each
-* judged reset is printed beside it.
+* picoseconds and a sample at its crossing lands on the switch injection.
+* Each reset is looked for in its own start's window, so a missing reset
+* fails the run and no start is read from another's reset. The lowest VOCM
+* from the closing to the opening of each judged reset is printed beside it.
 
 .include spice/afe.spice
 .include spice/sensor.spice

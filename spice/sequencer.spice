@@ -2,6 +2,8 @@
 * sequencer.spice -- d_cosim wrapper for the sequencer RTL
 * ----------------------------------------------------------------------------
 
+* signoff leaves this include out and adds the kit's own netlist of each
+* standard cell used, so the deck runs the same inside signoff and alone.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ----------------------------------------------------------------------------

@@ -29,6 +29,8 @@ module sequencer_tb;
   assign reset_in_n = RST_N & POR_N;
 
   // Clock, bounded by cycle count
+  // The budget is read after a delta cycle, once frame holds the design's
+  // value.
   int clock_cycles = 0;
   initial begin
     #0;
