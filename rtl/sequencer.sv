@@ -6,15 +6,13 @@
 
 module sequencer #(
   // Frame length in carrier cycles
-  // The reset is closed for 1.5 cycles of every frame, so FRAME >= 24 keeps
-  // its duty within 1/16. The inputs float from the reset's release to the
-  // next clamp, FRAME - 2 cycles, and may drift 10 mV in that time. The
-  // noise bench's leakage (145 pA at fast_hot) on the 325 fF that each input
-  // carries in common mode gives 0.45 mV per cycle and FRAME <= 24. The
-  // chain bench reads 0.52 mV per cycle at fast_hot, because the reset
-  // leaves the inputs 60 mV below VOCM, where the pair leaks about 170 pA,
-  // which gives FRAME <= 21. The shortest frame that the duty allows is
-  // taken, and drifts 11.4 mV at fast_hot.
+  // The reset is closed for half a cycle of every frame, so any FRAME of 8 or
+  // more keeps its duty within 1/16. The inputs float from the reset's
+  // release to the next clamp, FRAME - 2 cycles, and may drift 10 mV in that
+  // time. The pair's gate leakage (82 pA at fast_hot at VOCM) on the 325 fF
+  // that each input carries in common mode gives 0.25 mV per cycle, so
+  // FRAME = 24 drifts about 5.5 mV. Rerun the chain bench's drift figure
+  // after any change to the pair or the reset switches.
   parameter int unsigned FRAME = 24
 ) (
   input  logic CLK,
@@ -84,15 +82,18 @@ module sequencer #(
     end else begin
       cycle        <= next_cycle;
       hold         <= next_cycle <= 1;
-      reset_window <= next_cycle <= 1;
+      reset_window <= next_cycle == 1;
       clamp        <= next_cycle == 0;
       demod_enable <= next_cycle >= 3;
     end
 
   // Reset switch arming
+  // The clamp holds cycle 0 and the reset closes half a cycle after it
+  // opens, so the amplifier never closes its unity-gain loop onto a clamped
+  // input and cannot drag the clamp level.
   always_ff @(negedge CLK or negedge reset_n_sync)
     if (!reset_n_sync) reset_arm <= 1'b0;
-    else               reset_arm <= cycle <= 1;
+    else               reset_arm <= cycle == 1;
 
   // Test plate enables
   // The enables move only at a falling edge where PM falls. Inside the hold

@@ -94,7 +94,7 @@ module sequencer_tb;
       if (TDP || TDN) fail("test drive active before the first frame");
     end else begin
       car_x = high_phase ? 1'b1 : (n <= 1);
-      rst_x = high_phase ? (n == 1) : (n <= 1);
+      rst_x = high_phase ? 1'b0 : (n == 1);
       clp_x = (n == 0);
       den_x = (n >= 3);
     end
@@ -103,6 +103,7 @@ module sequencer_tb;
     if (CLP !== clp_x) fail($sformatf("CLP=%b expected %b (cycle %0d)", CLP, clp_x, n));
     if (DEN !== den_x) fail($sformatf("DEN=%b expected %b (cycle %0d)", DEN, den_x, n));
     if (DEM !== CAR)   fail("DEM differs from CAR");
+    if (RST && CLP)    fail("RST and CLP both high");
     if (TDP && !CAR)   fail("TDP high while CAR low");
     if (TDN && !CAR)   fail("TDN high while CAR low");
     if (TDP && TDN)    fail("TDP and TDN both high");
