@@ -47,16 +47,29 @@ foreach delta 0 5
   let pm_high = 1e9
   let pm_low = 1e9
   let cfb_charge = 1e9
-  let cm_max = 1e9
-  let cm_min = 1e9
   meas tran out_avg avg vout from=11u to=13u
   meas tran pm_high avg v(PM) from=11.1u to=11.4u
   meas tran pm_low avg v(PM) from=11.6u to=11.9u
   meas tran cfb_charge integ i(VFON) from=0.9u to=1.5u
-  meas tran cm_max max cm from=2.4u to=13u
-  meas tran cm_min min cm from=2.4u to=13u
-  if out_avg > 1e8 or pm_high > 1e8 or pm_low > 1e8 or cfb_charge > 1e8 or cm_max > 1e8 or cm_min > 1e8
+  if out_avg > 1e8 or pm_high > 1e8 or pm_low > 1e8 or cfb_charge > 1e8
     echo "Error: a measure of the $delta fF run found nothing"
+  end
+
+  * settled input common mode, 20 ns before each PM edge
+  * The level of each half period is judged, not the spike of about 1 ns
+  * that the edge itself puts on the inputs.
+  let cm_max = -1e9
+  let cm_min = 1e9
+  let sample = 2.98e-6
+  while sample < 13e-6
+    let level = 1e9
+    meas tran level find cm at=$&sample
+    if level > 1e8
+      echo "Error: no input common mode at $&sample s in the $delta fF run"
+    end
+    let cm_max = (cm_max + level + abs(cm_max - level)) / 2
+    let cm_min = (cm_min + level - abs(cm_min - level)) / 2
+    let sample = sample + 0.5e-6
   end
   set run_$delta = $curplot
 end
@@ -74,7 +87,8 @@ let cm_max_mv = 500 * (cm_max + cm_max_0 + abs(cm_max - cm_max_0))
 let cm_min_mv = 500 * (cm_min + cm_min_0 - abs(cm_min - cm_min_0))
 print vc_mv cfb_ff ideal_mv step_mv gain_pct cm_max_mv cm_min_mv
 
-* input range: VOCM - dVcm - 30 mV to VOCM + 30 mV
+* settled input common mode within the input range of the plan's rule 3,
+* VOCM - dVcm - 30 mV to VOCM + 30 mV
 let range_low_mv = -1000 * vc * 2 * 50e-15 / 320e-15 - 30
 if cm_max_mv > 30
   echo "Error: input common mode rises $&cm_max_mv mV above VOCM, beyond 30 mV"
