@@ -25,12 +25,12 @@ VHOLD  hold0  0      {vdd}
 RHOLD  hold0  CARH   1k
 
 * front end with the cancellation held
-xbias  IBIAS IB VOCM VDD 0                   bias
+xbias  IBIAS IB VOCM VCL VDD 0               bias
 xdrive CAR PM 0 0 VDD 0                      driver
 xhold  CARH PMH SP SN VDD 0                  driver
 xtest  TDP TDN SP SN VDD 0                   testcap
 xota   SP SN OUTP OUTN VOCM IB CMC CMC VDD 0 ota
-xfb    SP SN OUTP OUTN RST CLP VOCM VDD 0    feedback
+xfb    SP SN OUTP OUTN RST CLP VCL VDD 0     feedback
 xdemod OUTP OUTN DEM DEN VOP VON VDD 0       demod
 xpor   IBIAS PORN VDD 0                      por
 CWSP   SP     0      3f
