@@ -10,8 +10,13 @@ asaph-sense noise bench
 * referred to the input through the corner's own Cfb and Vc. .noise sees no
 * clocked behaviour, so the figure is an estimate. The current in each
 * 100 MOhm resistor is the net leakage into that input node, read with PM
-* held high and again with PM held low. The input pair's share of the
-* output noise power is printed beside the figure.
+* held high and again with PM held low.
+*
+* The noise plot is written to noise_contributions.raw, and the post script
+* prints the input pair's share of the output noise power as pair_pct. The
+* pair is found in the simulated netlist by its gates, so the figure holds
+* for the extracted amplifier, whose devices are renumbered. Printing the
+* plot instead would put every contribution in the log as a figure.
 
 .include spice/afe.spice
 .include spice/sensor.spice
@@ -103,11 +108,11 @@ print cfb_ff
 noise v(OUTP, OUTN) VREF lin 1 1meg 1meg 1
 let out_nv = onoise_spectrum * 1e9
 let in_zf = onoise_spectrum * {$ac_plot}.cfb / {$op_plot}.vc * 1e21
+print out_nv in_zf
 
-* input pair's share of the output noise power
-let pair_power = onoise_n.xafe.xota.xmp1.nsg13_lv_pmos^2 + onoise_n.xafe.xota.xmp2.nsg13_lv_pmos^2
-let pair_pct = 100 * pair_power / onoise_spectrum^2
-print out_nv in_zf pair_pct
+* every contribution, for the input pair's share
+set filetype = ascii
+write noise_contributions.raw
 .endc
 
 .end

@@ -6,9 +6,12 @@ asaph-sense input range bench
 * The front end is built from its cells here so that the cancellation plates
 * can be held still: one driver moves PM and has its own plates on VSS, a
 * second driver held high carries the plates on SP and SN. The full stator
-* step then reaches the inputs at every PM edge. The smallest drain-source
-* margin over vdss of the first-stage devices is taken over the whole run
-* after the release of the reset.
+* step then reaches the inputs at every PM edge. Each first-stage device's
+* lowest Vds - vdss over the run after the release of the reset is echoed.
+*
+* Run as a command bench through scripts/first_stage.tcl, which sets the list
+* first_stage from the simulated amplifier netlist before this control block
+* runs and prints the smallest margin as range_margin_mv.
 
 .include spice/sensor.spice
 .include benches/controls.spice
@@ -44,17 +47,9 @@ xsen   PM SP SN 0 sensor dc=5 brownian=0
 .control
 set num_threads=1
 save v(PM) v(SP) v(SN) v(VOCM)
-+ @n.xota.xmp0.nsg13_lv_pmos[vds] @n.xota.xmp0.nsg13_lv_pmos[vdss]
-+ @n.xota.xmp1.nsg13_lv_pmos[vds] @n.xota.xmp1.nsg13_lv_pmos[vdss]
-+ @n.xota.xmp2.nsg13_lv_pmos[vds] @n.xota.xmp2.nsg13_lv_pmos[vdss]
-+ @n.xota.xmp3.nsg13_lv_pmos[vds] @n.xota.xmp3.nsg13_lv_pmos[vdss]
-+ @n.xota.xmp4.nsg13_lv_pmos[vds] @n.xota.xmp4.nsg13_lv_pmos[vdss]
-+ @n.xota.xmn1.nsg13_lv_nmos[vds] @n.xota.xmn1.nsg13_lv_nmos[vdss]
-+ @n.xota.xmn2.nsg13_lv_nmos[vds] @n.xota.xmn2.nsg13_lv_nmos[vdss]
-+ @n.xota.xmn3.nsg13_lv_nmos[vds] @n.xota.xmn3.nsg13_lv_nmos[vdss]
-+ @n.xota.xmn4.nsg13_lv_nmos[vds] @n.xota.xmn4.nsg13_lv_nmos[vdss]
-+ @n.xota.xmn5.nsg13_lv_nmos[vds] @n.xota.xmn5.nsg13_lv_nmos[vdss]
-+ @n.xota.xmn6.nsg13_lv_nmos[vds] @n.xota.xmn6.nsg13_lv_nmos[vdss]
+foreach device $first_stage
+  save @n.xota.{$device}[vds] @n.xota.{$device}[vdss]
+end
 tran 0.5n 6.6u 0 1n
 let failed = 0
 
@@ -71,34 +66,20 @@ end
 let cm_pm_high_mv = 1000 * cm_pm_high
 let cm_pm_low_mv = 1000 * cm_pm_low
 
-* smallest first-stage margin after the release of the reset
-let range_margin_mv = 1e3
-let worst_device = 0
-foreach device xmp0 xmp1 xmp2 xmp3 xmp4
-  let margin = 1000 * (@n.xota.{$device}.nsg13_lv_pmos[vds] - @n.xota.{$device}.nsg13_lv_pmos[vdss])
-  let low = 1e3
+* lowest margin of each first-stage device after the release of the reset
+foreach device $first_stage
+  let margin = 1000 * (@n.xota.{$device}[vds] - @n.xota.{$device}[vdss])
+  let low = 1e6
   meas tran low min margin from=2.05u to=6.6u
-  if low > 999
+  if low > 999e3
     echo "Error: margin of $device not measured"
     let failed = 1
   end
-  echo "$device lowest margin $&low mV"
-  let range_margin_mv = (range_margin_mv + low - abs(range_margin_mv - low)) / 2
-end
-foreach device xmn1 xmn2 xmn3 xmn4 xmn5 xmn6
-  let margin = 1000 * (@n.xota.{$device}.nsg13_lv_nmos[vds] - @n.xota.{$device}.nsg13_lv_nmos[vdss])
-  let low = 1e3
-  meas tran low min margin from=2.05u to=6.6u
-  if low > 999
-    echo "Error: margin of $device not measured"
-    let failed = 1
-  end
-  echo "$device lowest margin $&low mV"
-  let range_margin_mv = (range_margin_mv + low - abs(range_margin_mv - low)) / 2
+  echo "device_margin range_margin_mv $device $&low"
 end
 
 if failed = 0
-  print cm_pm_high_mv cm_pm_low_mv range_margin_mv
+  print cm_pm_high_mv cm_pm_low_mv
 end
 .endc
 

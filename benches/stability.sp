@@ -80,18 +80,6 @@ if abs(dm_offset_mv) > 5
   echo "Error: operating point: V(OUTP) - V(OUTN) is $&dm_offset_mv mV, above 5 mV"
 end
 
-* first-stage saturation margin, Vds - vdss
-let sat_margin_mv = 1e3
-foreach device xmp0 xmp1 xmp2 xmp3 xmp4
-  let margin = 1000 * (@n.xafe.xota.{$device}.nsg13_lv_pmos[vds] - @n.xafe.xota.{$device}.nsg13_lv_pmos[vdss])
-  let sat_margin_mv = (sat_margin_mv + margin - abs(sat_margin_mv - margin)) / 2
-end
-foreach device xmn1 xmn2 xmn3 xmn4 xmn5 xmn6
-  let margin = 1000 * (@n.xafe.xota.{$device}.nsg13_lv_nmos[vds] - @n.xafe.xota.{$device}.nsg13_lv_nmos[vdss])
-  let sat_margin_mv = (sat_margin_mv + margin - abs(sat_margin_mv - margin)) / 2
-end
-print sat_margin_mv
-
 * amplify, differential
 alter @vtp[acmag] = 1
 alter @vtn[acmag] = 1
@@ -180,16 +168,7 @@ alter vrst dc = $supply
 op
 let reset_cm_offset_mv = 1000 * (v(SP) - v(xafe.vocm))
 let reset_dm_offset_mv = 1000 * (v(OUTP) - v(OUTN))
-let sat_margin_reset_mv = 1e3
-foreach device xmp0 xmp1 xmp2 xmp3 xmp4
-  let margin = 1000 * (@n.xafe.xota.{$device}.nsg13_lv_pmos[vds] - @n.xafe.xota.{$device}.nsg13_lv_pmos[vdss])
-  let sat_margin_reset_mv = (sat_margin_reset_mv + margin - abs(sat_margin_reset_mv - margin)) / 2
-end
-foreach device xmn1 xmn2 xmn3 xmn4 xmn5 xmn6
-  let margin = 1000 * (@n.xafe.xota.{$device}.nsg13_lv_nmos[vds] - @n.xafe.xota.{$device}.nsg13_lv_nmos[vdss])
-  let sat_margin_reset_mv = (sat_margin_reset_mv + margin - abs(sat_margin_reset_mv - margin)) / 2
-end
-print reset_cm_offset_mv reset_dm_offset_mv sat_margin_reset_mv
+print reset_cm_offset_mv reset_dm_offset_mv
 if abs(reset_cm_offset_mv) > 5
   echo "Error: reset operating point: V(SP) - VOCM is $&reset_cm_offset_mv mV, above 5 mV"
 end
