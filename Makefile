@@ -16,10 +16,12 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
 NETLISTS := $(CELLS:%=build/%.spice)
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl logic-check bench chain signoff test clean
+.PHONY: all netlists rtl layout logic-check bench chain signoff test clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # ----------------------------------------------------------------------------
 # Leaf cell netlists
@@ -36,6 +38,18 @@ build/%.spice: xschem/%.sch | build
 
 build:
 	mkdir -p build
+
+# ----------------------------------------------------------------------------
+# Layout of the amplifier core
+# ----------------------------------------------------------------------------
+
+layout: build/layout/ota.gds
+
+build/layout/ota.gds: layout/ota.tcl layout/extblock.py | build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > build/layout.log 2>&1 \
+	  || { tail -20 build/layout.log; exit 1; }
+	@! grep -q '^Error' build/layout.log || { grep '^Error' build/layout.log; exit 1; }
+	$(PYTHON) layout/extblock.py $@
 
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim

@@ -27,19 +27,19 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 lab=TAIL}
 T {97 uA, flicker-limited, 17 um2 against Cin 137 fF} -60 55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP2 l=0.18u w=96u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l5 lab=TAIL}
-C {lab_pin.sym} 500 0 0 1 {name=l6 lab=SN}
+C {lab_pin.sym} 500 0 0 0 {name=l6 lab=SN}
 C {lab_pin.sym} 540 30 0 1 {name=l7 lab=DN}
 C {lab_pin.sym} 540 0 0 1 {name=l8 lab=TAIL}
 T {97 uA, flicker-limited, 17 um2 against Cin 137 fF} 460 55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP3 l=0.13u w=96u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l9 lab=DP}
-C {lab_pin.sym} 1020 0 0 1 {name=l10 lab=PCAS}
+C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=PCAS}
 C {lab_pin.sym} 1060 30 0 1 {name=l11 lab=FP}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 lab=DP}
 T {own well, low VSG for headroom} 980 55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MP4 l=0.13u w=96u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l13 lab=DN}
-C {lab_pin.sym} 1540 0 0 1 {name=l14 lab=PCAS}
+C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=PCAS}
 C {lab_pin.sym} 1580 30 0 1 {name=l15 lab=FN}
 C {lab_pin.sym} 1580 0 0 1 {name=l16 lab=DN}
 T {own well, low VSG for headroom} 1500 55 0 0 0.2 0.2 {}
@@ -51,215 +51,143 @@ C {lab_pin.sym} 20 260 0 1 {name=l20 lab=TAIL}
 T {short L tracks the MP3 threshold, MP1 VSD flat over corners} -60 315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=MN13 l=2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 230 0 1 {name=l21 lab=PCAS}
-C {lab_pin.sym} 500 260 0 1 {name=l22 lab=NBIAS}
+C {lab_pin.sym} 500 260 0 0 {name=l22 lab=NBIAS}
 C {lab_pin.sym} 540 290 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 540 260 0 1 {name=l24 lab=VSS}
-T {1.5 uA sink for MP5} 460 315 0 0 0.2 0.2 {}
+T {sink for MP5} 460 315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MP0 l=0.5u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 1020 260 0 1 {name=l26 lab=IB}
+C {lab_pin.sym} 1020 260 0 0 {name=l26 lab=IB}
 C {lab_pin.sym} 1060 290 0 1 {name=l27 lab=TAIL}
 C {lab_pin.sym} 1060 260 0 1 {name=l28 lab=VDD}
 T {40 x IB unit, 200 uA} 980 315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 260 0 0 {name=MPB l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 230 0 1 {name=l29 lab=VDD}
-C {lab_pin.sym} 1540 260 0 1 {name=l30 lab=IB}
+C {lab_pin.sym} 1540 260 0 0 {name=l30 lab=IB}
 C {lab_pin.sym} 1580 290 0 1 {name=l31 lab=IB}
 C {lab_pin.sym} 1580 260 0 1 {name=l32 lab=VDD}
 T {IB diode, 4 um fingers as every mirror} 1500 315 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MN5 l=0.5u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MN1 l=4u w=14.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l33 lab=FP}
-C {lab_pin.sym} -20 520 0 0 {name=l34 lab=NCAS}
-C {lab_pin.sym} 20 550 0 1 {name=l35 lab=CSP}
+C {lab_pin.sym} -20 520 0 0 {name=l34 lab=NBIAS}
+C {lab_pin.sym} 20 550 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 520 0 1 {name=l36 lab=VSS}
-T {cascode, low density, VDSAT near 0.12 V at tt} -60 575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=MN6 l=0.5u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long L, fixed share of the load current} -60 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=MN2 l=4u w=14.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 490 0 1 {name=l37 lab=FN}
-C {lab_pin.sym} 500 520 0 1 {name=l38 lab=NCAS}
-C {lab_pin.sym} 540 550 0 1 {name=l39 lab=CSN}
+C {lab_pin.sym} 500 520 0 0 {name=l38 lab=NBIAS}
+C {lab_pin.sym} 540 550 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 540 520 0 1 {name=l40 lab=VSS}
-T {cascode, low density, VDSAT near 0.12 V at tt} 460 575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MN1 l=2u w=3.58u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 490 0 1 {name=l41 lab=CSP}
-C {lab_pin.sym} 1020 520 0 1 {name=l42 lab=NBIAS}
+T {long L, fixed share of the load current} 460 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MN3 l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 490 0 1 {name=l41 lab=FP}
+C {lab_pin.sym} 1020 520 0 0 {name=l42 lab=CMI}
 C {lab_pin.sym} 1060 550 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1060 520 0 1 {name=l44 lab=VSS}
-T {long L, fixed share 15 uA, trimmed for CM centre} 980 575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=MN2 l=2u w=3.58u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 490 0 1 {name=l45 lab=CSN}
-C {lab_pin.sym} 1540 520 0 1 {name=l46 lab=NBIAS}
+T {load share under CMFB} 980 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=MN4 l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 490 0 1 {name=l45 lab=FN}
+C {lab_pin.sym} 1540 520 0 0 {name=l46 lab=CMI}
 C {lab_pin.sym} 1580 550 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1580 520 0 1 {name=l48 lab=VSS}
-T {long L, fixed share 15 uA, trimmed for CM centre} 1500 575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MN3 l=1u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l49 lab=CSP}
-C {lab_pin.sym} -20 780 0 0 {name=l50 lab=CMI}
+T {load share under CMFB} 1500 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MN7 l=0.5u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 1 {name=l49 lab=OUTP}
+C {lab_pin.sym} -20 780 0 0 {name=l50 lab=FP}
 C {lab_pin.sym} 20 810 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 780 0 1 {name=l52 lab=VSS}
-T {82 uA under CMFB, wide for headroom, L 1 um for 1/f} -60 835 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 780 0 0 {name=MN4 l=1u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 750 0 1 {name=l53 lab=CSN}
-C {lab_pin.sym} 500 780 0 1 {name=l54 lab=CMI}
+T {second stage, 78 uA} -60 835 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 780 0 0 {name=MN8 l=0.5u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 750 0 1 {name=l53 lab=OUTN}
+C {lab_pin.sym} 500 780 0 0 {name=l54 lab=FN}
 C {lab_pin.sym} 540 810 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 540 780 0 1 {name=l56 lab=VSS}
-T {82 uA under CMFB, wide for headroom, L 1 um for 1/f} 460 835 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=MN7 l=0.5u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 750 0 1 {name=l57 lab=OUTP}
-C {lab_pin.sym} 1020 780 0 1 {name=l58 lab=FP}
-C {lab_pin.sym} 1060 810 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 1060 780 0 1 {name=l60 lab=VSS}
-T {78 uA, dense so FP sits near 0.39 V for cascode headroom} 980 835 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 780 0 0 {name=MN8 l=0.5u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 750 0 1 {name=l61 lab=OUTN}
-C {lab_pin.sym} 1540 780 0 1 {name=l62 lab=FN}
-C {lab_pin.sym} 1580 810 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 1580 780 0 1 {name=l64 lab=VSS}
-T {78 uA, dense so FN sits near 0.39 V for cascode headroom} 1500 835 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MP7 l=0.5u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage, 78 uA} 460 835 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 780 0 0 {name=MP7 l=0.5u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 750 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 1020 780 0 0 {name=l58 lab=IB}
+C {lab_pin.sym} 1060 810 0 1 {name=l59 lab=OUTP}
+C {lab_pin.sym} 1060 780 0 1 {name=l60 lab=VDD}
+T {15 x IB, 78 uA, gm of MN7 against the demodulator load} 980 835 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 780 0 0 {name=MP8 l=0.5u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 750 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 1540 780 0 0 {name=l62 lab=IB}
+C {lab_pin.sym} 1580 810 0 1 {name=l63 lab=OUTN}
+C {lab_pin.sym} 1580 780 0 1 {name=l64 lab=VDD}
+T {15 x IB, 78 uA, gm of MN8 against the demodulator load} 1500 835 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MP9 l=0.5u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} -20 1040 0 0 {name=l66 lab=IB}
-C {lab_pin.sym} 20 1070 0 1 {name=l67 lab=OUTP}
+C {lab_pin.sym} 20 1070 0 1 {name=l67 lab=CMTA}
 C {lab_pin.sym} 20 1040 0 1 {name=l68 lab=VDD}
-T {15 x IB, 78 uA, gm of MN7 against the demodulator load} -60 1095 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1040 0 0 {name=MP8 l=0.5u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {5 x IB, 25 uA DDA tail} -60 1095 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1040 0 0 {name=MP10 l=0.5u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1010 0 1 {name=l69 lab=VDD}
-C {lab_pin.sym} 500 1040 0 1 {name=l70 lab=IB}
-C {lab_pin.sym} 540 1070 0 1 {name=l71 lab=OUTN}
+C {lab_pin.sym} 500 1040 0 0 {name=l70 lab=IB}
+C {lab_pin.sym} 540 1070 0 1 {name=l71 lab=CMTB}
 C {lab_pin.sym} 540 1040 0 1 {name=l72 lab=VDD}
-T {15 x IB, 78 uA, gm of MN8 against the demodulator load} 460 1095 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 1040 0 0 {name=RZP w=1u l=8.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 1010 0 1 {name=l73 lab=FP}
-C {lab_pin.sym} 1040 1070 0 1 {name=l74 lab=ZP}
-T {2.25 kOhm, LHP zero for reset-loop phase margin} 980 1095 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 1040 0 0 {name=RZN w=1u l=8.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1560 1010 0 1 {name=l75 lab=FN}
-C {lab_pin.sym} 1560 1070 0 1 {name=l76 lab=ZN}
-T {2.25 kOhm, LHP zero for reset-loop phase margin} 1500 1095 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CCP model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 1 {name=l77 lab=OUTP}
-C {lab_pin.sym} 0 1330 0 1 {name=l78 lab=ZP}
-T {1.18 pF, 41 MHz signal-loop crossover} -60 1355 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1300 0 0 {name=CCN model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 1270 0 1 {name=l79 lab=OUTN}
-C {lab_pin.sym} 520 1330 0 1 {name=l80 lab=ZN}
-T {1.18 pF, 41 MHz signal-loop crossover} 460 1355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1300 0 0 {name=MP9 l=0.5u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1270 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 1020 1300 0 1 {name=l82 lab=IB}
-C {lab_pin.sym} 1060 1330 0 1 {name=l83 lab=CMTA}
-C {lab_pin.sym} 1060 1300 0 1 {name=l84 lab=VDD}
-T {5 x IB, 25 uA DDA tail} 980 1355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1300 0 0 {name=MP10 l=0.5u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1270 0 1 {name=l85 lab=VDD}
-C {lab_pin.sym} 1540 1300 0 1 {name=l86 lab=IB}
-C {lab_pin.sym} 1580 1330 0 1 {name=l87 lab=CMTB}
-C {lab_pin.sym} 1580 1300 0 1 {name=l88 lab=VDD}
-T {5 x IB, 25 uA DDA tail} 1500 1355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MC1 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l89 lab=CMTA}
-C {lab_pin.sym} -20 1560 0 0 {name=l90 lab=OUTP}
-C {lab_pin.sym} 20 1590 0 1 {name=l91 lab=CMO}
-C {lab_pin.sym} 20 1560 0 1 {name=l92 lab=CMTA}
-T {12 uA, narrow to hold CMFB loop gain down} -60 1615 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1560 0 0 {name=MC2 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1530 0 1 {name=l93 lab=CMTA}
-C {lab_pin.sym} 500 1560 0 1 {name=l94 lab=VOCM}
-C {lab_pin.sym} 540 1590 0 1 {name=l95 lab=CMR}
-C {lab_pin.sym} 540 1560 0 1 {name=l96 lab=CMTA}
-T {12 uA, narrow to hold CMFB loop gain down} 460 1615 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1560 0 0 {name=MC3 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1530 0 1 {name=l97 lab=CMTB}
-C {lab_pin.sym} 1020 1560 0 1 {name=l98 lab=OUTN}
-C {lab_pin.sym} 1060 1590 0 1 {name=l99 lab=CMO}
-C {lab_pin.sym} 1060 1560 0 1 {name=l100 lab=CMTB}
-T {12 uA, narrow to hold CMFB loop gain down} 980 1615 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1560 0 0 {name=MC4 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1530 0 1 {name=l101 lab=CMTB}
-C {lab_pin.sym} 1540 1560 0 1 {name=l102 lab=VOCM}
-C {lab_pin.sym} 1580 1590 0 1 {name=l103 lab=CMR}
-C {lab_pin.sym} 1580 1560 0 1 {name=l104 lab=CMTB}
-T {12 uA, narrow to hold CMFB loop gain down} 1500 1615 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MNC l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 1 {name=l105 lab=CMY}
-C {lab_pin.sym} -20 1820 0 0 {name=l106 lab=CMO}
-C {lab_pin.sym} 20 1850 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 20 1820 0 1 {name=l108 lab=VSS}
-T {25 uA diode, 1:3 of MN3 at equal L} -60 1875 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1820 0 0 {name=MNR l=2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1790 0 1 {name=l109 lab=CRY}
-C {lab_pin.sym} 500 1820 0 1 {name=l110 lab=CMR}
-C {lab_pin.sym} 540 1850 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 540 1820 0 1 {name=l112 lab=VSS}
-T {matches MC2 and MC4 drains to MC1 and MC3} 460 1875 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1820 0 0 {name=MP11 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1790 0 1 {name=l113 lab=VDD}
-C {lab_pin.sym} 1020 1820 0 1 {name=l114 lab=IB}
-C {lab_pin.sym} 1060 1850 0 1 {name=l115 lab=NBIAS}
-C {lab_pin.sym} 1060 1820 0 1 {name=l116 lab=VDD}
-T {2 x IB, 10 uA} 980 1875 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1820 0 0 {name=MN9 l=2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1790 0 1 {name=l117 lab=NBY}
-C {lab_pin.sym} 1540 1820 0 1 {name=l118 lab=NBIAS}
-C {lab_pin.sym} 1580 1850 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 1580 1820 0 1 {name=l120 lab=VSS}
-T {10 uA diode, MN1 and MN13 mirror it} 1500 1875 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=MP12 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2050 0 1 {name=l121 lab=VDD}
-C {lab_pin.sym} -20 2080 0 0 {name=l122 lab=IB}
-C {lab_pin.sym} 20 2110 0 1 {name=l123 lab=NCAS}
-C {lab_pin.sym} 20 2080 0 1 {name=l124 lab=VDD}
-T {IB, 5 uA} -60 2135 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2080 0 0 {name=MN10 l=0.5u w=4.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2050 0 1 {name=l125 lab=NCAS}
-C {lab_pin.sym} 500 2080 0 1 {name=l126 lab=NCAS}
-C {lab_pin.sym} 540 2110 0 1 {name=l127 lab=NX}
-C {lab_pin.sym} 540 2080 0 1 {name=l128 lab=VSS}
-T {density of MN5} 460 2135 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2080 0 0 {name=MN11 l=2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2050 0 1 {name=l129 lab=NX}
-C {lab_pin.sym} 1020 2080 0 1 {name=l130 lab=NCAS}
-C {lab_pin.sym} 1060 2110 0 1 {name=l131 lab=VSS}
-C {lab_pin.sym} 1060 2080 0 1 {name=l132 lab=VSS}
-T {triode, sets CSP headroom} 980 2135 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2080 0 0 {name=MNCC l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 2050 0 1 {name=l133 lab=CMO}
-C {lab_pin.sym} 1540 2080 0 1 {name=l134 lab=NCAS}
-C {lab_pin.sym} 1580 2110 0 1 {name=l135 lab=CMY}
-C {lab_pin.sym} 1580 2080 0 1 {name=l136 lab=VSS}
-T {holds MNC drain at the CSP level} 1500 2135 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=MNRC l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2310 0 1 {name=l137 lab=CMR}
-C {lab_pin.sym} -20 2340 0 0 {name=l138 lab=NCAS}
-C {lab_pin.sym} 20 2370 0 1 {name=l139 lab=CRY}
-C {lab_pin.sym} 20 2340 0 1 {name=l140 lab=VSS}
-T {matches MNCC} -60 2395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2340 0 0 {name=MN9C l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2310 0 1 {name=l141 lab=NBIAS}
-C {lab_pin.sym} 500 2340 0 1 {name=l142 lab=NCAS}
-C {lab_pin.sym} 540 2370 0 1 {name=l143 lab=NBY}
-C {lab_pin.sym} 540 2340 0 1 {name=l144 lab=VSS}
-T {holds MN9 drain at the CSP level} 460 2395 0 0 0.2 0.2 {}
-C {capa.sym} 1040 2340 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 1040 2310 0 1 {name=l145 lab=FP}
-C {lab_pin.sym} 1040 2370 0 1 {name=l146 lab=VSS}
-T {wire estimate} 980 2395 0 0 0.2 0.2 {}
-C {capa.sym} 1560 2340 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 1560 2310 0 1 {name=l147 lab=FN}
-C {lab_pin.sym} 1560 2370 0 1 {name=l148 lab=VSS}
-T {wire estimate} 1500 2395 0 0 0.2 0.2 {}
-C {capa.sym} 0 2600 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} 0 2570 0 1 {name=l149 lab=TAIL}
-C {lab_pin.sym} 0 2630 0 1 {name=l150 lab=VSS}
-T {wire estimate} -60 2655 0 0 0.2 0.2 {}
-C {capa.sym} 520 2600 0 0 {name=CW4 m=1 value=3f}
-C {lab_pin.sym} 520 2570 0 1 {name=l151 lab=CMO}
-C {lab_pin.sym} 520 2630 0 1 {name=l152 lab=VSS}
-T {wire estimate} 460 2655 0 0 0.2 0.2 {}
-C {capa.sym} 1040 2600 0 0 {name=CW5 m=1 value=3f}
-C {lab_pin.sym} 1040 2570 0 1 {name=l153 lab=DP}
-C {lab_pin.sym} 1040 2630 0 1 {name=l154 lab=VSS}
-T {wire estimate} 980 2655 0 0 0.2 0.2 {}
-C {capa.sym} 1560 2600 0 0 {name=CW6 m=1 value=3f}
-C {lab_pin.sym} 1560 2570 0 1 {name=l155 lab=DN}
-C {lab_pin.sym} 1560 2630 0 1 {name=l156 lab=VSS}
-T {wire estimate} 1500 2655 0 0 0.2 0.2 {}
+T {5 x IB, 25 uA DDA tail} 460 1095 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1040 0 0 {name=MC1 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1010 0 1 {name=l73 lab=CMTA}
+C {lab_pin.sym} 1020 1040 0 0 {name=l74 lab=OUTP}
+C {lab_pin.sym} 1060 1070 0 1 {name=l75 lab=CMO}
+C {lab_pin.sym} 1060 1040 0 1 {name=l76 lab=CMTA}
+T {12 uA, narrow to hold CMFB loop gain down} 980 1095 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1040 0 0 {name=MC2 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1010 0 1 {name=l77 lab=CMTA}
+C {lab_pin.sym} 1540 1040 0 0 {name=l78 lab=VOCM}
+C {lab_pin.sym} 1580 1070 0 1 {name=l79 lab=CMR}
+C {lab_pin.sym} 1580 1040 0 1 {name=l80 lab=CMTA}
+T {12 uA, narrow to hold CMFB loop gain down} 1500 1095 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MC3 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l81 lab=CMTB}
+C {lab_pin.sym} -20 1300 0 0 {name=l82 lab=OUTN}
+C {lab_pin.sym} 20 1330 0 1 {name=l83 lab=CMO}
+C {lab_pin.sym} 20 1300 0 1 {name=l84 lab=CMTB}
+T {12 uA, narrow to hold CMFB loop gain down} -60 1355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1300 0 0 {name=MC4 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1270 0 1 {name=l85 lab=CMTB}
+C {lab_pin.sym} 500 1300 0 0 {name=l86 lab=VOCM}
+C {lab_pin.sym} 540 1330 0 1 {name=l87 lab=CMR}
+C {lab_pin.sym} 540 1300 0 1 {name=l88 lab=CMTB}
+T {12 uA, narrow to hold CMFB loop gain down} 460 1355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1300 0 0 {name=MNC l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1270 0 1 {name=l89 lab=CMO}
+C {lab_pin.sym} 1020 1300 0 0 {name=l90 lab=CMO}
+C {lab_pin.sym} 1060 1330 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 1060 1300 0 1 {name=l92 lab=VSS}
+T {CMFB diode, equal L to MN3} 980 1355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1300 0 0 {name=MNR l=2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1270 0 1 {name=l93 lab=CMR}
+C {lab_pin.sym} 1540 1300 0 0 {name=l94 lab=CMR}
+C {lab_pin.sym} 1580 1330 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 1580 1300 0 1 {name=l96 lab=VSS}
+T {matches MC2 and MC4 drains to MC1 and MC3} 1500 1355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MP11 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} -20 1560 0 0 {name=l98 lab=IB}
+C {lab_pin.sym} 20 1590 0 1 {name=l99 lab=NBIAS}
+C {lab_pin.sym} 20 1560 0 1 {name=l100 lab=VDD}
+T {2 x IB, 10 uA} -60 1615 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1560 0 0 {name=MN9 l=4u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1530 0 1 {name=l101 lab=NBIAS}
+C {lab_pin.sym} 500 1560 0 0 {name=l102 lab=NBIAS}
+C {lab_pin.sym} 540 1590 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 540 1560 0 1 {name=l104 lab=VSS}
+T {10 uA diode, MN1 and MN13 mirror it} 460 1615 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=RZP w=1u l=8.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1790 0 1 {name=l105 lab=FP}
+C {lab_pin.sym} 0 1850 0 1 {name=l106 lab=ZP}
+T {2.25 kOhm, LHP zero for reset-loop phase margin} -60 1875 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 1820 0 0 {name=RZN w=1u l=8.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 1790 0 1 {name=l107 lab=FN}
+C {lab_pin.sym} 520 1850 0 1 {name=l108 lab=ZN}
+T {2.25 kOhm, LHP zero for reset-loop phase margin} 460 1875 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 1820 0 0 {name=CCP model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 1790 0 1 {name=l109 lab=OUTP}
+C {lab_pin.sym} 1040 1850 0 1 {name=l110 lab=ZP}
+T {1.18 pF, 41 MHz signal-loop crossover} 980 1875 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 1820 0 0 {name=CCN model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1790 0 1 {name=l111 lab=OUTN}
+C {lab_pin.sym} 1560 1850 0 1 {name=l112 lab=ZN}
+T {1.18 pF, 41 MHz signal-loop crossover} 1500 1875 0 0 0.2 0.2 {}
