@@ -602,6 +602,5 @@ pin VDD  metal1 0 [expr {$vdd + 0.5}]
 pin VSS  metal1 0 [expr {$vss - 0.5}]
 
 save $top
-cif *hier write disable
 gds write $top.gds
 quit -noprompt
