@@ -11,35 +11,47 @@
 # finger at each end.
 
 set sizes {
-    MP1   pmos  6.0   0.18  16
-    MP2   pmos  6.0   0.18  16
-    MP3   pmos  6.0   0.13  16
-    MP4   pmos  6.0   0.13  16
-    MP5   pmos  0.15  0.25  1
-    MN13  nmos  0.4   2.0   1
-    MP0   pmos  4.0   0.5   40
-    MPB   pmos  4.0   0.5   2
-    MN1   nmos  7.2   4.0   2
-    MN2   nmos  7.2   4.0   2
-    MN3   nmos  6.0   2.0   4
-    MN4   nmos  6.0   2.0   4
-    MN7   nmos  5.0   0.5   3
-    MN8   nmos  5.0   0.5   3
-    MP7   pmos  4.0   0.5   15
-    MP8   pmos  4.0   0.5   15
-    MP9   pmos  4.0   0.5   5
-    MP10  pmos  4.0   0.5   5
-    MC1   pmos  4.0   0.3   2
-    MC2   pmos  4.0   0.3   2
-    MC3   pmos  4.0   0.3   2
-    MC4   pmos  4.0   0.3   2
-    MNC   nmos  4.0   2.0   2
-    MNR   nmos  3.0   2.0   2
-    MP11  pmos  4.0   0.5   2
-    MN9   nmos  4.8   4.0   1
+    MP0   pmos  4.0    0.5   31
+    MP1   pmos  4.0    0.18  16
+    MP2   pmos  4.0    0.18  16
+    MP3   pmos  2.0    2.0   3
+    MP4   pmos  2.0    2.0   3
+    MP7   pmos  4.0    0.2   5
+    MP8   pmos  4.0    0.2   5
+    MP9   pmos  4.0    0.5   5
+    MP10  pmos  4.0    0.5   5
+    MC1   pmos  4.0    0.3   3
+    MC2   pmos  4.0    0.3   3
+    MC3   pmos  4.0    0.3   3
+    MC4   pmos  4.0    0.3   3
+    MPB   pmos  4.0    0.5   2
+    MP11  pmos  4.0    0.5   2
+    MP12  pmos  4.0    0.5   1
+    MP5   pmos  2.0    2.0   1
+    MN1   nmos  3.6    2.0   6
+    MN2   nmos  3.6    2.0   6
+    MN3   nmos  2.0    1.0   4
+    MN4   nmos  2.0    1.0   4
+    MN5   nmos  6.0    0.5   4
+    MN6   nmos  6.0    0.5   4
+    MN7   nmos  2.4    2.0   16
+    MN8   nmos  2.4    2.0   16
+    MNCC  nmos  6.0    0.5   4
+    MNRC  nmos  6.0    0.5   4
+    MNC   nmos  2.335  1.0   2
+    MNR   nmos  2.335  1.0   2
+    MN9C  nmos  5.0    0.5   2
+    MN9   nmos  2.4    2.0   2
+    MN10  nmos  2.4    0.5   2
+    MN11  nmos  0.8    3.5   1
+    MN13  nmos  2.4    2.0   1
 }
 set resistor {w 1.0 l 8.5}
-set capacitor {w 28.0 l 28.0}
+set miller  23.0
+set neutral 5.0
+
+# sources off the ring, reached through vias on the lower part of the strips
+set cascodes {MN5 MN6 MNCC MNRC MN9C MN10}
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -85,9 +97,9 @@ proc pin {name layer x y} {
 # Devices, each in a cell of its own
 # ----------------------------------------------------------------------------
 #
-# Every device gets its own guard ring, and since every source here is tied
-# to its bulk, the source strips run down to the ring, which then carries
-# the source net. Drains are reached through the generator's vias on the top
+# Every device gets its own guard ring. Where the source is tied to the
+# bulk, the source strips run down to the ring, which then carries the
+# source net. Drains are reached through the generator's vias on the top
 # part of the odd strips, and gates through its vias on the top gate row.
 
 proc generate {cell model w l nf extra} {
@@ -156,23 +168,23 @@ proc sources {cell} {
     }
 }
 
-# metal2 bar over the drain vias of the odd strips
-proc drains {cell} {
-    set nf [get $cell nf]
-    if {$nf < 3} return
-    set h [expr {min(0.4 * ([get $cell w] - 0.14), 0.6) / 2.0}]
-    set y [drain_y $cell]
-    rect metal2 [expr {[strip $cell 1] - 0.1}] [expr {$y - $h}] \
-        [expr {[strip $cell [expr {$nf - ($nf % 2 == 0)}]] + 0.1}] [expr {$y + $h}]
+# centre of the generator's source vias on the even strips, drawn at the
+# bottom for the cascodes, whose sources are not on the ring
+proc source_y {cell} {
+    set w [get $cell w]
+    return [expr {[get $cell center] - $w / 2.0 + 0.175 + 0.2 * ($w - 0.14)}]
 }
 
-# first-metal pad on the drain contact of a single narrow finger, which is
-# under the minimum area on its own
-proc drain_pad {cell} {
-    set x [strip $cell 1]
-    set y [get $cell center]
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.26}] [expr {$x + 0.13}] [expr {$y + 0.1}]
+# metal2 bar over the vias of the odd (drain) or even (source) strips
+proc bar {cell first y} {
+    set nf [get $cell nf]
+    set last [expr {$nf - (($nf - $first) % 2)}]
+    if {$last - $first < 2} return
+    set h [expr {min(0.4 * ([get $cell w] - 0.14), 0.6) / 2.0}]
+    rect metal2 [expr {[strip $cell $first] - 0.1 * [get $cell flip]}] [expr {$y - $h}] \
+        [expr {[strip $cell $last] + 0.1 * [get $cell flip]}] [expr {$y + $h}]
 }
+proc drains {cell} {bar $cell 1 [drain_y $cell]}
 
 # gate row and drain joined, for diodes; the metal spans both neighbouring
 # gate vias, since a narrower one leaves notches beside their pads
@@ -188,9 +200,33 @@ proc diode {cell} {
     }
 }
 
+# metal3 riser from layer $from at y1 to layer $to at y2
+proc link {x y1 from y2 to} {
+    if {$from != 3} {stack $x $y1 [expr {min($from, 3)}] [expr {max($from, 3)}]}
+    wire 3 $x $y1 $x $y2
+    if {$to != 3} {stack $x $y2 [expr {min($to, 3)}] [expr {max($to, 3)}]}
+}
+
+# a track in metal4 through the given x positions
+proc track {y xs} {
+    wire 4 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y 0.4
+}
+
 # via stack on the gate row, offset upwards, away from the drain bar
 proc gate_stack {cell x to} {
     stack $x [expr {[get $cell gate] + 0.1}] 2 $to
+}
+
+# gate via stack on the strip next to the last finger; the metal2 tab
+# swallows that finger's via pad, which would otherwise leave a notch
+proc gate_tab {cell j to} {
+    set x [strip $cell $j]
+    set finger [strip $cell [expr {$j - 0.5}]]
+    set gate [get $cell gate]
+    rect metal2 [expr {$finger - 0.14 * ($x - $finger) / abs($x - $finger)}] [expr {$gate - 0.145}] \
+        [expr {$x + 0.2 * ($x - $finger) / abs($x - $finger)}] [expr {$gate + 0.3}]
+    stack $x [expr {$gate + 0.1}] 2 $to
+    return $x
 }
 
 # via stack on the ring, with a first-metal pad out of the ring
@@ -219,10 +255,9 @@ lassign $size(MP1) model w l nf
 set units $nf
 set geometry(pair) [generate pair pmos $w $l [expr {2 * $nf + 2}] \
                         {conn_gates 0 viasrc 0 viadrn 0 viagate 0}]
-foreach name {MP3 MP4 MP5 MN13 MP0 MPB MN1 MN2 MN3 MN4 MN7 MN8 MP7 MP8 MP9 MP10
-              MC1 MC2 MC3 MC4 MNC MNR MP11 MN9} {
-    lassign $size($name) model w l nf
-    set extra [expr {$name eq "MP5" ? {viasrc 0} : {}}]
+foreach {name model w l nf} $sizes {
+    if {$name in {MP1 MP2}} continue
+    set extra [expr {$name in $cascodes ? {viadrn +40} : $w < 1 ? {viasrc 0} : {}}]
     set geometry($name) [generate $name $model $w $l $nf $extra]
 }
 
@@ -235,11 +270,12 @@ set resistor_top [lindex [box values] 1]
 findlabel R2
 set resistor_bottom [lindex [box values] 1]
 
-load capacitor -force
-sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] $capacitor {guard 0}]
-save capacitor
-select top cell
-set capacitor_half [expr {([lindex [box values] 2] - [lindex [box values] 0]) / 2.0}]
+foreach {cell side} [list miller $miller neutral $neutral] {
+    load $cell -force
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $side l $side guard 0]]
+    save $cell
+    set half($cell) [expr {$side / 2.0 + 0.6}]
+}
 
 load $top -force
 
@@ -247,11 +283,12 @@ load $top -force
 # Placement
 # ----------------------------------------------------------------------------
 #
-# Rows from the top: the mirrors on VDD, the input pair between the two
-# common-mode pairs, the cascodes, the loads on VSS, then the Miller
-# capacitors and zero resistors. Every row is mirrored about x = 0, so each
-# half of the signal path sees the same wiring. Cells of one row share
-# their gate height, so a gate line can run straight along the row.
+# Rows from the top: the PMOS sources on VDD, the input pair between the two
+# common-mode pairs, the NMOS cascodes with the fixed fold sinks, then the
+# CMFB sinks and second-stage sinks on VSS, and the Miller capacitors and
+# zero resistors last. Every row is mirrored about x = 0, so each half of
+# the signal path sees the same wiring. Cells of one row share their gate
+# height, so a gate line can run straight along the row.
 
 # a ring cell's width, with the 0.46 um of well or substrate outside the ring
 proc width {cell} {
@@ -262,18 +299,36 @@ proc y_for_gate {cell gate} {
     global geometry
     return [expr {$gate - [dict get $geometry($cell) gate]}]
 }
+proc ring_top {cell} {
+    global geometry
+    return [expr {[lindex [dict get $geometry($cell) ring] 3] - [dict get $geometry($cell) gate]}]
+}
 
-# Row A: the IB mirrors, tail in the middle
+# mirrored pairs from half-width x outwards, gates at height gate
+proc row {gate x pairs} {
+    global gap
+    foreach {left right} $pairs {
+        set x [expr {$x + $gap + max([width $left], [width $right]) / 2.0}]
+        place $left $left [expr {-$x}] [y_for_gate $left $gate]
+        place $right $right $x [y_for_gate $right $gate]
+        set x [expr {$x + max([width $left], [width $right]) / 2.0}]
+    }
+    return $x
+}
+
+# x for a cell whose first drain strip sits on that of a placed cell
+proc above {cell under} {
+    global geometry
+    set flip [expr {[get $under x] > 0 ? -1 : 1}]
+    set g $geometry($cell)
+    return [expr {[strip $under 1] - $flip * ([dict get $g x0] + [dict get $g pitch])}]
+}
+
+# Row A: tail in the middle, then CMFB tails, loads and second stage
 set gap 1.0
 place MP0 MP0 0 0
-set x [expr {[width MP0] / 2.0}]
-foreach {left right} {MPB MP11 MP9 MP10 MP7 MP8} {
-    set x [expr {$x + $gap + [width $left] / 2.0}]
-    place $left $left [expr {-$x}] 0
-    place $right $right $x 0
-    set x [expr {$x + [width $left] / 2.0}]
-}
-set xA $x
+set gA [get MP0 gate]
+set xA [row $gA [expr {[width MP0] / 2.0}] {MP9 MP10 MP3 MP4 MP7 MP8}]
 
 # Row B: the pair under the tail, each CMFB pair under its own tail source
 set yB [expr {[get MP0 bottom] - 3.92 - [lindex [dict get $geometry(pair) ring] 3]}]
@@ -284,79 +339,94 @@ foreach {outer inner tail sign} {MC1 MC2 MP9 -1 MC3 MC4 MP10 1} {
     place $inner $inner [expr {[get $tail x] - $sign * $offset}] $yB
 }
 
-# Row C: the cascodes, each in its own well, with the cascode diode between.
-# Wells on different nets keep 2 um apart (NW.b1).
-set gC [expr {[get pair bottom] - 3.42 - ([lindex [dict get $geometry(MP3) ring] 3] - [dict get $geometry(MP3) gate])}]
-set xC [expr {[width MP5] / 2.0 + 2.0 + [width MP3] / 2.0}]
-place MP3 MP3 [expr {-$xC}] [y_for_gate MP3 $gC]
-place MP4 MP4 $xC [y_for_gate MP4 $gC]
-place MP5 MP5 0 [y_for_gate MP5 $gC]
+# Row C: cascodes in the middle, so the fold nodes stay short, then the
+# CMFB cascodes and their diodes, the fixed sinks, and the bias stacks
+# outside everything, where their risers from row A run clear of the rows
+set gC [expr {[get pair bottom] - 4.6 - [ring_top MN5]}]
+set xC [row $gC [expr {-$gap / 2.0}] {MN5 MN6 MNCC MNRC MNC MNR MN1 MN2}]
+set xC [row $gC [expr {max($xC, $xA)}] {MN10 MN9C MN11 MN9}]
+place MN13 MN13 [expr {$xC + $gap + [width MN13] / 2.0}] [y_for_gate MN13 $gC]
 
-# Row D: loads and second stage outside in, bias diodes in the middle
-set track(CMI)   [expr {[get MP3 bottom] - 1.16}]
-set track(NBIAS) [expr {$track(CMI) - 0.8}]
-set track(F)     [expr {$track(NBIAS) - 0.8}]
-set gD [expr {$track(F) - 1.43}]
-set x [expr {-([width MNC] + [width MN9] + [width MN13] + [width MNR] + 3 * $gap) / 2.0}]
-foreach name {MNC MN9 MN13 MNR} {
-    set x [expr {$x + [width $name] / 2.0}]
-    place $name $name $x [y_for_gate $name $gD]
-    set x [expr {$x + [width $name] / 2.0 + $gap}]
-}
-set x [expr {$x - $gap}]
-foreach {left right} {MN3 MN4 MN1 MN2 MN7 MN8} {
-    set x [expr {$x + $gap + [width $left] / 2.0}]
-    place $left $left [expr {-$x}] [y_for_gate $left $gD]
-    place $right $right $x [y_for_gate $right $gD]
-    set x [expr {$x + [width $left] / 2.0}]
-}
+# bias feeds of row A over the devices they feed
+place MP12 MP12 [above MP12 MN10] [y_for_gate MP12 $gA]
+place MP11 MP11 [above MP11 MN9C] [y_for_gate MP11 $gA]
+place MP5 MP5 [above MP5 MN13] [y_for_gate MP5 $gA]
+place MPB MPB [expr {[get MP12 left] - $gap - 0.46 - [width MPB] / 2.0}] [y_for_gate MPB $gA]
+
+# Row D: CMFB fold sinks in the middle, second-stage sinks outside
+set rowC [lindex [lsort -real [lmap name {MN5 MNCC MNC MN1 MN10 MN11 MN13} {get $name bottom}]] 0]
+set busC [expr {$rowC - 0.8}]
+set track(F)     [expr {$busC - 1.2}]
+set track(NBIAS) [expr {$track(F) - 0.8}]
+set track(CMI)   [expr {$track(NBIAS) - 0.8}]
+set gD [expr {$track(CMI) - 1.43}]
+row $gD [expr {-$gap / 2.0}] {MN3 MN4 MN7 MN8}
 
 # Rails
-set vdd [expr {[get MP0 top] + 0.7}]
-set vss $gD
-foreach name {MN1 MN3 MN7 MNC MN9 MN13 MNR} {
-    set vss [expr {min($vss, [get $name bottom])}]
-}
-set vss [expr {$vss - 0.6}]
-rect metal1 [expr {-$xA}] $vdd $xA [expr {$vdd + 1.0}]
-rect metal1 [expr {-$xA}] $vss $xA [expr {$vss - 1.0}]
+set left  [tcl::mathfunc::min {*}[lmap name {MPB MN11 MN7} {get $name left}]]
+set right [tcl::mathfunc::max {*}[lmap name {MP5 MN13 MN8} {get $name right}]]
+set vdd [expr {[tcl::mathfunc::max {*}[lmap name {MP0 MPB MP12 MP5} {get $name top}]] + 0.7}]
+set vss [expr {[tcl::mathfunc::min {*}[lmap name {MN3 MN7} {get $name bottom}]] - 0.6}]
+rect metal1 $left $vdd $right [expr {$vdd + 1.0}]
+rect metal1 $left $vss $right [expr {$vss - 1.0}]
 
-# Miller capacitors, with the zero resistors outside them. The strip between
-# the rail and the capacitors holds the top-plate vias.
-set cap_top [expr {$vss - 4.0}]
-set xcap [expr {$xA - 0.7 - [width resistor] - 1.0 - $capacitor_half}]
+# Miller capacitors under the sinks, zero resistors outside them. The
+# resistor's lower end sits level with the capacitor, for the top plate.
+set cap_top [expr {$vss - 3.0}]
+set xcap [expr {$gap / 2.0 + 1.0 + $half(miller)}]
+set ycap [expr {$cap_top - $half(miller)}]
+set xres [expr {$xcap + $half(miller) + 1.5 + [width resistor] / 2.0}]
+set yres [expr {$ycap - $resistor_bottom}]
+foreach sign {-1 1} zero {RZP RZN} {
+    load $top
+    box 0um 0um 0um 0um
+    getcell miller child 0 0 parent [expr {$sign * $xcap}]um ${ycap}um
+    place $zero resistor [expr {$sign * $xres}] $yres
+}
+
+# Neutralisation capacitors over the pair, one on each side of its centre.
+# They sit 1.4 um low, so their plates keep clear of the input line vias.
+set y_neutral [expr {[get pair center] - 1.4}]
 foreach sign {-1 1} {
     load $top
     box 0um 0um 0um 0um
-    getcell capacitor child 0 0 parent [expr {$sign * $xcap}]um [expr {$cap_top - $capacitor_half}]um
+    getcell neutral child 0 0 parent [expr {$sign * [get pair right] / 2.0}]um ${y_neutral}um
 }
-set xres [expr {$xcap + $capacitor_half + 1.0 + [width resistor] / 2.0}]
-set yres [expr {$vss - 1.8 - [lindex [dict get $geometry(resistor) ring] 3]}]
-place RZP resistor [expr {-$xres}] $yres
-place RZN resistor $xres $yres
 
 # ----------------------------------------------------------------------------
 # Supplies and wells
 # ----------------------------------------------------------------------------
 
-foreach name {MP0 MPB MP11 MP9 MP10 MP7 MP8 MC1 MC2 MC3 MC4 MP3 MP4 MP5
-              MNC MN9 MN13 MNR MN3 MN4 MN1 MN2 MN7 MN8} {
+set rowA {MP0 MP9 MP10 MP3 MP4 MP7 MP8 MP12 MP11 MP5 MPB}
+set rowC {MN5 MN6 MNCC MNRC MNC MNR MN1 MN2 MN10 MN9C MN11 MN9 MN13}
+foreach name [concat $rowA MC1 MC2 MC3 MC4 MNC MNR MN1 MN2 MN11 MN9 MN13 MN3 MN4 MN7 MN8] {
     sources $name
 }
-foreach name {MP0 MPB MP11 MP9 MP10 MP7 MP8} {
+foreach name $rowA {
     rect metal1 [get $name left] [get $name top] [get $name right] $vdd
 }
-foreach name {MNC MN9 MN13 MNR MN3 MN4 MN1 MN2 MN7 MN8} {
+foreach name {MN3 MN4 MN7 MN8} {
     rect metal1 [get $name left] [get $name bottom] [get $name right] $vss
 }
 foreach name {RZP RZN} {
     rect metal1 [get $name left] [get $name top] [get $name right] [expr {$vss - 1.0}]
 }
 
-foreach name {MP0 MP7 MP8 MP9 MP10 MP3 MP4 MN3 MN4 MN7 MN8} {
+# The row C rings share a bar, which reaches the VSS rail past row D.
+foreach name $rowC {
+    rect metal1 [get $name left] [get $name bottom] [get $name right] $busC
+}
+rect metal1 [get MN11 left] $busC [get MN13 right] [expr {$busC + 0.5}]
+foreach x [list [get MN11 left] [get MN13 right]] {
+    rect metal1 [expr {$x - 0.25}] $busC [expr {$x + 0.25}] $vss
+}
+
+foreach name {MP0 MP7 MP8 MP9 MP10 MP3 MP4 MC1 MC2 MC3 MC4 MN1 MN2 MN3 MN4 MN7 MN8 MN5 MN6 MNCC MNRC} {
     drains $name
 }
-drain_pad MN13
+foreach name $cascodes {
+    bar $name 0 [source_y $name]
+}
 
 # ----------------------------------------------------------------------------
 # Input pair
@@ -409,48 +479,122 @@ set x_end [strip pair 2]
 wire 3 $x_end $sp [strip pair [expr {$last - 2}]] $sp 0.4
 wire 3 $x_end $sn [strip pair [expr {$last - 2}]] $sn 0.4
 
-# drain bars, leaving on either side for the cascodes
+# drain bars, leaving on either side for the fold
 set x_dp [expr {[get pair left] - 0.77}]
 set x_dn [expr {[get pair right] + 0.77}]
 wire 2 $x_dp $yP [lindex $dp end] $yP 0.4
 wire 2 [lindex $dn 0] $yN $x_dn $yN 0.4
-stack $x_dp $yP 2 3
-stack $x_dn $yN 2 3
-wire 3 $x_dp $yP $x_dp [expr {[get MP3 top] + 0.2}]
-wire 3 $x_dn $yN $x_dn [expr {[get MP4 top] + 0.2}]
-ring_stack MP3 top $x_dp 3
-ring_stack MP4 top $x_dn 3
+
+# Neutralisation capacitors: the bottom plate takes the drain on its own
+# side, the top plate the opposite input, in TopMetal1 from the end of the
+# input line
+foreach {x_drain y_drain x_input y_input sign} \
+        [list $x_dp $yP $x_end $sn -1 $x_dn $yN [strip pair [expr {$last - 2}]] $sp 1] {
+    set x_cap [expr {$sign * [get pair right] / 2.0}]
+    stack $x_drain $y_drain 2 5
+    wire 5 $x_drain $y_drain $x_cap $y_drain 0.4
+    stack $x_input $y_input 3 5
+    rect metal5 [expr {$x_input - 0.5}] [expr {$y_input - 0.5}] [expr {$x_input + 0.5}] [expr {$y_input + 0.5}]
+    rect via5 [expr {$x_input - 0.31}] [expr {$y_input - 0.31}] [expr {$x_input + 0.31}] [expr {$y_input + 0.31}]
+    rect metal6 [expr {min($x_input, $x_cap) - 0.82}] [expr {$y_input + 0.82}] \
+        [expr {max($x_input, $x_cap) + 0.82}] [expr {$y_input - 0.82}]
+    rect metal6 [expr {$x_cap - 0.82}] [expr {$y_input + 0.82}] [expr {$x_cap + 0.82}] $y_neutral
+}
 
 # ----------------------------------------------------------------------------
-# Bias and tail
+# Tail, bias and cascode gates
 # ----------------------------------------------------------------------------
 
-# IB along the gate row of row A
-wire 2 [expr {-$xA}] [get MP0 gate] $xA [get MP0 gate] 0.2
-diode MPB
-
-# tail: MP0 to both ends of the pair and to the cascode diode
+# tail: MP0 to both ends of the pair's ring
 foreach sign {-1 1} {
     set x [expr {$sign * ([get pair right] - 0.35)}]
     stack $x [drain_y MP0] 2 3
     wire 3 $x [drain_y MP0] $x [expr {[get pair top] + 0.2}]
     ring_stack pair top $x 3
 }
-ring_stack pair bottom 0 3
-ring_stack MP5 top 0 3
-wire 3 0 [expr {[get pair bottom] - 0.2}] 0 [expr {[get MP5 top] + 0.2}]
 
-# PCAS along the gate row of row C, fed by MP5 and MN13
-wire 2 [get MP3 left] $gC [get MP4 right] $gC 0.2
+# IB runs along the gate row of the inner cells of row A and above the
+# rail to the outer ones. PLB runs above the rail too, below IB.
+set track(PLB) [expr {$vdd + 0.5}]
+set track(IB)  [expr {$vdd + 1.3}]
+wire 2 [get MP9 left] $gA [get MP10 right] $gA 0.2
+diode MPB
+diode MP5
+set ib {}
+foreach {name x} [list MPB [strip MPB 0.5] MP12 [strip MP12 0.5] MP11 [strip MP11 0.5] MP9 [strip MP9 0.5]] {
+    gate_stack $name $x 3
+    link $x [expr {$gA + 0.1}] 3 $track(IB) 4
+    lappend ib $x
+}
+track $track(IB) $ib
+set plb {}
+foreach {name x} [list MP3 [strip MP3 0.5] MP4 [strip MP4 0.5] MP5 [strip MP5 0.5]] {
+    gate_stack $name $x 3
+    link $x [expr {$gA + 0.1}] 3 $track(PLB) 4
+    lappend plb $x
+}
+track $track(PLB) $plb
 
-# MP5 is too narrow for a drain via, so its drain meets the gate in metal1
-set x [strip MP5 1]
-rect metal1 [expr {$x - 0.13}] [get MP5 center] [expr {$x + 0.13}] [expr {$gC + 0.08}]
-rect metal1 [get MP5 x] [expr {$gC - 0.08}] [expr {$x + 0.13}] [expr {$gC + 0.08}]
-set x [strip MN13 1]
-stack $x [expr {[get MN13 center] - 0.15}] 2 3
-wire 3 $x [expr {[get MN13 center] - 0.15}] $x [expr {$gC + 0.1}]
-stack $x [expr {$gC + 0.1}] 2 3
+# PLB sink, NBIAS and NCAS feeds: straight down from row A to row C
+foreach {feed sink} {MP5 MN13 MP11 MN9C MP12 MN10} {
+    set x [strip $sink 1]
+    link $x [drain_y $feed] 2 [drain_y $sink] 2
+}
+
+# NCAS along the gate row of the cascodes, fed by the MN10 diode
+set track(CMO)  [expr {[get pair bottom] - 1.0}]
+set track(CMR)  [expr {$track(CMO) - 0.8}]
+set track(DP)   [expr {$track(CMR) - 0.8}]
+set track(NCAS) [expr {$track(DP) - 0.8}]
+wire 2 [get MNC right] $gC [get MNR left] $gC 0.2
+diode MN10
+set ncas [list [strip MN10 1]]
+stack [strip MN10 1] $track(NCAS) 3 4
+gate_tab MN9C 2 3
+foreach {name x} [list MN11 [strip MN11 0.5] MN9C [strip MN9C 2] MN5 0] {
+    if {$name ne "MN9C"} {gate_stack $name $x 3}
+    link $x [expr {$gC + 0.1}] 3 $track(NCAS) 4
+    lappend ncas $x
+}
+track $track(NCAS) $ncas
+
+# NX and NBY: cascode source to the drain of the device below it in the
+# stack. MN11's finger is too narrow for a drain via, so it is entered in
+# metal1 at its centre.
+foreach {cascode device} {MN10 MN11 MN9C MN9} {
+    set xs [strip $cascode 0]
+    set xd [strip $device 1]
+    set y [source_y $cascode]
+    stack $xs $y 2 3
+    wire 3 $xs $y $xd $y
+    if {[get $device w] < 1} {
+        link $xd $y 3 [get $device center] 1
+    } else {
+        link $xd $y 3 [drain_y $device] 2
+    }
+}
+
+# NBIAS: the MN9C drain, the gates of MN9, MN13, MN1, MN2 and the sinks
+set nbias {}
+foreach {name x} [list MN9C [strip MN9C 1] MN9 [strip MN9 0.5] MN13 [strip MN13 0.5] \
+                      MN1 [strip MN1 5.5] MN2 [strip MN2 5.5] MN7 [strip MN7 15.5] MN8 [strip MN8 15.5]] {
+    if {$name eq "MN9C"} {
+        set y [drain_y $name]
+    } else {
+        set y [expr {[get $name gate] + 0.1}]
+        gate_stack $name $x 3
+    }
+    link $x $y 3 $track(NBIAS) 4
+    lappend nbias $x
+}
+track $track(NBIAS) $nbias
+
+# ----------------------------------------------------------------------------
+# Common-mode feedback
+# ----------------------------------------------------------------------------
+
+set track(OUT)  [expr {[get MP0 bottom] - 1.0}]
+set track(VOCM) [expr {$track(OUT) - 0.8}]
 
 # CMFB tails, one via into each pair's ring
 foreach {outer inner tail sign} {MC1 MC2 MP9 -1 MC3 MC4 MP10 1} {
@@ -463,127 +607,113 @@ foreach {outer inner tail sign} {MC1 MC2 MP9 -1 MC3 MC4 MP10 1} {
     }
 }
 
-# NBIAS: MP11 down to the load row, MN9 the diode
-set x [strip MP11 1]
-stack $x [drain_y MP11] 2 3
-wire 3 $x [drain_y MP11] $x $track(NBIAS)
-stack $x $track(NBIAS) 3 4
-diode MN9
-foreach {name x} [list MN9 [get MN9 x] MN13 [get MN13 x] \
-                      MN1 [strip MN1 1.5] MN2 [strip MN2 1.5]] {
-    gate_stack $name $x 3
-    wire 3 $x [expr {[get $name gate] + 0.1}] $x $track(NBIAS)
-    stack $x $track(NBIAS) 3 4
-    lappend nbias $x
-}
-wire 4 [tcl::mathfunc::min {*}$nbias] $track(NBIAS) [tcl::mathfunc::max {*}$nbias] $track(NBIAS) 0.4
-
-# ----------------------------------------------------------------------------
-# Common-mode feedback
-# ----------------------------------------------------------------------------
-
-set track(OUT)  [expr {[get MP0 bottom] - 1.0}]
-set track(VOCM) [expr {$track(OUT) - 0.8}]
-set track(CMO)  [expr {[get pair bottom] - 1.0}]
-set track(CMR)  [expr {$track(CMO) - 0.8}]
-
 # VOCM to the inner gates, drains to CMO and CMR
-foreach {outer inner sign} {MC1 MC2 -1 MC3 MC4 1} {
+set vocm {}
+foreach {outer inner} {MC1 MC2 MC3 MC4} {
     set x [strip $inner 1.5]
     gate_stack $inner $x 3
-    wire 3 $x [expr {[get $inner gate] + 0.1}] $x $track(VOCM)
-    stack $x $track(VOCM) 3 4
+    link $x [expr {[get $inner gate] + 0.1}] 3 $track(VOCM) 4
     lappend vocm $x
     foreach cell [list $outer $inner] net {CMO CMR} {
         set x [strip $cell 1]
-        stack $x [drain_y $cell] 2 3
-        wire 3 $x [drain_y $cell] $x $track($net)
-        stack $x $track($net) 3 4
+        link $x [drain_y $cell] 2 $track($net) 4
         lappend ends($net) $x
     }
 }
-wire 4 [lindex $vocm 0] $track(VOCM) [lindex $vocm 1] $track(VOCM) 0.4
+track $track(VOCM) $vocm
+
+# cascoded diodes of the common-mode amplifier: the cascode drain takes
+# the track and the diode gate, the source the diode drain. The drain is
+# entered on its inner strip, clear of the pair's drain riser.
+foreach {cascode diode net} {MNCC MNC CMO MNRC MNR CMR} {
+    set x [strip $cascode 3]
+    link $x $track($net) 4 [drain_y $cascode] 2
+    lappend ends($net) $x
+    set xg [strip $diode 1.5]
+    gate_stack $diode $xg 3
+    stack $x [drain_y $cascode] 2 3
+    wire 3 $x [drain_y $cascode] $xg [drain_y $cascode]
+    wire 3 $xg [drain_y $cascode] $xg [expr {[get $diode gate] + 0.1}]
+    set xs [strip $cascode 0]
+    set y [source_y $cascode]
+    stack $xs $y 2 3
+    set xd [strip $diode 1]
+    wire 3 $xs $y $xd $y
+    link $xd $y 3 [drain_y $diode] 2
+}
 foreach net {CMO CMR} {
-    wire 4 [lindex $ends($net) 0] $track($net) [lindex $ends($net) 1] $track($net) 0.4
+    track $track($net) $ends($net)
 }
-
-# diodes of the common-mode amplifier, entered on the gate row
-foreach {name net x} [list MNC CMO [strip MNC 1.5] MNR CMR [strip MNR 1.5]] {
-    diode $name
-    stack $x $track($net) 3 4
-    wire 3 $x $track($net) $x [expr {[get $name gate] + 0.1}]
-    gate_stack $name $x 3
-}
-
-# ----------------------------------------------------------------------------
-# Loads, second stage and compensation
-# ----------------------------------------------------------------------------
 
 # CMI to MN3 and MN4
+set cmi {}
 foreach name {MN3 MN4} {
     set x [strip $name 2.5]
     gate_stack $name $x 3
-    wire 3 $x [expr {[get $name gate] + 0.1}] $x $track(CMI)
-    stack $x $track(CMI) 3 4
+    link $x [expr {[get $name gate] + 0.1}] 3 $track(CMI) 4
     lappend cmi $x
 }
-wire 4 [lindex $cmi 0] $track(CMI) [lindex $cmi 1] $track(CMI) 0.4
+track $track(CMI) $cmi
 
-foreach {cascode load fixed second source out zero sign} \
-        {MP3 MN3 MN1 MN7 MP7 OUTP RZP -1 MP4 MN4 MN2 MN8 MP8 OUTN RZN 1} {
-    # first-stage output: cascode drain, both loads, second-stage gate
+# ----------------------------------------------------------------------------
+# Fold, second stage and compensation
+# ----------------------------------------------------------------------------
+
+set out [expr {$vss - 0.5}]
+foreach {cascode fixed load mirror second sink zero input out_name sign} \
+        {MN5 MN1 MN3 MP3 MP7 MN7 RZP x_dp OUTP -1 MN6 MN2 MN4 MP4 MP8 MN8 RZN x_dn OUTN 1} {
+    # fold node: pair drain, fixed sink and cascode source on the DP track,
+    # which drops on through the cascode to the CMFB sink in row D
+    set x_in [set $input]
+    link $x_in [expr {$input eq "x_dp" ? $yP : $yN}] 3 $track(DP) 4
+    set fold [list $x_in]
+    set x [strip $fixed 1]
+    link $x $track(DP) 4 [drain_y $fixed] 2
+    lappend fold $x
+    set x [strip $cascode 4]
+    link $x $track(DP) 4 [source_y $cascode] 2
+    link $x [source_y $cascode] 3 [drain_y $load] 2
+    rect metal2 $x [expr {[drain_y $load] - 0.2}] [strip $load 1] [expr {[drain_y $load] + 0.2}]
+    lappend fold $x
+    track $track(DP) $fold
+
+    # first-stage output: cascode drain, load, second-stage gate, resistor
     set f {}
-    set x [strip $cascode 1]
-    lappend f $x
-    stack $x [drain_y $cascode] 2 3
-    wire 3 $x [drain_y $cascode] $x $track(F)
-    stack $x $track(F) 3 4
-    foreach cell [list $load $fixed] {
-        set x [strip $cell 1]
+    foreach {x y} [list [strip $cascode 1] [drain_y $cascode] \
+                       [strip $mirror 1] [drain_y $mirror] \
+                       [strip $second [expr {[get $second nf] - 0.5}]] [expr {[get $second gate] + 0.1}]] {
+        link $x $y 2 $track(F) 4
         lappend f $x
-        stack $x [drain_y $cell] 2 3
-        wire 3 $x [drain_y $cell] $x $track(F)
-        stack $x $track(F) 3 4
     }
-    set x [strip $second [expr {[get $second nf] - 0.5}]]
-    lappend f $x
-    gate_stack $second $x 3
-    wire 3 $x [expr {[get $second gate] + 0.1}] $x $track(F)
-    stack $x $track(F) 3 4
-
-    # down to the zero resistor
     set x [get $zero x]
+    link $x $track(F) 4 [expr {[get $zero y] + $resistor_top}] 2
     lappend f $x
-    set y [expr {[get $zero y] + $resistor_top}]
-    stack $x $track(F) 3 4
-    wire 3 $x $track(F) $x $y
-    stack $x $y 2 3
-    wire 4 [tcl::mathfunc::min {*}$f] $track(F) [tcl::mathfunc::max {*}$f] $track(F) 0.4
+    track $track(F) $f
 
-    # resistor to the bottom plate
+    # resistor to the top plate
     set y [expr {[get $zero y] + $resistor_bottom}]
     stack $x $y 2 5
-    wire 5 $x $y [expr {$sign * ($xcap + $capacitor_half - 1.0)}] $y 1.0
+    rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    rect metal6 [expr {$x + $sign * 0.82}] [expr {$y - 0.82}] [expr {$sign * $xcap}] [expr {$y + 0.82}]
 
-    # output: MP7, MN7, the top plate and the CMFB input
-    set x [strip $second 1]
-    set pad [expr {$vss - 2.5}]
-    stack $x [drain_y $source] 2 3
-    stack $x [drain_y $second] 2 3
-    wire 3 $x [drain_y $source] $x $pad
-    stack $x $pad 3 5
-    rect metal5 [expr {$x - 0.5}] [expr {$pad - 0.5}] [expr {$x + 0.5}] [expr {$pad + 0.5}]
-    rect via5 [expr {$x - 0.31}] [expr {$pad - 0.31}] [expr {$x + 0.31}] [expr {$pad + 0.31}]
-    rect metal6 [expr {$x - 0.82}] [expr {$pad + 0.82}] [expr {$x + 0.82}] [expr {$cap_top - 3.0}]
-    set port($out) [list metal3 $x [expr {$track(OUT) - 1.0}]]
+    # output: second stage and sink drains, the bottom plate, the CMFB input
+    set x_source [strip $second 1]
+    set x_sink [strip $sink 1]
+    link $x_source [drain_y $second] 2 $out 4
+    link $x_sink [drain_y $sink] 2 $out 4
+    set x_plate [expr {$sign * ($xcap + $half(miller) - 0.3)}]
+    track $out [list $x_source $x_sink $x_plate]
+    wire 4 $x_plate $out $x_plate [expr {$cap_top - 0.3}] 0.4
+    stack $x_plate [expr {$cap_top - 0.3}] 4 5
+    set port($out_name) [list metal4 $x_source $out]
 
     set cmfb [expr {$sign < 0 ? "MC1" : "MC3"}]
     set xg [strip $cmfb 0.5]
     gate_stack $cmfb $xg 3
-    wire 3 $xg [expr {[get $cmfb gate] + 0.1}] $xg $track(OUT)
-    stack $xg $track(OUT) 3 4
-    stack $x $track(OUT) 3 4
-    wire 4 $x $track(OUT) $xg $track(OUT) 0.4
+    link $xg [expr {[get $cmfb gate] + 0.1}] 3 $track(OUT) 4
+    stack $x_source $track(OUT) 3 4
+    wire 4 $x_source $track(OUT) $xg $track(OUT) 0.4
 }
 
 # ----------------------------------------------------------------------------
@@ -595,8 +725,8 @@ pin SN   metal3 0 $sn
 pin OUTP {*}$port(OUTP)
 pin OUTN {*}$port(OUTN)
 pin VOCM metal4 0 $track(VOCM)
-pin IB   metal2 0 [get MP0 gate]
-pin CMO  metal4 0 $track(CMO)
+pin IB   metal2 0 $gA
+pin CMO  metal4 [lindex $ends(CMO) 0] $track(CMO)
 pin CMI  metal4 0 $track(CMI)
 pin VDD  metal1 0 [expr {$vdd + 0.5}]
 pin VSS  metal1 0 [expr {$vss - 0.5}]
