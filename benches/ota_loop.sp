@@ -6,7 +6,9 @@ asaph-sense amplifier core loop bench
 * The amplifier carries the front end's loads, built here from kit devices
 * because this configuration lists the ota cell alone. The loop is broken
 * at the amplifier outputs, between OTAP/OTAN and the load side OUTP/OUTN,
-* and read by Tian's method as in the stability bench.
+* and read by Tian's method as in the stability bench. A loop whose phase at
+* 10 Hz is not near 0 deg is reported as an error rather than given a
+* margin, so an inverted loop cannot pass.
 
 .include spice/sensor.spice
 .options num_threads=1
@@ -61,10 +63,11 @@ XCFN   OUTP   SN     cap_cmim w=8.11u l=8.11u m=1
 RBP    SP     OUTN   100meg noisy=0
 RBN    SN     OUTP   100meg noisy=0
 
-* With the inputs tied to the outputs, the all-high state is also a solution.
-* The clamp starts every frame near VOCM, so the solver starts there too.
+* With the inputs tied to the outputs, the all-high state is also a solution,
+* and the slow_hot corner lands in it from a cold start. The clamp starts
+* every frame near VOCM, so the solver starts there too.
 .nodeset v(SP)=0.33 v(SN)=0.33 v(OUTP)=0.33 v(OUTN)=0.33
-+ v(xota.FP)=0.39 v(xota.FN)=0.39 v(CMO)=0.39 v(CMI)=0.39 v(xota.TAIL)=0.77
++ v(xota.FP)=0.68 v(xota.FN)=0.68 v(CMO)=0.43 v(CMI)=0.43 v(xota.TAIL)=0.77
 
 * wiring between the cells, as the front end estimates it
 CWSP   SP     0      3f
@@ -97,7 +100,7 @@ set num_threads=1
 op
 let cm_offset_mv = 1000 * (v(SP) - v(VOCM))
 let dm_offset_mv = 1000 * (v(OUTP) - v(OUTN))
-print cm_offset_mv dm_offset_mv v(SP) v(VOCM) v(OUTP) v(xota.FP) v(xota.TAIL) v(CMO) v(IB) v(xota.DP)
+print cm_offset_mv dm_offset_mv v(SP) v(VOCM) v(OUTP) v(CMO) v(xota.FP) v(xota.TAIL)
 if abs(cm_offset_mv) > 5
   echo "Error: operating point: V(SP) - VOCM is $&cm_offset_mv mV, above 5 mV"
 end
@@ -109,14 +112,14 @@ end
 alter @vtp[acmag] = 1
 alter @vtn[acmag] = 1
 alter @vtn[acphase] = 180
-ac dec 40 100k 10g
+ac dec 40 10 10g
 set voltage_run = $curplot
 alter @vtp[acmag] = 0
 alter @vtn[acmag] = 0
 alter @itp[acmag] = 1
 alter @itn[acmag] = 1
 alter @itn[acphase] = 180
-ac dec 40 100k 10g
+ac dec 40 10 10g
 let v1 = ({$voltage_run}.v(otap) - {$voltage_run}.v(otan)) / 2
 let i1 = ({$voltage_run}.i(vtp) - {$voltage_run}.i(vtn)) / 2
 let v2 = (v(otap) - v(otan)) / 2
@@ -124,12 +127,23 @@ let i2 = (i(vtp) - i(vtn)) / 2
 let t = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 let t_db = db(t)
 let t_deg = 180 / pi * cph(t)
+let pm_signal_lf_deg = t_deg[0]
+let fc = -1
+let phase = -1e3
 meas ac fc when t_db=0 fall=1
 meas ac phase find t_deg when t_db=0 fall=1
 let pm_signal_deg = 180 + phase
 let pm_signal_fc_mhz = fc / 1e6
 let pm_signal_dc_db = t_db[0]
-print pm_signal_deg pm_signal_fc_mhz pm_signal_dc_db
+if abs(pm_signal_lf_deg) > 30
+  echo "Error: signal loop phase at 10 Hz is $&pm_signal_lf_deg deg, not near 0"
+else
+  if (fc < 0) | (phase < -900)
+    echo "Error: signal loop gain never crosses 0 dB"
+  else
+    print pm_signal_deg pm_signal_fc_mhz pm_signal_dc_db pm_signal_lf_deg
+  end
+end
 .endc
 
 .end
