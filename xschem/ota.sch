@@ -33,9 +33,6 @@ N -370 -480 0 -480 {lab=TAIL}
 N 0 -480 100 -480 {lab=TAIL}
 N 100 -480 370 -480 {lab=TAIL}
 N 370 -480 400 -480 {lab=TAIL}
-N 100 -480 100 -450 {lab=TAIL}
-C {capa.sym} 100 -420 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} 100 -390 0 0 {name=l4 lab=VSS}
 T {wire estimate} 110 -430 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} -420 -400 0 0 {name=MP1 l=0.18u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -75,9 +72,6 @@ N -500 -100 -400 -100 {lab=DP}
 N -400 -100 -300 -100 {lab=DP}
 N -780 -100 -780 70 {lab=DP}
 N -580 -100 -580 70 {lab=DP}
-N -500 -100 -500 -30 {lab=DP}
-C {capa.sym} -500 0 0 0 {name=CW5 m=1 value=3f}
-C {lab_pin.sym} -500 30 0 0 {name=l9 lab=VSS}
 T {wire estimate} -490 -10 0 0 0.2 0.2 {}
 N 680 -270 680 -100 {lab=DN}
 N 780 -100 680 -100 {lab=DN}
@@ -87,9 +81,6 @@ N 500 -100 400 -100 {lab=DN}
 N 400 -100 300 -100 {lab=DN}
 N 780 -100 780 70 {lab=DN}
 N 580 -100 580 70 {lab=DN}
-N 500 -100 500 -30 {lab=DN}
-C {capa.sym} 500 0 0 0 {name=CW6 m=1 value=3f}
-C {lab_pin.sym} 500 30 0 0 {name=l10 lab=VSS}
 T {wire estimate} 510 -10 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 100 0 0 {name=MN1 l=2u w=21.6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -143,9 +134,6 @@ N -820 -600 -680 -600 {lab=FP}
 N -680 -670 -680 -600 {lab=FP}
 N -680 -600 -680 -330 {lab=FP}
 N -950 -600 -950 -450 {lab=FP}
-N -820 -600 -820 -570 {lab=FP}
-C {capa.sym} -820 -540 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} -820 -510 0 0 {name=l33 lab=VSS}
 T {wire estimate} -810 -550 0 0 0.2 0.2 {}
 N 1080 -600 950 -600 {lab=FN}
 N 950 -600 820 -600 {lab=FN}
@@ -153,9 +141,6 @@ N 820 -600 680 -600 {lab=FN}
 N 680 -670 680 -600 {lab=FN}
 N 680 -600 680 -330 {lab=FN}
 N 950 -600 950 -450 {lab=FN}
-N 820 -600 820 -570 {lab=FN}
-C {capa.sym} 820 -540 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 820 -510 0 0 {name=l34 lab=VSS}
 T {wire estimate} 830 -550 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -600 0 1 {name=MP7 l=0.2u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -315,10 +300,7 @@ N 400 800 500 800 {lab=CMO}
 N 500 800 640 800 {lab=CMO}
 N 640 730 640 800 {lab=CMO}
 N 400 800 400 850 {lab=CMO}
-N 500 800 500 830 {lab=CMO}
 C {lab_pin.sym} 140 800 0 0 {name=l82 lab=CMO}
-C {capa.sym} 500 860 0 0 {name=CW4 m=1 value=3f}
-C {lab_pin.sym} 500 890 0 0 {name=l83 lab=VSS}
 T {wire estimate} 510 850 0 0 0.2 0.2 {}
 N 300 730 300 760 {lab=CMR}
 N 300 760 800 760 {lab=CMR}
@@ -349,3 +331,17 @@ N 860 980 830 980 {lab=CMR}
 N 830 980 830 760 {lab=CMR}
 T {matches MNC and MNCC,
 so both halves balance at VOCM} 700 1030 0 0 0.2 0.2 {}
+C {lab_wire.sym} 0 -530 1 0 {name=lw1 sig_type=std_logic lab=TAIL}
+C {lab_wire.sym} -400 -240 1 0 {name=lw2 sig_type=std_logic lab=DP}
+C {lab_wire.sym} 400 -240 1 0 {name=lw3 sig_type=std_logic lab=DN}
+C {lab_wire.sym} -1020 -600 0 0 {name=lw4 sig_type=std_logic lab=FP}
+C {lab_wire.sym} 1010 -600 0 0 {name=lw5 sig_type=std_logic lab=FN}
+C {lab_wire.sym} -950 -360 1 0 {name=lw6 sig_type=std_logic lab=ZP}
+C {lab_wire.sym} 950 -360 1 0 {name=lw7 sig_type=std_logic lab=ZN}
+C {lab_wire.sym} -980 770 1 0 {name=lw8 sig_type=std_logic lab=NBY}
+C {lab_wire.sym} -780 770 1 0 {name=lw9 sig_type=std_logic lab=NX}
+C {lab_wire.sym} 220 600 1 0 {name=lw10 sig_type=std_logic lab=CMTA}
+C {lab_wire.sym} 720 600 1 0 {name=lw11 sig_type=std_logic lab=CMTB}
+C {lab_wire.sym} 300 740 1 0 {name=lw12 sig_type=std_logic lab=CMR}
+C {lab_wire.sym} 400 930 1 0 {name=lw13 sig_type=std_logic lab=CMY}
+C {lab_wire.sym} 900 930 1 0 {name=lw14 sig_type=std_logic lab=CRY}
