@@ -41,7 +41,7 @@ RTEST  test0  TEST   1k
 xseq   CLK RST_N PORN TEST CAR RST CLP TDP TDN DEM DEN VDD 0 sequencer
 xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN VOP VON PORN afe
 xsen   PM SP SN DC 0 sensor_moving brownian=0
-VDC    DC     0      pwl(0 0 33.7u 0 33.9u 5)
+VDC    DC     0      pwl(0 0 34.1u 0 34.3u 5)
 
 * Cfb probe: 100 mV step on one plate, charge into the other
 xcfb   FSP FSN FOP FON 0 0 FVOCM VDD 0 feedback
@@ -54,7 +54,7 @@ VFOCM  FVOCM  0      0.35
 .control
 set num_threads=1
 save v(PM) v(VOP) v(VON) v(SP) v(SN) v(RST) v(CLP) v(DEN) i(VFON)
-tran 0.5n 82u 0 2n
+tran 0.5n 83u 0 2n
 let vout = v(VOP) - v(VON)
 let cm = (v(SP) + v(SN)) / 2
 
@@ -88,24 +88,24 @@ let level_5_start = -1
 let level_5_end = -1
 meas tran level_0_start when v(DEN)=0.5 rise=1 from=$&release_1
 meas tran level_0_end when v(DEN)=0.5 fall=1 from=$&level_0_start
-meas tran level_5_start when v(DEN)=0.5 rise=2 from=33.9u
+meas tran level_5_start when v(DEN)=0.5 rise=2 from=34.3u
 meas tran level_5_end when v(DEN)=0.5 fall=1 from=$&level_5_start
 if level_0_start < 0 or level_0_end < 0 or level_5_start < 0 or level_5_end < 0
   echo "Error: a level window has no whole frame in the run"
 end
-if level_0_end > 33.7u
+if level_0_end > 34.1u
   echo "Error: the 0 fF level window ends after the delta C step"
 end
 
 * The step must fall inside the second frame's reset, with the clamp open.
 let reset_at_step = -1
 let clamp_at_step = -1
-meas tran reset_at_step find v(RST) at=33.8u
-meas tran clamp_at_step find v(CLP) at=33.8u
+meas tran reset_at_step find v(RST) at=34.2u
+meas tran clamp_at_step find v(CLP) at=34.2u
 if reset_at_step < 0 or clamp_at_step < 0
   echo "Error: the controls at the delta C step were not measured"
 end
-if reset_at_step < 0.5 or clamp_at_step > 0.5 or close_2 > 33.7u or release_2 < 33.9u
+if reset_at_step < 0.5 or clamp_at_step > 0.5 or close_2 > 34.1u or release_2 < 34.3u
   echo "Error: the delta C step does not fall inside the second frame's reset"
 end
 if level_0_start < release_1 or level_0_end > close_2 or level_5_start < release_3 or level_5_end > close_4

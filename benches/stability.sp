@@ -169,8 +169,12 @@ op
 let reset_cm_offset_mv = 1000 * (v(SP) - v(xafe.vocm))
 let reset_dm_offset_mv = 1000 * (v(OUTP) - v(OUTN))
 print reset_cm_offset_mv reset_dm_offset_mv
-if abs(reset_cm_offset_mv) > 5
-  echo "Error: reset operating point: V(SP) - VOCM is $&reset_cm_offset_mv mV, above 5 mV"
+
+* With the reset closed the inputs sit on the outputs, so V(SP) - VOCM is
+* the amplifier's own output common-mode error, which the start-up row
+* holds to 20 mV. A latched amplifier reads hundreds of millivolts.
+if abs(reset_cm_offset_mv) > 20
+  echo "Error: reset operating point: V(SP) - VOCM is $&reset_cm_offset_mv mV, above 20 mV"
 end
 if abs(reset_dm_offset_mv) > 5
   echo "Error: reset operating point: V(OUTP) - V(OUTN) is $&reset_dm_offset_mv mV, above 5 mV"

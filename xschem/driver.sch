@@ -112,39 +112,15 @@ N 420 410 420 440 {lab=PMB}
 N 420 410 760 410 {lab=PMB}
 N 760 410 1060 410 {lab=PMB}
 C {lab_pin.sym} 600 410 3 1 {name=l29 lab=PMB}
-T {Each 50 fF cancellation plate is two 100 fF cap_cmim in series:
-four times the area of one 50 fF device, half its mismatch.} 700 -60 0 0 0.25 0.25 {}
 N 760 120 760 170 {lab=SP}
-C {sg13g2_pr/cap_cmim.sym} 760 200 0 0 {name=XC1 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
-T {100 fF, top plate on SP} 780 190 0 0 0.2 0.2 {}
-N 760 230 760 260 {lab=MCP}
-N 760 260 760 290 {lab=MCP}
-N 760 260 860 260 {lab=MCP}
-C {lab_pin.sym} 800 260 3 1 {name=l30 lab=MCP}
-C {sg13g2_pr/cap_cmim.sym} 760 320 0 0 {name=XC3 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
-T {100 fF, identical to XC1} 640 310 0 0 0.2 0.2 {}
-N 760 350 760 410 {lab=PMB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 290 0 0 {name=XM13 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 290 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 860 320 0 1 {name=l32 lab=VSS}
-C {lab_pin.sym} 860 290 0 1 {name=l33 lab=VSS}
-T {held off, DC path of MCP
-below 1 pA} 880 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 760 200 0 0 {name=XC1 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X}
+T {50 fF, equal to one stator,
+top plate on SP} 780 190 0 0 0.2 0.2 {}
+N 760 230 760 410 {lab=PMB}
 N 1060 120 1060 170 {lab=SN}
-C {sg13g2_pr/cap_cmim.sym} 1060 200 0 0 {name=XC2 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
-T {100 fF, identical to XC1} 1080 190 0 0 0.2 0.2 {}
-N 1060 230 1060 260 {lab=MCN}
-N 1060 260 1060 290 {lab=MCN}
-N 1060 260 1160 260 {lab=MCN}
-C {lab_pin.sym} 1100 260 3 1 {name=l34 lab=MCN}
-C {sg13g2_pr/cap_cmim.sym} 1060 320 0 0 {name=XC4 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
-T {100 fF, identical to XC1} 940 350 0 0 0.2 0.2 {}
-N 1060 350 1060 410 {lab=PMB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 290 0 0 {name=XM14 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 290 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 1160 320 0 1 {name=l36 lab=VSS}
-C {lab_pin.sym} 1160 290 0 1 {name=l37 lab=VSS}
-T {identical to XM13} 1180 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1060 200 0 0 {name=XC2 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X}
+T {50 fF, identical to XC1} 1080 190 0 0 0.2 0.2 {}
+N 1060 230 1060 410 {lab=PMB}
 T {wire estimates} -60 600 0 0 0.3 0.3 {}
 C {capa.sym} 0 700 0 0 {name=Cw1 m=1 value=2f}
 C {lab_pin.sym} 0 670 0 1 {name=l40 lab=CARB}
