@@ -15,7 +15,11 @@ noise of 1.1, the input range of 1.8, the switch and mirror figures of 2.2 to
 2.4 and the detector figures of 3.4 and 3.5 come from single-cell decks that
 were not kept in the project. The figures of the design as it stands are
 those of the sign-off run named in the README. Notes marked open have no fix
-yet and stand in the list of open items.
+yet and stand in the list of open items. Notes 1.12 onward, 2.5 onward, 3.6
+onward, 4.12 onward and section 5 were met while the corners were closed and
+the amplifier core was drawn. Their figures come from ``signoff sim`` on the
+bench and corner named, on the schematic unless the extracted layout is
+named.
 
 1 Amplifier
 ===========
@@ -30,7 +34,8 @@ at 1 MHz on its own, against 4.4 nV/rtHz for an NMOS of the same size and
 current. The pair was made wider and shorter (96/0.18 um at 97 uA), which
 gave 7.8 zF/rtHz. The pair's input capacitance then rises faster than its
 noise falls, and a sweep of width and length at up to 100 uA per device
-found no PMOS pair below about 6.6 zF/rtHz at tt for the pair alone. Open.
+found no PMOS pair below about 6.6 zF/rtHz at tt for the pair alone. The
+attempts on the folded-cascode amplifier are in 1.20. Open.
 
 1.2 Settling held up by the demodulator load
 --------------------------------------------
@@ -77,7 +82,9 @@ dropped.
 The wide pair draws 43 pA of gate tunnelling current into each input at tt
 and 141 pA at fast_hot, with PM high or low alike. The drift budget allows
 13 pA, about 10 mV over a 256-cycle frame. Leakage grows with gate area, so it
-pulls against 1.1. Open.
+pulls against 1.1. The pair of the folded-cascode amplifier (64/0.18 um)
+draws 15 pA at tt and 58 pA at fast_hot (noise bench, extracted layout),
+and the frame is now 24 cycles (3.6). Open.
 
 1.7 Cascode headroom at fast_hot
 --------------------------------
@@ -92,7 +99,8 @@ loop gain at fast_hot is 39 dB and the step reads 96.1 %. Settling at
 fast_hot still takes 355 ns, with the output creeping 236 uV: the reset
 leaves the inputs about 60 mV below VOCM there, the inputs dip a further
 60 mV at the PM edges, and the tail node, at about 0.55 V, leaves too little
-room for the pair, its cascode and the loads. Open.
+room for the pair, its cascode and the loads. Fixed by the folded first
+stage of 1.12.
 
 1.8 Input pair at the bottom of its range
 -----------------------------------------
@@ -103,7 +111,9 @@ diode for the cascode gate keeps the pair saturated from VOCM - 0.08 V to
 VOCM + 0.03 V. At VOCM - 0.23 V the pair is still 70 mV short of
 saturation. Since the common-mode cancellation keeps the inputs within about
 0.1 V of VOCM, the full range of the plan's rule 3 is not used in operation,
-but it is not held either. Open.
+but it is not held either. The folded first stage keeps at least 50 mV
+beyond saturation through the whole uncancelled step at slow_cold (range
+bench, 1.12).
 
 1.9 Trials that were dropped
 ----------------------------
@@ -127,6 +137,174 @@ The first PMOS cascode under the input pair added about 15 nV/rtHz at the
 output, because the pair was left with only 77 mV between drain and source.
 A longer, narrower diode for the cascode gate and a cascode with its bulk on
 its own source gave the pair its headroom back.
+
+1.12 Telescopic first stage out of headroom
+-------------------------------------------
+
+Four stacked devices at vdss + 50 mV (pair, PMOS cascode, NMOS cascode,
+NMOS load) need about 0.76 V under a tail that sits near 0.72 V at
+fast_hot, where single devices read a vdss of 0.14 to 0.16 V. Deleting the
+NMOS cascode alone left the loaded gain at a third of the 100 mS needed
+(creep 132 uV at tt and 360 uV at fast_hot, settling 297 and 401 ns), and a
+PMOS pair with no cascode has an intrinsic gain of only 55 to 83. The first
+stage is now folded: the pair drains into NMOS sinks at about 0.3 V, an NMOS
+cascode lifts the signal to FP, and long PMOS sources load it. FP sits at
+VDD less the VSG of a PMOS second stage, no longer at the fold level. The
+smallest first-stage margin is 67 mV (slow_hot) to 109 mV (tt) on the
+margins bench, and the worst edge settles in 26 to 32 ns.
+
+1.13 Fold node starved
+----------------------
+
+With the landed cascode bias (MN11 0.8/2 um) the fold node sat at 0.24 V at
+slow_cold and the fixed sink MN1 was 3 mV into triode at tt. MN11 was made
+3.5 um long, which lifts DP by about 60 mV.
+
+1.14 Output creep from the pair's gate-drain capacitance
+--------------------------------------------------------
+
+The first folded cut settled in 40 to 52 ns on a quiet edge, but the first
+edge after a 5 fF to -5 fF step took 134 ns at tt, and the output crept
+56 uV at fast_hot. The fold node swings 6 to 15 times the input, so the
+Miller part of the pair's gate-drain capacitance cut the feedback factor at
+250 kHz from about 0.3 to 0.10 to 0.13. Two cross-coupled cap_cmim of 38 fF
+(SP to DN, SN to DP) now cancel that capacitance. The closed-loop output
+resistance fell from 27 to 14 Ohm at tt.
+
+1.15 Noise cost of the neutralisation
+-------------------------------------
+
+The neutralisation capacitors add to the input node and raise the noise
+figure, from 7.68 to 8.24 zF/rtHz at tt with 38 fF and to 8.50 with 54 fF
+(pair 96/0.18 um at 76 uA). They were kept, since the settling row binds and
+the noise row is out of reach with this pair either way.
+
+1.16 Common-mode pole at CMO
+----------------------------
+
+CMFB sinks of 8/2 um, tried for lower flicker noise, put a pole on CMO and
+took pm_cmfb to 46 deg and pm_reset to 37 deg at tt. The CMFB sinks are
+1 um long, and the fixed sinks carry the long-channel share.
+
+1.17 CMFB sinks in triode
+-------------------------
+
+With the CMFB sinks at 4/1 um the CMFB needed CMI at 0.6 V, MN3 was 28 mV
+into triode and the output common mode sat 61 mV below VOCM. The sinks were
+widened to 8/1 um and more of the current moved to the fixed share.
+
+1.18 Output common mode against the 5 mV checks
+-----------------------------------------------
+
+With the reset open, the pair's gate current flows through the benches'
+100 MOhm and lifted the inputs by up to 11 mV at fast_hot with a 96/0.18 um
+pair (110 pA). The pair was narrowed to 64/0.18 um, the CMFB pair widened to
+12/0.3 um and the CMFB diode trimmed to 4.67/1 um. The amplify operating
+point now reads -1.1 to +4.5 mV from VOCM over the corners on the extracted
+layout, so the 5 mV check has little margin at slow_cold. With the reset
+closed the reading is the amplifier's own output common-mode error, -5.3 mV
+at fast_hot on the extracted layout. That check is held to 20 mV, the limit
+that the start-up row puts on the same error. A CMFB with more gain is the
+fix for the next cut.
+
+1.19 Common-mode return ratio starting at -180 deg
+--------------------------------------------------
+
+Broken at CMO and CMI, the common-mode return ratio reads -180 deg at 10 Hz
+and stays near it through the band (-165 deg at 100 kHz, -126 deg at 1 MHz
+at tt), on the landed amplifier as on this one. With the CMFB open, the
+output common mode returns to the inputs, moves the tail, and the tail
+current drives FP and FN in common mode with a gain well above 1, so the
+path without the CMFB is itself a positive loop. The return ratio of 28 dB
+at -180 deg then encircles -1 once, as a stable loop with one open-loop
+right-half-plane pole must, and 180 deg plus the phase at the crossover
+remains its margin. The stability bench accepts 0 or -180 deg at 10 Hz for
+the common-mode loops only. A reversed CMFB still fails, because it rails
+the output common mode and the operating-point check stops the bench.
+
+1.20 Noise attempts
+-------------------
+
+Each attempt below was run on the noise bench at tt, and at slow_hot where
+given. The pair current is per device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 8 12 12
+
+   * - Attempt
+     - Pair (um)
+     - uA
+     - tt (zF/rtHz)
+     - slow_hot
+   * - landed telescopic stage
+     - 96/0.18
+     - 97
+     - 8.01
+     - 10.48
+   * - first fold, sinks 12/1, loads 20/2
+     - 96/0.18
+     - 45
+     - 8.78
+     -
+   * - sinks 6/2, loads 10/4
+     - 96/0.18
+     - 45
+     - 8.08
+     -
+   * - pair current raised
+     - 96/0.18
+     - 65
+     - 7.59
+     -
+   * - wider pair
+     - 128/0.18
+     - 65
+     - 7.51
+     -
+   * - narrower pair
+     - 64/0.18
+     - 65
+     - 8.01
+     -
+   * - longer pair
+     - 96/0.25
+     - 65
+     - 7.85
+     -
+   * - CMFB sinks 8/1 (pole of 1.16)
+     - 96/0.18
+     - 65
+     - 7.99
+     - 10.51
+   * - shorter pair
+     - 128/0.13
+     - 65
+     - 8.04
+     - 10.52
+   * - loads 6/2 at 17 uA
+     - 96/0.18
+     - 77
+     - 7.68
+     - 10.07
+   * - and 38 fF neutralisation
+     - 96/0.18
+     - 77
+     - 8.24
+     - 10.87
+   * - final: 38 fF, narrower pair (1.18)
+     - 64/0.18
+     - 76
+     - 8.82
+     - 11.68
+
+In the final amplifier the pair carries 84 % of the output noise power at tt
+and slow_hot. The rest is the fold sinks (MN3 and MN4 7.8 %, MN1 and MN2
+6.1 %), the loads MP3 and MP4 (2.4 %) and below 0.1 % for everything else.
+In each pair device flicker noise is about 74 % of the power, channel
+thermal noise 19 % and induced gate noise 5 %. The best pair for noise
+(128/0.18 um) draws twice the gate current of the final one, which the
+operating-point checks of 1.18 and the frame drift of 3.6 could not carry.
 
 2 Feedback, driver and demodulator
 ==================================
@@ -162,6 +340,42 @@ between the two sides.
 The NMOS mirror of the bias cell copied 16 % high at 0.7 V of drain voltage
 through channel-length modulation. The reference and output devices are
 sized 6:5 to compensate, which holds near the typical supply only.
+
+2.5 Reset injection below VOCM
+------------------------------
+
+The 8/0.2 um reset switches, sized for the plan's 1 kOhm, dumped their
+channel charge onto the inputs at release and left them 27 mV (slow_cold)
+to 61 mV (fast_hot) below VOCM. The reset settles through R * Ctot in a
+window of 0.5 us, so nothing needs 1 kOhm. Switches of 1/0.13 um leave the
+inputs -14 mV (fast_hot), -8 mV (tt) and -2 mV (slow_cold) from VOCM on the
+landed amplifier (settle bench), and pm_reset stays at 49 to 72 deg.
+
+2.6 Clamp dragging VOCM
+-----------------------
+
+The clamp tied the inputs to VOCM while the closed reset tied them to the
+outputs, so the amplifier in unity gain fought the clamp through VOCM, the
+CMFB reference, which fell to 154 mV at fast_hot (settle bench). The clamp
+and the reset middle nodes now take their own copy of VOCM (VCL, from the
+bias cell), and the sequencer closes the reset half a cycle after the clamp
+opens, so the two never overlap. VOCM stays above 323 mV through every
+reset at fast_hot (startup bench).
+
+2.7 Offset from the cancellation capacitors
+-------------------------------------------
+
+With the mismatch of the two 50 fF cancellation capacitors switched off
+(mm_ok = 0), the offset of two samples fell from about 0.1 fF to 0.0002 fF
+(offset bench, tt): those capacitors are the whole offset. The kit's
+1 %/sqrt(um2) on 33 um2 gives each 0.087 fF sigma, 0.12 fF for the pair,
+which the plan's offset allocation left out. Each plate was made two 100 fF
+devices in series, which halves the mismatch (12 samples: 3 sigma from
+-0.09 to +0.14 fF against +-0.44 fF). The middle node then needs a DC path.
+An NMOS held off at zero VGS put 46 % of the output noise power on the plate
+at fast_hot (11.7 zF/rtHz), two stacked 4 um devices still 24 %, and an NMOS
+with its gate 0.33 V below its source left the operating point unsolvable at
+slow_cold. The single 50 fF plates were kept. Open.
 
 3 Sequencer and start-up
 ========================
@@ -210,6 +424,41 @@ At low supply the comparator's output node was pulled low by a bias-only
 sink while its PMOS devices were still off, and PORN followed VDD up. The
 pull-down now runs in series with the bias sink, and a capacitor ties the
 node to VDD so that it follows a fast ramp.
+
+3.6 Frame drift
+---------------
+
+With the frame at 24 cycles and the reset closed for 1.5 cycles, the chain
+bench read a drift of 11.4 mV per frame at fast_hot against 10 mV: the reset
+left the inputs about 60 mV below VOCM, where the landed pair leaks about
+170 pA, on about 325 fF of common-mode capacitance per input (a 4.9 fC charge
+step moved it by 15.1 mV). No frame length met both the drift and the 1/16
+reset duty. The smaller reset injection of 2.5, the narrower pair of 1.18 and
+a reset that is closed for half a cycle only (2.6), which lets any frame of
+8 cycles or more meet the duty, close it at 24 cycles. The figures at every
+corner are in the sign-off run named in the README.
+
+3.7 Preset start under d_cosim
+------------------------------
+
+The start with the reset closed and the clamp open needs the sequencer's
+flops in cycle 1 of a frame at time 0, but d_cosim drives every input low
+when Icarus starts, which resets the flops at once. A wrapper module
+(tb/sequencer_preset.sv) holds both reset inputs high until the preset is in
+place and then hands them over. d_cosim warns once of an output scheduled
+19 ps in the past at 20 ps, when the preset reaches the pins. RST reads VDD
+and CLP 0 V from 0.1 us on, and the outputs stay 852 mV above VOCM at tt
+until the clamp closes (startup bench).
+
+3.8 Start-up figure taken on the switch injection
+-------------------------------------------------
+
+With the sequencer's outputs through kit buffers, RST falls in tens of
+picoseconds and the reset switches open two inverter delays later. The
+output common mode read at the RST crossing landed on the opening switches'
+injection and read -27.5 mV for two starts at tt whose waveforms matched the
+others to 0.01 mV. The figure is now the mean over the last 100 ns before
+each reset opens.
 
 4 Benches
 =========
@@ -305,3 +554,140 @@ start's own window. The chain bench likewise fails when its first reset
 opens after 12 us, or when a reset or a demodulator hold falls inside its
 level windows.
 
+4.12 Drift read as 45 mV
+------------------------
+
+The first drift figure took the input common mode just before the next
+reset and read 44.8 mV at tt, because the clamp, which closes half a cycle
+earlier, had already pulled the inputs back to VOCM. The end of the frame is
+now read 20 ns before the clamp closes, with PM low at both ends, and the
+difference is scaled to the whole floating time.
+
+4.13 Chain step low over a whole frame
+--------------------------------------
+
+With each level averaged over a whole frame, the chain read 96.7 % at tt
+against 98.4 % from two-period windows. Each reset sets the amplifier
+output to zero with PM high, so the low-pass was frozen by the hold at the
+foot of its ripple whenever delta C had changed since the previous reset,
+and took five cycles to return. delta C now steps while the second frame's
+reset is closed and the third frame is judged, so its reset leaves the
+output where the previous one did.
+
+4.14 Conditions that were never tested
+--------------------------------------
+
+In an ngspice ``if``, a vector named through a variable in braces (such as
+``{$start}_close``) is not substituted. ngspice warns and takes the branch as
+false, so a failed measure would have passed. Each such vector is copied
+with ``let`` before the test.
+
+4.15 Resistor vmax warnings
+---------------------------
+
+The kit's rppd model warns that V(i1,c) exceeds vmax 336 times in the
+stability bench at fast_hot, from all nine rppd of the front end. Every
+warning falls in the failed Newton iterations before gmin stepping. The
+model's vmax is 9.9e9 V, and a single rppd with its body on VSS warns only
+near 1e10 V, so the warnings come from divergent iterates, not from a body
+bias. Every rppd body is on VSS, the kit symbol's own default. The start-up
+log carries none at tt or fast_hot.
+
+4.16 Common-mode guard on a 1 ns spike
+--------------------------------------
+
+Once the reset no longer left the inputs low, the demodulator bench's guard
+read the input common mode 39.8 mV above VOCM at tt, from the spike of about
+1 ns that each PM edge puts on the inputs, and voided the run. The guard
+took the extreme over the run, so it judged the spike and not the level the
+amplifier holds. It now reads the settled level of every half period, 20 ns
+before the next edge, against the range of the plan's rule 3. The range
+bench covers the full uncancelled step.
+
+4.17 Device names lost in the extraction
+----------------------------------------
+
+The extracted amplifier is flat and renumbered finger by finger, so the
+benches that read devices by name (saturation margins, the pair's noise
+share, the range bench) could not run on it. scripts/first_stage.tcl finds
+the first-stage devices (drain or source on TAIL, DP, DN, FP or FN, dummies
+left out) and the input pair (gate on SP or SN) in the netlist that signoff
+simulates. The margins and range benches are command benches built on it,
+and the noise bench reads its noise plot through it. On the schematic the
+figures equal the name-based ones (108.6 mV, 82.7 % and 66.2 mV at tt).
+The schematic's internal nets had to be named for this, since xschem wrote
+them as net1 to net14.
+
+4.18 Self-test above the demodulated step at fast_hot
+-----------------------------------------------------
+
+The self-test bench reads its levels over the same cycles after the reset as
+the demodulator bench. At fast_hot it still reads 2.1 points above the
+demodulated 5 fF step (98.2 % against 96.1 %), at tt the two agree to
+0.1 point. The measured Ctest is 4.98 fF at tt, 4.50 fF at fast_hot and
+5.46 fF at slow_cold, and drift at the end of a frame moves the demodulated
+step by less than 0.1 point. Open, both rows are met.
+
+5 Layout
+========
+
+5.1 Stale cells
+---------------
+
+The kit's generators draw into whatever the loaded cell holds, and
+``load -force`` reads an existing .mag. A second run drew every device over
+the first one's (1031 Cnt.j, 456 Cnt.f and 2278 CntB.a1 violations). The
+script deletes the cells of an earlier run before it generates.
+
+5.2 Implant spacing at the guard ring
+-------------------------------------
+
+With gate contacts on top only, the generator puts the guard ring 0.40 um
+below the diffusion, inside the 0.30 um that pSD must keep around a gate
+(159 pSD.i, 24 pSD.j). The ring is moved 0.23 um further out.
+
+5.3 Pair gate pads
+------------------
+
+With the generator's gate vias, the 34 gate pads of the input pair broke
+M1.b and M2.d. Each unit's two gate pads are now joined in Metal1 with one
+Via1 in the middle.
+
+5.4 Notches and shorts at risers
+--------------------------------
+
+Risers placed between two gate via pads left 18 M2.b notches, a moved CMI
+riser merged NBIAS into CMI, and the drain riser of the CMFB cascode fell
+onto the pair's DP riser, which merged DP with CMO and DN with CMR. Risers
+now sit on finger centres or inner drain strips.
+
+5.5 Input shorted to the opposite drain
+---------------------------------------
+
+With the neutralisation capacitors centred on the pair, the Metal5 pad of
+the SP via stack overlapped the bottom plate of CNP, so LVS found SP on DN.
+The capacitors sit 1.4 um below the pair's centre.
+
+5.6 TopMetal1 and open fingers
+------------------------------
+
+TopMetal1 strips started at the TopVia1 centre (10 TV1.d, 7 TM1.a, 5 TM1.b,
+1 MIM.e), and the CMFB pairs' second drain strip had no Metal2 bar, so LVS
+saw an extra device. Strips now span 0.82 um past each via, and every drain
+strip has its bar.
+
+5.7 Resistors missing from LVS
+------------------------------
+
+Magic's GDS leaves out EXTBlock over rppd, so LVS found no resistor.
+layout/extblock.py adds it as Magic's own output rule draws it.
+
+5.8 All-high operating point of the loop bench
+----------------------------------------------
+
+Without help the loop bench of the drawn amplifier settles at slow_hot in
+the state where inputs and outputs sit near VDD (715 mV above VOCM), the
+lock-up that the clamp prevents in the front end. The bench sets a nodeset
+near the clamped state (FP and FN at 0.68 V, CMO at 0.43 V), which only
+chooses where the solver starts, and every corner then passes the
+operating-point check.
