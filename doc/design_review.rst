@@ -38,11 +38,12 @@ the list of open items.
        the operating point and fail above 5 mV. The settle bench prints the
        input common mode 0.4 us after the reset opens (cm_high), for the
        comparison with a transient.
-     - Operating point within 4.6 mV of VOCM at every corner, differential
-       below 0.001 mV. The transient sits 27 mV (slow_cold) to 61 mV
-       (fast_hot) below VOCM, from the reset switch injection, which the
-       operating point leaves out. Noise and margins at that point are not
-       run yet; listed.
+     - Operating point from -1.1 to +4.5 mV of VOCM over the corners. With
+       the smaller reset switches of F3 the transient one cycle after a reset
+       sits within 2.2 mV (slow_cold) and 11.6 mV (fast_hot) of it. Noise and
+       stability decks moved onto the transient point by a DC current on
+       each input read 9.13 and 8.70 zF/rtHz against 9.13 and 8.68, with
+       margins moved by less than 0.1 deg (one-off decks on the schematic).
    * - D2
      - With the reset closed, the state with SP, SN, OUTP and OUTN at VDD is
        stable (PMOS pair off). A supply ramp with the reset closed, or a
@@ -67,9 +68,12 @@ the list of open items.
        unchanged.
      - ``make logic-check`` (in CI): the sequencer testbench fails on any
        RST edge within 100 ns of a CAR edge and on any CAR pulse shorter than
-       400 ns. The settle bench with 0 to 3 ns of extra CAR delay at
-       slow_cold and fast_hot is not run yet.
-     - PASS: 1696 cycles, 5 frames, 3390 level checks, 79 test runs.
+       400 ns. The settle bench with 0 and 3 ns of extra CAR delay at
+       slow_cold and fast_hot (one-off runs on the schematic).
+     - PASS at the 24-cycle frame and at 32. With 3 ns of CAR delay
+       settle_ns read 26.34 ns (slow_cold) and 31.79 ns (fast_hot) against
+       26.34 and 31.87 ns, and the input common mode stayed below
+       VOCM + 10 mV. 1 and 2 ns were not run.
    * - D4
      - With the reset closed the feedback factor is near 1 and the crossover
        doubles. A second pole near 52 MHz gives 38 degrees.
@@ -120,8 +124,10 @@ the list of open items.
      - minor
      - reltol of 1e-5 in the settle, demod, selftest, offset and psrr
        benches.
-     - A rerun with reltol halved is not made yet.
-     - Not run; listed.
+     - The settle bench at fast_hot rerun with reltol halved (one-off run
+       on the schematic).
+     - settle_ns moved from 31.868 to 31.897 ns. The offset and psrr
+       benches are not rerun yet; listed.
    * - M2
      - The default Fourier grid folds the chopped sidebands onto 50 kHz and
        moves the ripple figure by 20 % or more.
@@ -138,9 +144,13 @@ the list of open items.
      - Drift is budgeted at every corner and the input range keeps 30 mV of
        margin at both ends.
      - The project row input_leakage (noise bench, leak_pa at most 13 pA,
-       PM high and low). The settle and selftest benches in cycle 255 of a
-       frame at slow_cold are not run yet.
-     - 43 pA at tt. Unmet, listed.
+       PM high and low). The self-test bench at slow_cold with TEST entered
+       just after a reset and read over the last two cycles of a frame
+       (one-off run on the schematic). The settle bench at the end of a
+       frame is not run yet; listed.
+     - Leakage 15 pA at tt, 58 pA at fast_hot on the extracted amplifier,
+       unmet and listed. Self-test 98.38 % at the frame's end against
+       98.32 % at the bench's own place.
 
 2 Findings of the second review
 ===============================
@@ -189,10 +199,14 @@ Each was checked against the circuit as built.
        inputs by 36 mV per frame, and no check has PM low.
      - serious
      - Leakage into each input is read with PM high and with PM low and held
-       to 13 pA at every corner. The gain run with the inputs preset to their
-       drift after a frame is not built yet.
-     - Project row input_leakage (noise bench, leak_pa).
-     - 43 pA with PM high and low alike. Unmet, listed.
+       to 13 pA at every corner. The project row frame_drift holds the drift
+       over one whole frame to 10 mV at every corner.
+     - Project rows input_leakage (noise bench, leak_pa) and frame_drift
+       (chain bench, drift_mv). The demodulator bench at fast_hot with the
+       inputs preset 11.4 and 15.1 mV above their post-reset level (one-off
+       run on the schematic).
+     - Leakage 15 to 58 pA (unmet, listed). Drift 0.26 to 3.7 mV per frame
+       (met). The preset runs read 96.16 % and 96.18 % against 96.07 %.
 
 3 Changes to the plan
 =====================
@@ -218,14 +232,33 @@ through a concrete case in the same way as the findings above.
      - The input range rule of the plan is kept as it was. The offset row is
        met with the cancellation in place. The noise cost is part of the
        noise row, which is open.
-   * - Two held cycles per reset, with the clamp on for the first
-     - PM is held high for cycles 0 and 1 of each frame, the reset closes in
-       cycle 0 with the clamp on, the clamp opens at the start of cycle 1 and
-       the reset opens at the start of cycle 2. The demodulator is held for
-       three cycles of 256, and the self-test counts the held PM pulse as one
-       of its sixteen.
-     - Every reset, not only the first after RST_N, starts from inputs at
-       VOCM. The sequencer testbench checks every edge of this pattern.
+   * - Two held cycles per reset, the clamp in the first and the reset in
+       the second half of the second, 24 cycles a frame
+     - PM is held high for cycles 0 and 1 of each frame. The clamp holds
+       cycle 0, the reset closes at the falling edge in cycle 1 and opens at
+       the start of cycle 2, so the clamp and the reset never overlap and the
+       reset is closed 0.5 us a frame. This departs from rule 5 of the plan,
+       under which the reset closed with the clamp on: the amplifier in unity
+       gain then fought the clamp through its reference (F2, and finding C4
+       below). The demodulator is held for three cycles of 24.
+     - Every reset starts from inputs at VOCM, and the amplifier never closes
+       its loop onto a clamped input. Any frame of 8 cycles or more keeps the
+       reset duty within 1/16. The sequencer testbench checks every edge of
+       this pattern and fails if RST and CLP are ever high together.
+   * - Folded-cascode first stage with a PMOS second stage
+     - The plan's first stage stacks the pair, a PMOS cascode, an NMOS
+       cascode and the loads under the tail (F1). The pair now drains into
+       NMOS sinks, NMOS cascodes carry the signal to FP and FN, long PMOS
+       sources load them, and the second stage is a PMOS common source with
+       NMOS sinks. Two 38 fF cap_cmim cross-coupled from each input to the
+       opposite fold node cancel the pair's Miller capacitance.
+     - Smallest first-stage margin 67 mV at slow_hot, settling 25 to 29 ns,
+       supply current 0.464 mA at tt. The neutralisation adds about 7 % to
+       the noise.
+   * - Clamp level VCL
+     - The bias cell carries a second copy of VOCM (VCL), to which the clamp
+       and the reset middle nodes tie. It draws 3.3 uA.
+     - VOCM, the CMFB reference, no longer moves with the clamp.
    * - CMO and CMI ports on the amplifier
      - The front end ties them with a wire. Only the stability bench breaks
        them.
@@ -237,3 +270,198 @@ through a concrete case in the same way as the findings above.
        with a clamped reset. With IBIAS missing, PORN stays low. It draws
        about 7 uA.
      - The start-up row is judged with the detector in place.
+
+4 Review of the first landing
+=============================
+
+The first front end was run again at fast_hot and slow_cold with its inner
+nodes written out, the kit's lv devices were measured alone, and its benches
+were read by a reviewer who had no part in them. Each finding below holds a
+failing case of that landing, and each result is from the sign-off run named
+in the README unless it says otherwise. Rows judged on the extracted
+amplifier core say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 18 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - F1
+     - At fast_hot FP sat at the second stage's Vgs (0.32 V), 80 mV above
+       the NMOS cascode's source. Settling took 355 ns.
+     - serious
+     - Folded-cascode first stage with a PMOS second stage (design notes
+       1.12).
+     - Rows settling, first_stage_margin and first_stage_margin_reset
+       (margins bench, 50 mV beyond vdss).
+     - Fixed. Settling 25 to 29 ns. Smallest margin 67 mV (slow_hot), reset
+       open and closed, extracted core.
+   * - F2
+     - While clamped, the amplifier pulled VOCM from 0.323 to 0.156 V at
+       fast_hot.
+     - moderate
+     - The clamp and the reset middle nodes take VCL, and the clamp and the
+       reset no longer overlap (design notes 2.6).
+     - settle and startup benches print vocm_min_mv.
+     - Fixed. VOCM stays above 323 mV through the settle bench's reset at
+       every corner. The startup bench's lowest, 291 mV at fast_hot, falls
+       in the early start with the supply at 0.99 V.
+   * - F3
+     - The reset left the inputs 27 to 61 mV below VOCM.
+     - serious
+     - Reset switches of 1/0.13 um (design notes 2.5).
+     - Project row reset_common_mode (settle.cm_high_mv within 20 mV).
+     - Fixed. -8.5 to +2.4 mV.
+   * - F4
+     - Gate leakage of 43 to 145 pA lifted the inputs 25 to 84 mV over a
+       256-cycle frame.
+     - serious
+     - FRAME parameter of the sequencer, 24 cycles; narrower pair; smaller
+       injection (design notes 3.6).
+     - Project row frame_drift (chain bench, whole frames, at most 10 mV).
+       input_leakage kept as it was.
+     - Fixed. Drift 0.26 to 3.7 mV per frame. input_leakage 4.7 to 58 pA,
+       still open and listed.
+   * - F5
+     - No PMOS pair reaches 5 zF/rtHz against the 305 fF beside it.
+     - serious
+     - Noise broken down by contributor at tt and slow_hot, everything but
+       the pair under 20 %, pair sized against the node (design notes 1.20).
+     - noise bench prints pair_pct beside in_zf.
+     - Still open (listed). 8.6 to 11.7 zF/rtHz, extracted core, with the
+       pair at 83 to 84 % of the noise power.
+   * - F6
+     - Offset read -0.44 fF at 3 sigma against 0.5 fF.
+     - moderate
+     - The largest contributor is the mismatch of the two 50 fF
+       cancellation capacitors. Series pairs halved it but their middle
+       node's DC path cost noise or convergence, so they were not kept
+       (design notes 2.7).
+     - Row offset.
+     - Still open (listed). -0.45 to +0.35 fF at 3 sigma of 12 samples,
+       met.
+   * - F7
+     - rppd vmax warnings in the supply-good detector at fast_hot.
+     - minor
+     - Every rppd body is on VSS. The warnings come from divergent Newton
+       iterates before gmin stepping (design notes 4.15).
+     - startup bench log.
+     - Fixed for the startup bench, whose logs carry none at tt and
+       fast_hot. The stability bench still prints them while its operating
+       point converges.
+   * - F8
+     - The settle bench judged only a quiet edge, 48 ns, while the first
+       edge after the demodulator starts took 169 ns.
+     - serious
+     - Worst over every edge from the reset's release to the end, with a
+       delta C step in the run.
+     - Row settling.
+     - Fixed. The worst edge is the one after the step at every corner,
+       25 to 29 ns.
+   * - F9
+     - The input range of the specification was shown nowhere, and the
+       demodulator bench's guard judged 1 ns spikes.
+     - serious
+     - Range bench at slow_cold with the cancellation held still. The
+       demodulator bench judges the settled level of each half period
+       (design notes 4.16).
+     - Project row input_range (range.range_margin_mv, at least 0 mV at
+       slow_cold).
+     - Fixed. 55.2 mV at slow_cold through the full step. Settled input
+       common mode -26.6 to +16.2 mV about VOCM on the demodulator bench.
+   * - F10
+     - The sequencer's outputs were at full supply from the first instant,
+       and the all-high case was never started with the reset closed.
+     - serious
+     - Sequencer outputs through the kit's sg13g2_buf_1 on VDD. Starts with
+       the reset closed and all four nodes high, and with the 1 us ramp
+       and RST_N released before its end (design notes 3.7).
+     - Row startup.
+     - Fixed. 1.0 to 5.3 mV, the all-high start locked 852 mV high at tt
+       until its first clamp.
+   * - minor
+     - The stability bench checked no low-frequency phase and no reset
+       operating point. The self-test and demodulator benches read different
+       places in the frame, and nothing printed Ctest.
+     - minor
+     - Phase at 10 Hz checked (0 deg for the differential loops, 0 or
+       -180 deg for the common-mode loops, design notes 1.19); operating
+       point checked with the reset closed; both benches read 11 to 13 us;
+       selftest prints ctest_ff.
+     - stability, selftest and demod benches.
+     - Fixed. Ctest 4.50 (fast_hot) to 5.46 fF (slow_cold). The self-test
+       reads 1.8 points above the demodulated step at fast_hot (design notes
+       4.18).
+
+5 Review of the change
+======================
+
+The change to the first stage and the reset was reviewed before it was
+designed, by a reviewer who had no part in it and read only the
+specification, the plan and the proposed change. The reviewer worked by
+hand and with decks of single kit devices. The proposal was a first stage
+without NMOS cascodes, long NMOS loads, a kept PMOS cascode, smaller reset
+switches, a copy of VOCM for the clamp and a frame set from the leakage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 16 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - C1
+     - At the low end of the input range the tracking bias of the PMOS
+       cascode needs a gate below VSS, and the pair falls into triode
+       (Vsd 85 to 101 mV against vdss of 121 to 163 mV).
+     - serious
+     - No PMOS cascode: the first stage is folded.
+     - Row input_range, range bench at slow_cold.
+     - 55.2 mV through the full step.
+   * - C2
+     - Long NMOS loads at 97 uA give only 34 to 53 kOhm, so A1 * gm2 is 36
+       to 67 mS and the output creeps 53 to 109 uV.
+     - serious
+     - Folded cascode with cascoded PMOS loads, and neutralisation of the
+       pair.
+     - Row settling.
+     - 25 to 29 ns, creep at most 50 uV (fast_hot).
+   * - C3
+     - By a two-pole hand model, reset switches of 7 to 15 kOhm cut
+       pm_reset to 34 to 42 deg.
+     - serious
+     - None: the hand model left out that Cfb bypasses the switch at high
+       frequency. Finding wrong.
+     - Row pm_reset with the 1/0.13 um switches.
+     - 50 to 66 deg, extracted core.
+   * - C4
+     - A clamp onto a 3.9 uA copy of VOCM cannot pull an all-high amplifier
+       with the reset closed out of its lock.
+     - moderate
+     - The clamp holds cycle 0 with the reset open, and the reset closes
+       half a cycle after the clamp opens.
+     - Row startup, the all-high start with the reset closed.
+     - Recovered at the next clamped reset at every corner.
+   * - C5
+     - The frame window rested on two inconsistent capacitances and a reset
+       closure of 1.5 us.
+     - moderate
+     - The common-mode capacitance was measured (325 fF per input), the
+       reset closure is 0.5 us, and the frame is 24 cycles.
+     - Row frame_drift.
+     - 0.26 to 3.7 mV per frame.
+   * - C6
+     - With FP at the second stage's Vgs, the NMOS loads would carry 27 to
+       30 % of the noise power.
+     - moderate
+     - The folded stage gives its sinks and loads long channels.
+     - noise bench, pair_pct.
+     - Pair 83 to 84 % of the noise power, the sinks 14 %, the loads 2 %.
