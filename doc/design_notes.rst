@@ -623,8 +623,8 @@ them as net1 to net14.
 
 The self-test bench reads its levels over the same cycles after the reset as
 the demodulator bench. At fast_hot the two still differ: 98.2 % against
-96.1 % with the landed amplifier, and 99.3 % against 97.5 % on
-its extracted layout, while at tt they agree within 0.2 point. The measured
+96.1 % with the landed amplifier, and 99.3 % against 97.5 % with the
+folded amplifier's extracted core, while at tt they agree within 0.2 point. The measured
 Ctest is 4.98 fF at tt, 4.50 fF at fast_hot and 5.46 fF at slow_cold, and
 drift at the end of a frame moves the demodulated step by less than
 0.1 point. Open, both rows are met.
