@@ -7,15 +7,16 @@
 asaph-sense run times
 =====================
 
-1 Benches at tt
-===============
+1 Benches
+=========
 
-Each bench below was run alone at tt with
-``signoff sim signoff/asaph_sense.toml BENCH --corner tt`` on the schematic of
-commit 77db41b, on an 8-core machine with nothing else running. ngspice runs
-on one thread in every deck. The offset and psrr benches run 12 mismatch
-samples, which signoff spreads over the cores; their time per sample is the
-CPU time divided by 12.
+The times below are wall times of single runs inside the whole sign-off run
+of commit 768b24d, on an 8-core machine, with every bench spread over the
+cores by signoff, so that each run shared the machine with seven others.
+Alone, a run takes about half as long. ngspice runs on one thread in every
+deck. The amplifier core is its extracted layout in every bench, which is
+slower than the schematic was: the chain bench took 62 s for 34 us of the
+first landing and now takes about 7.5 minutes for 83 us.
 
 .. list-table::
    :header-rows: 1
@@ -27,45 +28,54 @@ CPU time divided by 12.
      - .op, .ac and .noise at 1 MHz
      - 4 s
    * - stability
-     - .op and eight .ac sweeps
-     - 4 s
+     - .op twice and eight .ac sweeps
+     - 9 s
+   * - margins
+     - .op, amplify and reset
+     - under 10 s
+   * - range
+     - 6.6 us at slow_cold, cancellation held
+     - 44 s
    * - settle
-     - 8.6 us
-     - 32 s
+     - one reset and the run to the delta C step and after it
+     - 112 s
    * - demod
      - two runs of 13 us
-     - 55 s
+     - 198 s
    * - selftest
-     - 34.75 us
-     - 90 s
+     - two runs, one for each test plate
+     - 225 s
    * - offset
      - 13 us per sample
-     - 37 s per sample, 74 s for 12 on 8 cores
+     - 90 s per sample, 12 samples
    * - psrr
      - 28 us per sample
-     - 89 s per sample, 177 s for 12 on 8 cores
+     - 219 s per sample, 12 samples
    * - supply
      - 13 us
-     - 18 s
+     - 47 s
    * - startup
-     - 430 us, four starts in one run
-     - 315 s
+     - 245 us, five starts in one run
+     - 406 s
    * - chain
-     - 34 us with the sequencer in d_cosim
-     - 62 s
+     - 83 us with the sequencer in d_cosim, three frames of 24 cycles
+     - 458 s
 
-The start-up bench is the longest single run, above the four minutes that
-the plan sets for a transient run. It must reach the reset one frame after a
-start whose first reset waits for the supply, and d_cosim cannot rerun its
-logic after a reset, so its starts cannot be split over several runs.
+The start-up and chain benches are the longest single runs, above the four
+minutes that the plan sets for a transient run. The start-up bench must
+reach the reset one frame after a start whose first reset waits for the
+supply, and d_cosim cannot rerun its logic after a reset, so its starts
+cannot be split over several runs. The chain bench must hold three whole
+frames. Its run is bounded at 20 minutes in the configuration.
 
 2 Whole sign-off run
 ====================
 
-``signoff run signoff/asaph_sense.toml`` on commit 77db41b, on the same
-machine with nothing else running, took 8 min 35 s of wall time and 56 min
-of CPU time: four corners of every bench, 12 samples of each mismatch bench
-at tt, and one planted fault. ``make test`` adds the netlists, the Tcl tests
-and the sequencer testbench, under a minute in all. The whole CI run is
-therefore near 10 minutes on 8 cores against the 30 minutes aimed at, and
-near 30 minutes on 2 cores.
+``signoff run signoff/asaph_sense.toml`` on commit 768b24d took 22 minutes
+of wall time for its rows (four corners of every bench, 12 samples of each
+mismatch bench), on 8 cores. The planted supply fault adds its own runs of
+the supply bench. ``signoff run signoff/ota.toml`` (DRC, LVS, extraction and
+the loop bench at four corners) takes about 16 s, and ``make layout`` 2 s.
+``make test`` adds the netlists, the Tcl tests and the sequencer testbench,
+under a minute in all. The whole CI run is therefore near 25 minutes on
+8 cores against the 30 minutes aimed at, and about 90 minutes on 2 cores.

@@ -10,15 +10,18 @@ asaph-sense is the analog front end that reads a monolithic capacitive MEMS
 accelerometer on the sensor's own die, built on IHP SG13G2 with sg13_lv MOS,
 cap_cmim and rppd. A CMOS driver swings the proof mass rail to rail at the
 1 MHz carrier, and the two 50 fF stators feed a fully differential charge
-amplifier: a two-stage Miller OTA with a PMOS input pair, an rppd nulling
-resistor and a differential-difference-pair CMFB, around 100 fF cap_cmim
+amplifier: a two-stage Miller OTA with a PMOS input pair into a folded
+cascode, a PMOS second stage, an rppd nulling resistor and a
+differential-difference-pair CMFB, around 100 fF cap_cmim
 feedback capacitors that a low-duty reset returns to VOCM every 24 cycles.
 An inverted copy of the carrier cancels the stators' common-mode charge, so
 the amplifier inputs stay at VOCM. A switching demodulator with an RC
 low-pass returns the signal to baseband, 5 fF test capacitors give a
 full-scale self-test, and a SystemVerilog sequencer times the reset, clamp,
 demodulator hold and test pattern. A supply-good detector holds the
-sequencer in its reset state until the supply can run the amplifier. The output is VOP - VON = Vc * dC / Cfb,
+sequencer in its reset state until the supply can run the amplifier. The
+amplifier core is drawn in Magic, and every bench simulates its extraction.
+The output is VOP - VON = Vc * dC / Cfb,
 30 mV for a 5 fF step at 1.2 V. The supply is 1.08 to 1.32 V over -20 to
 85 C.
 
@@ -41,44 +44,63 @@ sequencer in its reset state until the supply can run the amplifier. The output 
 
 ## 1 Results
 
-The table below is the `spec/table.md` that the sign-off run named under it
-wrote in `build/signoff/asaph_sense`, copied unchanged. Every figure comes
-from the schematic: no block is drawn yet, and each leaf cell is simulated
-from its xschem netlist with junction areas and estimated wire loads. Rows
-not met are listed, with their reason, in `signoff/pending`.
+The table below holds the rows of `spec/table.md` that the sign-off run named
+under it wrote, with one column added for the netlist. In every bench of the
+front end the amplifier core (the ota cell) is its extracted layout and every
+other cell is simulated from its xschem netlist with junction areas and
+estimated wire loads, so the noise and phase-margin rows are figures of the
+extracted core. signoff's own status column reads "on the schematic" for
+these rows because the other cells are not drawn. Rows not met are listed,
+with their reason, in `signoff/pending`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| input-referred noise at 1 MHz, estimated from .noise | at most 5 | 10.475 | zF/rtHz | slow_hot | 7.8345 | 10.475 | missed on the schematic |
-| demodulated output for a 5 fF delta C, as a share of Vc * delta C / Cfb | at least 95, at most 105 | 96.08 | % | fast_hot | 96.08 | 99.789 | met on the schematic |
-| self-test step as a share of Vc * Ctest / Cfb | at least 95, at most 105 | 98.229 | % | slow_hot | 98.229 | 98.507 | met on the schematic |
-| input-referred offset under mismatch, no trim | at least -0.5, at most 0.5 | -0.44429 | fF | tt, 3sigma of 12 samples | -0.44429 | 0.38209 | met on the schematic |
-| 50 kHz tone at the demodulator output before the low-pass, for 10 mV at 1.05 MHz on VDD, delta C = 0 | at most 100 | 22.051 | uV | tt, 3sigma of 12 samples | -10.37 | 22.051 | met on the schematic |
-| phase margin of the signal loop with sensor and feedback load | at least 55 | 95.676 | deg | fast_hot | 95.676 | 109.89 | met on the schematic |
-| phase margin of the common-mode feedback loop | at least 55 | 58.888 | deg | fast_hot | 58.888 | 77.888 | met on the schematic |
-| phase margin with the reset switches closed (feedback factor near 1), differential and common mode, the lower of the two | at least 45 | 47.115 | deg | fast_hot | 47.115 | 56.573 | met on the schematic |
-| output common mode from VOCM at the end of the first reset, worst of slow and fast supply ramps and an all-high start | at most 20 | 11.529 | mV | fast_hot | 0.10563 | 11.529 | met on the schematic |
-| average supply current in operation, bias current included | at most 0.5 | 0.45291 | mA | tt | 0.45291 | 0.45291 | met on the schematic |
-| charge amplifier settles to 0.1 % after a carrier edge | at most 100 | 355.07 | ns | fast_hot | 42.737 | 355.07 | missed on the schematic |
-| whole chain with the sequencer acting, typical corner: 5 fF step as a share of Vc * delta C / Cfb | at least 95, at most 105 | 98.383 | % | tt | 98.383 | 98.383 | met on the schematic |
-| whole chain with the sequencer acting: 5 fF step as a share of Vc * delta C / Cfb | at least 95, at most 105 | 96.225 | % | fast_hot | 96.225 | 99.761 | met on the schematic |
-| model against transistors on the 5 fF step, model parameters from block runs at the same corner | at most 3 |  | % |  |  |  | not measured |
-| worked noise budget against the .noise estimate | at most 10 |  | % |  |  |  | not measured |
-| self-checking testbench of the sequencer around the model | at most 0 |  |  |  |  |  | not measured |
-| unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| input-referred noise at the sensor's Brownian floor | at most 3.5 | 10.475 | zF/rtHz | slow_hot | 7.8345 | 10.475 | missed on the schematic (stretch) |
-| 10 mV at 1.05 MHz on VDD against the 50 kHz tone at the demodulator output | at least 55 | 45.674 | dB | tt, 3sigma of 12 samples | 45.674 | 89.454 | missed on the schematic (stretch) |
-| net leakage into each input node, PM held high and held low | at most 13 | 144.52 | pA | fast_hot | 13.485 | 144.52 | missed on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| input-referred noise at 1 MHz, estimated from .noise | at most 5 | 11.701 | zF/rtHz | slow_hot | 8.6085 | 11.701 | core extracted | missed |
+| demodulated output for a 5 fF delta C, as a share of Vc * delta C / Cfb | 95 to 105 | 97.529 | % | fast_hot | 97.529 | 100.28 | core extracted | met |
+| self-test step as a share of Vc * Ctest / Cfb | 95 to 105 | 98.821 | % | slow_hot | 98.821 | 99.307 | core extracted | met |
+| input-referred offset under mismatch, no trim | -0.5 to 0.5 | -0.45034 | fF | tt, 3sigma of 12 samples | -0.45034 | 0.35205 | core extracted | met |
+| 50 kHz tone at the demodulator output before the low-pass, for 10 mV at 1.05 MHz on VDD | at most 100 | 19.947 | uV | tt, 3sigma of 12 samples | -5.3035 | 19.947 | core extracted | met |
+| phase margin of the signal loop with sensor and feedback load | at least 55 | 91.211 | deg | fast_hot | 91.211 | 101.49 | core extracted | met |
+| phase margin of the common-mode feedback loop | at least 55 | 61.362 | deg | fast_hot | 61.362 | 74.506 | core extracted | met |
+| phase margin with the reset switches closed, the lower of differential and common mode | at least 45 | 50.055 | deg | fast_hot | 50.055 | 66.353 | core extracted | met |
+| output common mode from VOCM at the end of the first reset, worst of every start | at most 20 | 5.2964 | mV | fast_hot | 1.019 | 5.2964 | core extracted | met |
+| average supply current in operation, bias current included | at most 0.5 | 0.46416 | mA | tt | 0.46416 | 0.46416 | core extracted | met |
+| charge amplifier settles to 0.1 % after a carrier edge | at most 100 | 29.49 | ns | slow_hot | 24.848 | 29.49 | core extracted | met |
+| whole chain with the sequencer acting, typical corner | 95 to 105 | 98.981 | % | tt | 98.981 | 98.981 | core extracted | met |
+| whole chain with the sequencer acting, every corner | 95 to 105 | 97.51 | % | fast_hot | 97.51 | 100.31 | core extracted | met |
+| model against transistors on the 5 fF step | at most 3 | | % | | | | | not built |
+| worked noise budget against the .noise estimate | at most 10 | | % | | | | | not built |
+| self-checking testbench of the sequencer around the model | at most 0 | | | | | | | not built |
+| unknown outputs after reset in Icarus | at most 0 | | | | | | | not built |
+| setup and hold slack at the slow and fast corners, 5 % derate | at least 0 | | ns | | | | | not built |
+| routing and DRC violations of the routed sequencer | at most 0 | | | | | | | not built |
+| input-referred noise at the sensor's Brownian floor (stretch) | at most 3.5 | 11.701 | zF/rtHz | slow_hot | 8.6085 | 11.701 | core extracted | missed |
+| supply rejection, 10 mV at 1.05 MHz against the 50 kHz tone (stretch) | at least 55 | 38.783 | dB | tt, 3sigma of 12 samples | 38.783 | 92.13 | core extracted | missed |
+| net leakage into each input node, PM held high and held low (project) | at most 13 | 57.794 | pA | fast_hot | 4.6804 | 57.794 | core extracted | missed |
+| input common mode after the reset, from VOCM (project) | -20 to 20 | -8.4727 | mV | fast_hot | -8.4727 | 2.3858 | core extracted | met |
+| first-stage margin over vdss through the uncancelled carrier step (project) | at least 0 | 55.236 | mV | slow_cold | 55.236 | 55.236 | core extracted | met |
+| drift of the input common mode over one whole frame (project) | at most 10 | 3.701 | mV | fast_hot | 0.26363 | 3.701 | core extracted | met |
+| smallest first-stage margin over vdss, reset open (project) | at least 50 | 67.111 | mV | slow_hot | 67.111 | 108.6 | core extracted | met |
+| smallest first-stage margin over vdss, reset closed (project) | at least 50 | 67.113 | mV | slow_hot | 67.113 | 108.58 | core extracted | met |
 
-Run: `signoff run signoff/asaph_sense.toml` on commit 77db41b, 2026-12-22,
-at the corners tt, slow_cold, slow_hot and fast_hot, with 12 mismatch samples
-at tt for the offset and supply-ripple rows. Noise is an estimate from
-.noise, since ngspice has no periodic noise analysis.
+Run: `signoff run signoff/asaph_sense.toml` on commit 768b24d, 2026-12-22,
+at tt, slow_cold, slow_hot and fast_hot, with 12 mismatch samples at tt for
+the offset and supply-ripple rows. The two first-stage margin rows were
+added in the next commit, 0e51f44, whose circuits are the same, and their
+figures come from `signoff sim signoff/asaph_sense.toml margins` on it.
+Noise is an estimate from .noise, since ngspice has no periodic noise
+analysis.
+
+The drawn amplifier core has its own configuration, `signoff/ota.toml`. On
+commit 0e51f44 `signoff run signoff/ota.toml` ends in SIGNOFF PASS: zero
+DRC errors in the kit's KLayout deck, an LVS match (6854 um2), and the
+phase margin of the extracted core in its loop bench as below.
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Netlist |
+|---|---|---|---|---|---|---|
+| phase margin of the drawn amplifier's signal loop (deg) | at least 55 | 96.0 | 101.5 | 94.5 | 91.2 | extracted |
+
+![Layout of the amplifier core](doc/ota_layout.png)
 
 ## 2 Use
 
@@ -92,7 +114,10 @@ make test         # measurement tests, sequencer testbench, signoff run on each 
 ```
 
 `make bench BENCH=noise CORNER=slow_hot` runs one bench at one corner while
-designing. `.ci/run` installs what is missing, builds everything from
+designing. `make layout` draws the amplifier core into `build/layout/ota.gds`.
+`make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges, outside the sign-off run (results in
+`doc/crossings.rst`). `.ci/run` installs what is missing, builds everything from
 source, runs `make test` and prints the open items.
 
 ## 3 Tools
@@ -106,6 +131,8 @@ named here and have not been run with the project.
 | IHP SG13G2 open PDK at `$PDK_ROOT/ihp-sg13g2` | device models, xschem symbols |
 | ngspice 45 with OSDI and XSPICE d_cosim | every bench |
 | xschem 3.4 | netlists of the leaf cells |
+| Magic 8.3 with the kit's set-up | layout of the amplifier core |
+| KLayout 0.30 Python module | EXTBlock over rppd in the layout, and the layout picture |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the sequencer in d_cosim and its testbench |
 | Tcl 8.6 with tcltest | measurement scripts and their tests |
 | GNU make | builds and runs |
@@ -124,6 +151,7 @@ The parts of the project are kept as follows.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: driver, testcap, feedback, ota, bias, demod, por |
+| `layout/` | Magic Tcl script of the amplifier core, and its GDS fix-up and picture scripts |
 | `spice/afe.spice` | the front end above the leaf cells |
 | `spice/sensor.spice` | bench model of the sensor, fixed and moving |
 | `spice/sequencer.spice` | d_cosim wrapper of the sequencer |
@@ -133,8 +161,8 @@ The parts of the project are kept as follows.
 | `benches/` | one ngspice deck per bench, and the bench control timing |
 | `scripts/` | Tcl measurement scripts |
 | `tests/` | tcltest tests of the scripts, and planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
-| `doc/` | design notes, design review and run times |
+| `signoff/` | sign-off configurations (front end, drawn core, crossings), the locked limits and the open items |
+| `doc/` | design notes, design review, crossings, run times and the layout picture |
 
 ## 5 Front-end ports
 
