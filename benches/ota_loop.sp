@@ -26,8 +26,8 @@ XMIB   IB     IBIAS  0    0    sg13_lv_nmos w=10u l=2u ng=5
 XMNP   PREF   IBIAS  0    0    sg13_lv_nmos w=4u  l=2u ng=2
 XMPD   PREF   PREF   VDD  VDD  sg13_lv_pmos w=8u  l=2u ng=2
 XMPV   VOCM   PREF   VDD  VDD  sg13_lv_pmos w=8u  l=2u ng=2
-XROCM  VOCM   0      0         rppd w=0.5u l=163u b=0 m=1
-XCOCM  VOCM   0      cap_cmim  w=26u l=26u m=1
+XROCM  VOCM   0      0         rppd w=0.5u l=163u b=0
+XCOCM  VOCM   0      cap_cmim  w=26u l=26u
 
 * ----------------------------------------------------------------------------
 * Amplifier, loop broken at its outputs
@@ -52,12 +52,12 @@ xsen   PM SP SN 0 sensor dc=0 brownian=0
 * cancellation (driver), test (test capacitor cell) and feedback capacitors
 VPMB   PMB    0      0
 VTD    TD     0      0
-XCCP   PMB    SP     cap_cmim w=5.72u l=5.72u m=1
-XCCN   PMB    SN     cap_cmim w=5.72u l=5.72u m=1
-XCTP   TD     SP     cap_cmim w=1.77u l=1.77u m=1
-XCTN   TD     SN     cap_cmim w=1.77u l=1.77u m=1
-XCFP   OUTN   SP     cap_cmim w=8.11u l=8.11u m=1
-XCFN   OUTP   SN     cap_cmim w=8.11u l=8.11u m=1
+XCCP   PMB    SP     cap_cmim w=5.72u l=5.72u
+XCCN   PMB    SN     cap_cmim w=5.72u l=5.72u
+XCTP   TD     SP     cap_cmim w=1.77u l=1.77u
+XCTN   TD     SN     cap_cmim w=1.77u l=1.77u
+XCFP   OUTN   SP     cap_cmim w=8.11u l=8.11u
+XCFN   OUTP   SN     cap_cmim w=8.11u l=8.11u
 
 * post-reset bias
 RBP    SP     OUTN   100meg noisy=0
@@ -86,12 +86,12 @@ XMDB1  OUTP   0      DMN  0    sg13_lv_nmos w=10u l=0.2u ng=2
 XMDB2  OUTN   0      DMP  0    sg13_lv_nmos w=10u l=0.2u ng=2
 CWDP   DMP    0      5f
 CWDN   DMN    0      5f
-XRDP   DMP    VOP    0         rppd w=1u l=48.4u b=0 m=1
-XRDN   DMN    VON    0         rppd w=1u l=48.4u b=0 m=1
-XCD1   VOP    VON    cap_cmim  w=81.6u l=81.6u m=1
-XCD2   VON    VOP    cap_cmim  w=81.6u l=81.6u m=1
-XCD3   VOP    VON    cap_cmim  w=81.6u l=81.6u m=1
-XCD4   VON    VOP    cap_cmim  w=81.6u l=81.6u m=1
+XRDP   DMP    VOP    0         rppd w=1u l=48.4u b=0
+XRDN   DMN    VON    0         rppd w=1u l=48.4u b=0
+XCD1   VOP    VON    cap_cmim  w=81.6u l=81.6u
+XCD2   VON    VOP    cap_cmim  w=81.6u l=81.6u
+XCD3   VOP    VON    cap_cmim  w=81.6u l=81.6u
+XCD4   VON    VOP    cap_cmim  w=81.6u l=81.6u
 
 .control
 set num_threads=1
