@@ -146,11 +146,13 @@ the list of open items.
      - The project row input_leakage (noise bench, leak_pa at most 13 pA,
        PM high and low). The self-test bench at slow_cold with TEST entered
        just after a reset and read over the last two cycles of a frame
-       (one-off run on the schematic). The settle bench at the end of a
-       frame is not run yet; listed.
+       (one-off run on the landed amplifier's schematic). The settle bench
+       at slow_cold run to 24.6 us, the end of a 24-cycle frame, with the
+       delta C step at 22.5 us (one-off run, extracted core).
      - Leakage 15 pA at tt, 58 pA at fast_hot on the extracted amplifier,
        unmet and listed. Self-test 98.38 % at the frame's end against
-       98.32 % at the bench's own place.
+       98.32 % at the bench's own place. Settling 25.82 ns on the edge after
+       the late step, against 25.80 ns on the bench's own run.
 
 2 Findings of the second review
 ===============================
