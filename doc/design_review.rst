@@ -124,10 +124,12 @@ the list of open items.
      - minor
      - reltol of 1e-5 in the settle, demod, selftest, offset and psrr
        benches.
-     - The settle bench at fast_hot rerun with reltol halved (one-off run
-       on the schematic).
-     - settle_ns moved from 31.868 to 31.897 ns. The offset and psrr
-       benches are not rerun yet; listed.
+     - The settle bench at fast_hot, and the offset and psrr benches at tt,
+       rerun with reltol halved (one-off runs).
+     - settle_ns moved from 31.868 to 31.897 ns. With reltol halved, the
+       offset and psrr benches (12 samples at tt, extracted core) read
+       -0.4504 fF and 19.947 uV at 3 sigma, against -0.4503 fF and
+       19.947 uV in the sign-off run.
    * - M2
      - The default Fourier grid folds the chopped sidebands onto 50 kHz and
        moves the ripple figure by 20 % or more.
