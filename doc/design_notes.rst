@@ -692,3 +692,23 @@ lock-up that the clamp prevents in the front end. The bench sets a nodeset
 near the clamped state (FP and FN at 0.68 V, CMO at 0.43 V), which only
 chooses where the solver starts, and every corner then passes the
 operating-point check.
+
+4.19 Chain step outside the shorter reset
+-----------------------------------------
+
+Once the reset closed for half a cycle only (2.6), the chain bench stopped
+with "the delta C step does not fall inside the second frame's reset" at tt
+and fast_hot: the step at 33.7 to 33.9 us now came before the reset closed
+at 34.0 us, and the run ended on the fourth reset it measures. The step
+moved to 34.1 to 34.3 us, inside the reset, and the run to 83 us. The
+bench's own checks caught the slip, so no figure was taken from it.
+
+4.20 Margin line split in the command-bench log
+-----------------------------------------------
+
+The margins and range benches read one line per device from ngspice's log.
+An ngspice note on stderr landed in the middle of an echoed margin line,
+because stdout was block-buffered into the same log, and the script reported
+a device without a margin. ngspice now runs line-buffered. The script also
+refuses a margin that is not a decimal number, since Tcl's number test
+accepts nan.

@@ -21,11 +21,11 @@ CW1 FP VSS 5f
 CW2 FN VSS 5f
 XMP7 OUTP FP VDD VDD sg13_lv_pmos w=20u l=0.2u ng=5
 XMN7 OUTP NBIAS VSS VSS sg13_lv_nmos w=38.4u l=2u ng=16
-XRZP FP ZP VSS rppd w=1u l=8.5u m=1 b=0
+XRZP FP ZP VSS rppd w=1u l=8.5u b=0
 XCCP ZP OUTP cap_cmim w=23u l=23u
 XMP8 OUTN FN VDD VDD sg13_lv_pmos w=20u l=0.2u ng=5
 XMN8 OUTN NBIAS VSS VSS sg13_lv_nmos w=38.4u l=2u ng=16
-XRZN FN ZN VSS rppd w=1u l=8.5u m=1 b=0
+XRZN FN ZN VSS rppd w=1u l=8.5u b=0
 XCCN ZN OUTN cap_cmim w=23u l=23u
 XMPB IB IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 XMP11 NBIAS IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
