@@ -16,10 +16,11 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
 NETLISTS := $(CELLS:%=build/%.spice)
+VARIANT  := $(CELLS:%=build/200ff/%.spice)
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl layout logic-check bench chain signoff crossings test clean
+.PHONY: all netlists rtl layout logic-check bench chain signoff crossings inputs plots test clean
 
 all: netlists rtl layout
 
@@ -27,7 +28,7 @@ all: netlists rtl layout
 # Leaf cell netlists
 # ----------------------------------------------------------------------------
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(VARIANT)
 
 # xschem leaves no netlist where HOME has no .xschem folder
 build/%.spice: xschem/%.sch | build
@@ -38,6 +39,19 @@ build/%.spice: xschem/%.sch | build
 
 build:
 	mkdir -p build
+
+# Cells of the 200 fF variant: its own driver, renamed to the cell that the
+# front end instantiates, and the other cells as they are.
+build/200ff/driver.spice: xschem/driver_200ff.sch | build
+	@mkdir -p "$(HOME)/.xschem" build/200ff
+	$(XSCHEM) -o build/200ff -N driver_200ff.spice $<
+	sed -e 's/^\.subckt driver_200ff /.subckt driver /' build/200ff/driver_200ff.spice > $@
+	@rm -f build/200ff/driver_200ff.spice
+	@grep -q '^\.subckt driver ' $@ || { echo "error: $@ holds no .subckt driver"; rm -f $@; exit 1; }
+
+build/200ff/%.spice: build/%.spice
+	@mkdir -p build/200ff
+	cp $< $@
 
 # ----------------------------------------------------------------------------
 # Layout of the amplifier core
@@ -91,7 +105,7 @@ chain: all
 
 signoff: all
 	@for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	  case $$config in *.limits.toml|*.benches.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
@@ -105,6 +119,42 @@ CROSS_BENCHES := stability noise settle demod selftest supply startup
 crossings: all
 	signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
 	  --out build/crossings 2>&1 | tee build/crossings.log
+
+# The main figures at tt against the clock, the reference current and the
+# supply ramp that the front end is given, outside the sign-off run. The
+# nominal point is the sign-off run's own; the start-up bench prints each
+# supply ramp on its own line.
+INPUT_SWEEPS := clk_period=0.8u,1.25u clk_duty=0.4,0.6 clk_edge=5n,20n ibias=8u,12u
+
+inputs: all
+	rm -rf build/inputs
+	mkdir -p build/inputs
+	for sweep in $(INPUT_SWEEPS); do \
+	  signoff sim $(CONFIG) demod supply --corner tt --at $$sweep -j 2 \
+	    --out build/inputs/$${sweep%%=*} > build/inputs/$${sweep%%=*}.log 2>&1 || exit 1; \
+	done
+	signoff sim $(CONFIG) noise settle --corner tt --at ibias=8u,12u -j 2 \
+	  --out build/inputs/ibias_noise > build/inputs/ibias_noise.log 2>&1
+	grep -h '^[a-z]* tt ' build/inputs/*.log
+
+# Datasheet plots, committed as doc/*.png. The noise spectrum and the step
+# come from one run of the noise and chain benches at tt, the transfer curve
+# and the baseband spectrum from the model's records.
+PLOT_SOURCE = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+
+plots: all model-linearity model-noise
+	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	rm -rf build/plots
+	signoff sim $(CONFIG) noise chain --corner tt -j 2 --out build/plots
+	tclsh scripts/plots.tcl spectrum build/plots/spec/noise/tt/noise_spectrum.dat \
+	  doc/noise_spectrum.png "noise bench at tt, commit $(PLOT_SOURCE)"
+	tclsh scripts/plots.tcl step build/plots/spec/chain/tt/chain_vout.dat \
+	  doc/step_response.png "chain bench at tt, commit $(PLOT_SOURCE)"
+	tclsh scripts/plots.tcl transfer build/model/linearity.dat \
+	  doc/transfer_curve.png "make model-linearity, commit $(PLOT_SOURCE)"
+	tclsh scripts/plots.tcl baseband build/model/noise_spectrum.dat \
+	  doc/baseband_noise.png "make model-noise, commit $(PLOT_SOURCE)"
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -192,6 +192,9 @@ foreach frame 1 2 3
   let drift_mv = (drift_mv + size + abs(drift_mv - size)) / 2
 end
 print drift_1 drift_2 drift_3 drift_mv
+
+* filtered output, for the datasheet's step-response plot
+wrdata chain_vout.dat vout
 .endc
 
 .end

@@ -17,13 +17,19 @@ asaph-sense demodulator gain bench
 * supply and reference
 VSUP   vsup   0      {vdd}
 RSUP   vsup   VDD    1
-IREF   VDD    IBIAS  10u
+IREF   VDD    IBIAS  {ibias}
+.param ibias = 10u
 
 * controls, front end and sensor
 xctl   CAR RST CLP DEM DEN TDP TDN 0 controls
 xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN VOP VON PORN afe
 .param delta = 0
 xsen   PM SP SN 0 sensor dc={delta} brownian=0
+
+* clock and sensor for the measures below
+.csparam period = {clk_period}
+.csparam duty   = {clk_duty}
+.csparam stator = {sensor_stator}
 
 * Cfb probe: 100 mV step on one plate, charge into the other
 xcfb   FSP FSN FOP FON 0 0 FVOCM VDD 0 feedback
@@ -40,16 +46,22 @@ foreach delta 0 5
   alterparam delta = $delta
   reset
   save v(PM) v(SP) v(SN) v(VOP) v(VON) v(xafe.xcore.vocm) i(VFON)
-  tran 0.5n 13u 0 2n
+  let stop = 13 * period
+  tran 0.5n $&stop 0 2n
   let vout = v(VOP) - v(VON)
   let cm = (v(SP) + v(SN)) / 2 - v(xafe.xcore.vocm)
   let out_avg = 1e9
   let pm_high = 1e9
   let pm_low = 1e9
   let cfb_charge = 1e9
-  meas tran out_avg avg vout from=11u to=13u
-  meas tran pm_high avg v(PM) from=11.1u to=11.4u
-  meas tran pm_low avg v(PM) from=11.6u to=11.9u
+  let out_from = 11 * period
+  let high_from = (11 + 0.2 * duty) * period
+  let high_to = (11 + 0.8 * duty) * period
+  let low_from = (11 + duty + 0.2 * (1 - duty)) * period
+  let low_to = (11 + duty + 0.8 * (1 - duty)) * period
+  meas tran out_avg avg vout from=$&out_from to=$&stop
+  meas tran pm_high avg v(PM) from=$&high_from to=$&high_to
+  meas tran pm_low avg v(PM) from=$&low_from to=$&low_to
   meas tran cfb_charge integ i(VFON) from=0.9u to=1.5u
   if out_avg > 1e8 or pm_high > 1e8 or pm_low > 1e8 or cfb_charge > 1e8
     echo "Error: a measure of the $delta fF run found nothing"
@@ -60,8 +72,9 @@ foreach delta 0 5
   * that the edge itself puts on the inputs.
   let cm_max = -1e9
   let cm_min = 1e9
-  let sample = 2.98e-6
-  while sample < 13e-6
+  let half = 0
+  while half < 20
+    let sample = (floor(half / 2) + 3 + duty * (half % 2)) * period - 20n
     let level = 1e9
     meas tran level find cm at=$&sample
     if level > 1e8
@@ -69,7 +82,7 @@ foreach delta 0 5
     end
     let cm_max = (cm_max + level + abs(cm_max - level)) / 2
     let cm_min = (cm_min + level - abs(cm_min - level)) / 2
-    let sample = sample + 0.5e-6
+    let half = half + 1
   end
   set run_$delta = $curplot
 end
@@ -89,7 +102,7 @@ print vc_mv cfb_ff ideal_mv step_mv gain_pct cm_max_mv cm_min_mv
 
 * settled input common mode within the input range of the plan's rule 3,
 * VOCM - dVcm - 30 mV to VOCM + 30 mV
-let range_low_mv = -1000 * vc * 2 * 50e-15 / 320e-15 - 30
+let range_low_mv = -1000 * vc * 2 * stator / (2 * stator + 220e-15) - 30
 if cm_max_mv > 30
   echo "Error: input common mode rises $&cm_max_mv mV above VOCM, beyond 30 mV"
 end

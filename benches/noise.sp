@@ -25,7 +25,8 @@ asaph-sense noise bench
 * supply and reference
 VSUP   vsup   0      {vdd}
 RSUP   vsup   VDD    1
-IREF   VDD    IBIAS  10u
+.param ibias = 10u
+IREF   VDD    IBIAS  {ibias}
 
 * nominal input of .noise, which reads output noise only
 VREF   nref   0      dc 0 ac 1
@@ -113,6 +114,12 @@ print out_nv in_zf
 * every contribution, for the input pair's share
 set filetype = ascii
 write noise_contributions.raw
+
+* input-referred density from 10 kHz to 10 MHz, for the datasheet's plot
+noise v(OUTP, OUTN) VREF dec 10 10k 10meg 1
+setplot previous
+let in_zf_spectrum = onoise_spectrum * {$ac_plot}.cfb / {$op_plot}.vc * 1e21
+wrdata noise_spectrum.dat in_zf_spectrum
 .endc
 
 .end

@@ -20,7 +20,8 @@ asaph-sense settling bench
 * supply and reference
 VSUP   vsup   0      {vdd}
 RSUP   vsup   VDD    1
-IREF   VDD    IBIAS  10u
+IREF   VDD    IBIAS  {ibias}
+.param ibias = 10u
 
 * controls, front end and sensor
 xctl   CAR RST CLP DEM DEN TDP TDN 0 controls delay={car_delay}

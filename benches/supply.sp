@@ -15,7 +15,11 @@ asaph-sense supply current bench
 * supply and reference
 VSUP   vsup   0      {vdd}
 RSUP   vsup   VDD    1
-IREF   VDD    IBIAS  10u
+IREF   VDD    IBIAS  {ibias}
+.param ibias = 10u
+
+* clock for the measures below
+.csparam period = {clk_period}
 
 * controls, front end and sensor
 xctl   CAR RST CLP DEM DEN TDP TDN 0 controls
@@ -26,8 +30,10 @@ xsen   PM SP SN 0 sensor dc={delta} brownian=0
 .control
 set num_threads=1
 save i(VSUP)
-tran 0.5n 13u 0 2n
-meas tran supply_avg avg i(VSUP) from=3u to=13u
+let stop = 13 * period
+let from = 3 * period
+tran 0.5n $&stop 0 2n
+meas tran supply_avg avg i(VSUP) from=$&from to=$&stop
 let idd_ma = 1000 * abs(supply_avg)
 print idd_ma
 .endc
