@@ -40,14 +40,19 @@ build/%.spice: xschem/%.sch | build
 build:
 	mkdir -p build
 
-# Cells of the 200 fF variant: its own driver, renamed to the cell that the
-# front end instantiates, and the other cells as they are.
-build/200ff/driver.spice: xschem/driver_200ff.sch | build
-	@mkdir -p "$(HOME)/.xschem" build/200ff
-	$(XSCHEM) -o build/200ff -N driver_200ff.spice $<
-	sed -e 's/^\.subckt driver_200ff /.subckt driver /' build/200ff/driver_200ff.spice > $@
-	@rm -f build/200ff/driver_200ff.spice
-	@grep -q '^\.subckt driver ' $@ || { echo "error: $@ holds no .subckt driver"; rm -f $@; exit 1; }
+# Cells of the 200 fF variant: its own driver and feedback, renamed to the
+# cells that the front end instantiates, and the other cells as they are.
+VARIANT_OWN := driver feedback
+
+define variant_cell
+build/200ff/$(1).spice: xschem/$(1)_200ff.sch | build
+	@mkdir -p "$$(HOME)/.xschem" build/200ff
+	$$(XSCHEM) -o build/200ff -N $(1)_200ff.spice $$<
+	sed -e 's/^\.subckt $(1)_200ff /.subckt $(1) /' build/200ff/$(1)_200ff.spice > $$@
+	@rm -f build/200ff/$(1)_200ff.spice
+	@grep -q '^\.subckt $(1) ' $$@ || { echo "error: $$@ holds no .subckt $(1)"; rm -f $$@; exit 1; }
+endef
+$(foreach cell,$(VARIANT_OWN),$(eval $(call variant_cell,$(cell))))
 
 build/200ff/%.spice: build/%.spice
 	@mkdir -p build/200ff
