@@ -19,7 +19,8 @@ yet and stand in the list of open items. Notes 1.12 onward, 2.5 onward, 3.6
 onward, 4.12 onward and section 5 were met while the corners were closed and
 the amplifier core was drawn. Their figures come from ``signoff sim`` on the
 bench and corner named, on the schematic unless the extracted layout is
-named.
+named. Section 6 was met while the worked noise budget was built, and its
+figures come from the budget bench at tt with the extracted core.
 
 1 Amplifier
 ===========
@@ -712,3 +713,51 @@ because stdout was block-buffered into the same log, and the script reported
 a device without a margin. ngspice now runs line-buffered. The script also
 refuses a margin that is not a decimal number, since Tcl's number test
 accepts nan.
+
+6 Noise budget
+==============
+
+6.1 One input capacitance for every source
+------------------------------------------
+
+The first worked budget referred every source through one input
+capacitance, with the fold nodes swinging by the fold gain, and it counted
+the pair's gate-drain capacitance both at face value and with its Miller
+factor. It read 3.6 % below .noise at tt, with the pair and both sinks 3.8 to
+4.5 % low and the loads 5.6 % high. A test current into DP and then into FP of
+the extracted core (a deck that was not kept) showed DP still for the first
+and swinging 2.63 times the input for the second, because the pair cancels
+a fold-node current before it reaches the cascode. The budget now works the
+input capacitance twice, with the fold nodes still (438 fF) for fold-node
+sources and with them moved (396 fF) for first-stage output sources, and it
+reads 0.6 % above .noise.
+
+6.2 Cascode noise three times too high
+--------------------------------------
+
+The cascodes were first worked as the share of their noise current that the
+fold node's other conductances take, 0.30 zF/rtHz against 0.11 on the .noise
+plot. A cascode's noise leaves its source node and enters its drain node, so
+the pair cancels the two parts through the two input capacitances of 6.1 and
+they mostly cancel. The budget takes abs(Ctot,A / k - Ctot) and reads
+0.107 zF/rtHz against 0.107.
+
+6.3 Baseband noise read with the amplifier's own flicker noise
+--------------------------------------------------------------
+
+The .noise run at 10 kHz on VOP - VON with the demodulator held in one phase
+read 366 nV/rtHz at tt, against 20.4 nV/rtHz for sqrt(8kTR) of the low-pass
+resistors. With the switches static the amplifier's own noise at 10 kHz,
+mostly the pair's flicker noise, passes to the output, while in operation
+the demodulator moves it to 1 MHz. The baseband figure is now the
+demodulator cell's share of that run (20.4 nV/rtHz at tt), and the whole
+density is printed apart as static_nv.
+
+6.4 Device reads that fail without a word
+-----------------------------------------
+
+In ngspice, a ``let`` or ``print`` of ``@device[parameter]`` with an unknown
+parameter or device prints nothing and leaves no vector, so a loop over the
+devices would have echoed the previous device's value. The budget bench
+unsets every quantity before each device's reads, and the script refuses a
+device line with an empty or non-numeric field.

@@ -114,10 +114,11 @@ the list of open items.
        zF/rtHz referred to the input, which the 1 MHz noise row cannot see.
      - serious
      - 12.5 kOhm and 40 pF, the same time constant.
-     - The budget bench (sqrt(8kTR) * Cfb / Vc from the corner's own R and T)
-       and a .noise run at 10 kHz on VOP - VON with the switches held are not
-       built yet.
-     - Not run; listed.
+     - The budget bench prints rc_zf, sqrt(8kTR) * Cfb / Vc from the corner's
+       own R and T, and baseband_nv, the demodulator cell's share of a .noise
+       run at 10 kHz on VOP - VON with the switches held in one phase.
+     - 3.39 zF/rtHz at tt and 4.77 at slow_hot; .noise 20.4 nV/rtHz at tt
+       against 20.4 for sqrt(8kTR) (budget bench, commit 9f0f81b).
    * - M1
      - Default tolerances err by as much as the 0.1 % band, the 100 uV ripple
        limit and a 0.05 fF offset step.

@@ -162,7 +162,7 @@ The parts of the project are kept as follows.
 | `scripts/` | Tcl measurement scripts |
 | `tests/` | tcltest tests of the scripts, and planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations (front end, drawn core, crossings), the locked limits and the open items |
-| `doc/` | design notes, design review, crossings, run times and the layout picture |
+| `doc/` | design notes, design review, noise budget, crossings, run times and the layout picture |
 
 ## 5 Front-end ports
 
