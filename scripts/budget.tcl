@@ -7,7 +7,6 @@ source [file join [file dirname [file normalize [info script]]] first_stage.tcl]
 namespace eval budget {
     variable boltzmann  1.380649e-23
     variable carrier    1e6
-    variable baseband   1e4
     variable number     {[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?}
     variable quantities {ids gm gmb gds sid sfl sig cigid sigs sigd cgg cgd cgsol cgdol cjs cjd cds}
     variable ota        xafe.xota
@@ -550,7 +549,7 @@ proc budget::thermal {temperature resistance} {
     expr {4.0 * $boltzmann * $temperature / $resistance}
 }
 
-# D7: the low-pass resistors at baseband, sqrt(8kTR) across VOP - VON
+# the two low-pass resistors at baseband, sqrt(8kTR) across VOP - VON
 proc budget::rc_nv {temperature resistance} {
     variable boltzmann
     expr {1e9 * sqrt(8.0 * $boltzmann * $temperature * $resistance)}
