@@ -19,9 +19,9 @@ NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl layout logic-check bench chain signoff crossings test clean
+.PHONY: all netlists rtl layout flow logic-check bench chain signoff crossings test clean
 
-all: netlists rtl layout
+all: netlists rtl layout flow
 
 # ----------------------------------------------------------------------------
 # Leaf cell netlists
@@ -63,6 +63,21 @@ build/sequencer.vvp: rtl/sequencer.sv | build
 # sequencer powering up in cycle 1 of a frame, for the start-up bench
 build/sequencer_preset.vvp: tb/sequencer_preset.sv rtl/sequencer.sv | build
 	iverilog -g2012 -s sequencer_preset -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+
+# routed block in build/flow and the kit's KLayout DRC of its GDS
+flow: build/flow/built
+
+build/flow/built: rtl/sequencer.sv $(wildcard flow/*) scripts/flow.tcl
+	@test -n "$(FLOW_HOME)" || { echo "error: FLOW_HOME is not set"; exit 1; }
+	tclsh scripts/flow.tcl build
+
+# ----------------------------------------------------------------------------
+# Sequencer testbenches
+# ----------------------------------------------------------------------------
 
 # self-checking cycle testbench at the design's frame length and at
 # OTHER_FRAME; each run prints PASS or FAIL with a count

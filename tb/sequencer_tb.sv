@@ -45,6 +45,7 @@ module sequencer_tb;
   // Reference cycle index
   int  errors         = 0;
   int  checks         = 0;
+  int  unknowns       = 0;
   int  edges_released = -1;
   bit  framed         = 0;
   int  n              = 0;
@@ -86,9 +87,11 @@ module sequencer_tb;
     bit car_x, rst_x, clp_x, den_x;
     checks++;
     if (RST_N && !POR_N) por_only_checks++;
-    if ((^{CAR, RST, CLP, TDP, TDN, DEM, DEN}) === 1'bx)
+    if ((^{CAR, RST, CLP, TDP, TDN, DEM, DEN}) === 1'bx) begin
+      unknowns++;
       fail($sformatf("unknown output CAR=%b RST=%b CLP=%b TDP=%b TDN=%b DEM=%b DEN=%b",
                      CAR, RST, CLP, TDP, TDN, DEM, DEN));
+    end
     if (!framed) begin
       car_x = 1; rst_x = 0; clp_x = 1; den_x = 0;
       if (TDP || TDN) fail("test drive active before the first frame");
@@ -219,11 +222,146 @@ module sequencer_tb;
       if (run_kind != 0 && kind != 0 && run_length != 16)
         fail($sformatf("test run of %0d pulses before a switch", run_length));
       if (run_kind != 0 && kind != 0) runs_full++;
+`ifdef MODEL
+      if (run_kind != 0 && kind != 0 && run_length == 16) model_test_run(run_kind);
+`endif
       if (run_kind == 0 && kind == 2) fail("test pattern started with TDN");
       run_kind   = kind;
       run_length = 1;
     end
   end
+
+`ifdef MODEL
+  // ----------------------------------------------------------------------------
+  // Front-end model driven by the sequencer
+  // ----------------------------------------------------------------------------
+
+  real delta_c_ff = 0.0;
+  real pm, sp, sn, outp, outn, vop, von;
+
+  afe_model front_end (
+    .CAR        (CAR),
+    .RST        (RST),
+    .CLP        (CLP),
+    .TDP        (TDP),
+    .TDN        (TDN),
+    .DEM        (DEM),
+    .DEN        (DEN),
+    .delta_c_ff (delta_c_ff),
+    .pm         (pm),
+    .sp         (sp),
+    .sn         (sn),
+    .outp       (outp),
+    .outn       (outn),
+    .vop        (vop),
+    .von        (von)
+  );
+
+  // Model parameters that the checks use
+  function automatic real model_arg(input string name);
+    string text;
+    real   value;
+    if (!$value$plusargs({name, "=%s"}, text) || $sscanf(text, "%f", value) != 1)
+      $fatal(1, "model parameter +%s is missing or not a number", name);
+    return value;
+  endfunction
+
+  real vdd_v, vc_v, vocm_v, cfb_ff, ctest_ff, pm_delay_ns;
+  real test_level_v;
+
+  initial begin
+    vdd_v        = model_arg("vdd_v");
+    vc_v         = model_arg("vc_v");
+    vocm_v       = model_arg("vocm_v");
+    cfb_ff       = model_arg("cfb_ff");
+    ctest_ff     = model_arg("ctest_ff");
+    pm_delay_ns  = model_arg("pm_delay_ns");
+    test_level_v = vc_v * ctest_ff / cfb_ff;
+  end
+
+  // The model has no switch injection, so a reset that lasts its half
+  // cycle must land within 1 mV of VOCM.
+  localparam real RESET_TOLERANCE_V = 1.0e-3;
+  localparam real HOLD_TOLERANCE_V  = 1.0e-6;
+
+  int model_resets = 0;
+  int model_holds  = 0;
+  int model_tests  = 0;
+  int model_pm     = 0;
+
+  // Inputs and outputs at VOCM as each reset opens
+  always @(negedge RST) if (framed && !at_reset($realtime)) begin
+    model_resets++;
+    if ($abs(sp - vocm_v) > RESET_TOLERANCE_V || $abs(sn - vocm_v) > RESET_TOLERANCE_V)
+      fail($sformatf("model inputs SP %.4f V, SN %.4f V at the end of a reset, VOCM %.4f V",
+                     sp, sn, vocm_v));
+    if ($abs(outp - vocm_v) > RESET_TOLERANCE_V || $abs(outn - vocm_v) > RESET_TOLERANCE_V)
+      fail($sformatf("model outputs OUTP %.4f V, OUTN %.4f V at the end of a reset, VOCM %.4f V",
+                     outp, outn, vocm_v));
+  end
+
+  // PM high while the reset is closed
+  always @(RST) begin
+    #(pm_delay_ns + 0.01);
+    if (RST === 1'b1) begin
+      model_pm++;
+      if (pm < vdd_v / 2.0) fail($sformatf("model PM at %.3f V with the reset closed", pm));
+    end
+  end
+
+  // Demodulator output held through the reset cycle
+  real held_v    = 0.0;
+  real held_time = -1.0;
+
+  always @(posedge CLK) begin
+    #1;
+    if (framed && n == 1) begin
+      held_v    = vop - von;
+      held_time = $realtime;
+    end else if (framed && n == 2 && held_time > reset_fall_time) begin
+      model_holds++;
+      if ($abs((vop - von) - held_v) > HOLD_TOLERANCE_V)
+        fail($sformatf("model VOP - VON moved %.3g V in the reset cycle", (vop - von) - held_v));
+      held_time = -1.0;
+    end
+  end
+
+  // Self-test level at the end of each full run
+  // The low-pass leaves a ripple of about the level itself, so the level is
+  // the mean of VOP - VON just after the last falling and rising PM edges,
+  // taken only where the demodulator ran at both. A run that ends on the
+  // first pulse after a reset holds a ripple extreme and is not judged. A
+  // TDP run must leave the level above half of Vc * Ctest / Cfb, and a TDN
+  // run as far below.
+  real fall_level_v   = 0.0;
+  bit  fall_level_run = 0;
+  always @(negedge CAR) begin
+    #1;
+    fall_level_v   = vop - von;
+    fall_level_run = DEN;
+  end
+
+  task automatic model_test_run(input int kind);
+    real level;
+    if (!fall_level_run) return;
+    level = 0.5 * (vop - von + fall_level_v);
+    model_tests++;
+    if (kind == 1 && level < 0.5 * test_level_v)
+      fail($sformatf("model VOP - VON %.4f V after a TDP run, Vc * Ctest / Cfb %.4f V",
+                     level, test_level_v));
+    if (kind == 2 && level > -0.5 * test_level_v)
+      fail($sformatf("model VOP - VON %.4f V after a TDN run, Vc * Ctest / Cfb %.4f V",
+                     level, test_level_v));
+  endtask
+
+  task automatic model_summary();
+    $display("model: resets %0d, held reset cycles %0d, test runs %0d, PM checks %0d",
+             model_resets, model_holds, model_tests, model_pm);
+    if (model_resets < 3) fail("model: fewer than three resets checked");
+    if (model_holds  < 3) fail("model: fewer than three reset cycles checked");
+    if (model_tests  < 4) fail("model: fewer than four test runs checked");
+  endtask
+`endif
 
   // Stimulus
   task automatic wait_cycles(input int count);
@@ -343,6 +481,11 @@ module sequencer_tb;
     $display("POR_N pulses %0d, level checks with only POR_N low %0d", por_pulses, por_only_checks);
     if (por_pulses < 3)          fail("fewer than three POR_N pulses");
     if (por_only_checks < 20)    fail("POR_N alone held the reset for under ten cycles");
+`ifdef MODEL
+    model_summary();
+`endif
+    $display("summary frame=%0d checks=%0d failures=%0d unknowns=%0d",
+             frame, checks, errors, unknowns);
     if (errors == 0) $display("PASS");
     else             $display("FAIL %0d errors", errors);
     $finish;

@@ -1,0 +1,153 @@
+// ----------------------------------------------------------------------------
+// sequencer_reset_tb.sv -- power-up from unknown inputs, every arrival order
+// ----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module sequencer_reset_tb;
+
+  localparam real HALF_PERIOD = 500.0;
+  localparam int  ORDERS      = 24;
+  localparam int  STARTS      = 8 * ORDERS;
+
+`ifdef OTHER_FRAME
+  localparam int unsigned FRAME = `OTHER_FRAME;
+`else
+  localparam int unsigned FRAME = 24;
+`endif
+
+  // Tallies over every start
+  int checks      = 0;
+  int unknowns    = 0;
+  int failures    = 0;
+  int resets_seen = 0;
+  int finished    = 0;
+
+  task automatic miss(input int start, input string what);
+    if (failures + unknowns <= 40) $display("FAIL %0t ns  start %0d  %s", $realtime, start, what);
+  endtask
+
+  // One sequencer for each arrival order, clock level, RST_N level and TEST
+  // level. Every input and every flop is x until its own arrival.
+  for (genvar start = 0; start < STARTS; start++) begin : power_up
+
+    logic CLK, RST_N, POR_N, TEST;
+    logic CAR, RST, CLP, TDP, TDN, DEM, DEN;
+
+    sequencer #(.FRAME(FRAME)) dut (.*);
+
+    localparam int  ORDER      = start % ORDERS;
+    localparam bit  CLOCK_HIGH = (start / ORDERS) % 2;
+    localparam bit  RESET_HIGH = (start / ORDERS / 2) % 2;
+    localparam bit  TEST_HIGH  = (start / ORDERS / 4) % 2;
+
+    bit applied  = 0;
+    bit clock_running = 0;
+    int car_edges_after_release = 0;
+    bit released = 0;
+
+    function automatic string pins();
+      return $sformatf("CAR=%b RST=%b CLP=%b TDP=%b TDN=%b DEM=%b DEN=%b",
+                       CAR, RST, CLP, TDP, TDN, DEM, DEN);
+    endfunction
+
+    logic [6:0] outputs;
+    assign outputs = {CAR, RST, CLP, TDP, TDN, DEM, DEN};
+
+    task automatic check_outputs(input string when);
+      int count;
+      count = 0;
+      for (int index = 0; index < 7; index++)
+        if ($isunknown(outputs[index])) count++;
+      checks++;
+      if (count > 0) begin
+        unknowns += count;
+        miss(start, $sformatf("%0d unknown outputs %s: %s", count, when, pins()));
+      end
+    endtask
+
+    // Clock from its arrival on
+    always begin
+      wait (clock_running);
+      #(HALF_PERIOD) CLK = ~CLK;
+    end
+
+    // Arrivals
+    // Each input arrives 1.7 us after the one before it, so arrivals fall in
+    // both clock phases. A reset input arrives asserted unless it is RST_N
+    // arriving high, and the supply-good input is low until every input is
+    // known, as the detector holds it.
+    // The order is the permutation of index ORDER, read in the factorial
+    // number system.
+    initial begin
+      int pool[4];
+      int index, radix, pick, input_index;
+      pool  = '{0, 1, 2, 3};
+      index = ORDER;
+      #1000.0;
+      for (int slot = 0; slot < 4; slot++) begin
+        radix = 1;
+        for (int k = 1; k < 4 - slot; k++) radix *= k;
+        pick        = index / radix;
+        index       = index % radix;
+        input_index = pool[pick];
+        for (int k = pick; k < 3; k++) pool[k] = pool[k + 1];
+        case (input_index)
+          0: begin CLK = CLOCK_HIGH; clock_running = 1; end
+          1: RST_N = RESET_HIGH;
+          2: POR_N = 1'b0;
+          3: TEST  = TEST_HIGH;
+        endcase
+        #1700.3;
+      end
+
+      #3000.0  RST_N = 1'b1;
+      #2300.7  POR_N = 1'b1;
+      released = 1;
+      repeat (4 * FRAME) @(posedge CLK);
+
+      // A later reset from RST_N alone
+      #210.0   RST_N = 1'b0;
+      #1300.0  RST_N = 1'b1;
+      repeat (2 * FRAME) @(posedge CLK);
+
+      if (!applied)
+        begin failures++; miss(start, "the reset was never applied"); end
+      if (car_edges_after_release < 2 * (FRAME - 2))
+        begin failures++; miss(start, $sformatf("%0d CAR edges after the release", car_edges_after_release)); end
+      finished++;
+    end
+
+    always @(RST_N or POR_N)
+      if (!applied && (RST_N === 1'b0 || POR_N === 1'b0)) begin
+        applied = 1;
+        resets_seen++;
+        #0.001 check_outputs("as the reset is applied");
+      end
+
+    always @(CAR) if (released) car_edges_after_release++;
+
+    // Checks at every output event and every quarter period
+    always @(CAR or RST or CLP or TDP or TDN or DEM or DEN)
+      if (applied) #0.001 check_outputs("after an output event");
+
+    always #(HALF_PERIOD / 2) if (applied) check_outputs("at a sample");
+
+  end
+
+  // Budget and summary
+  initial begin
+    $timeformat(-9, 1, "", 10);
+    #((10.0 + 6 * FRAME) * 2 * HALF_PERIOD + 30000.0);
+    if (finished != STARTS) begin
+      failures += STARTS - finished;
+      $display("FAIL %0d of %0d starts did not finish", STARTS - finished, STARTS);
+    end
+    $display("frame %0d cycles, starts %0d, resets applied %0d, checks %0d",
+             FRAME, STARTS, resets_seen, checks);
+    $display("summary frame=%0d checks=%0d failures=%0d unknowns=%0d",
+             FRAME, checks, failures, unknowns);
+    $finish;
+  end
+
+endmodule
