@@ -712,3 +712,51 @@ because stdout was block-buffered into the same log, and the script reported
 a device without a margin. ngspice now runs line-buffered. The script also
 refuses a margin that is not a decimal number, since Tcl's number test
 accepts nan.
+
+6 Sequencer testbenches and flow
+================================
+
+The notes below were met while the sequencer's bench around the model, its
+reset test and its OpenROAD flow were built. The logic figures come from
+``tclsh scripts/logic.tcl bench`` and the timing figures from
+``tclsh scripts/flow.tcl bench`` on the routed block of ``make flow``.
+
+6.1 Self-test level read on the ripple
+--------------------------------------
+
+The demodulator's low-pass leaves a ripple at the carrier of about the
+demodulated level itself. With stand-in model parameters (Vc 0.6 V, Ctest
+5 fF, Cfb 100 fF, a 1 us low-pass), a TDP run read 7.8 mV just after a PM
+rise against Vc * Ctest / Cfb of 30 mV. The bench now takes the mean of
+VOP - VON just after the last falling and rising PM edges, which read
+29.7 mV, and judges only runs whose last falling edge had the demodulator
+running. A run that ends on the first pulse after a reset holds a ripple
+extreme, because DEN falls on a PM edge.
+
+6.2 Carrier outputs failing hold by the clock uncertainty
+---------------------------------------------------------
+
+CAR and DEM follow CLK through one gate and reach their pins 0.47 ns after
+the edge at the fast corner. With 0.5 ns of clock uncertainty on hold as
+well as setup, both read -0.03 ns of hold slack. The uncertainty stands for
+the bench clock's jitter, which moves the next edge and not the launching
+one, so the SDC now puts it on setup only.
+
+6.3 Density markers on the block
+--------------------------------
+
+The kit's KLayout deck read eight markers on the routed block, all of them
+global density rules (AFil.g, M1.j to M5.j, TM1.c and TM2.c), with no other
+marker. A block of about 1500 um2 of cells cannot meet die-level densities,
+which are met on the whole die after fill, so the flow runs the deck with
+``--no_density``. The density rules are not run on the block.
+
+6.4 Command benches run at every corner
+---------------------------------------
+
+``signoff sim`` ran the logic bench, which declares ``no_corners``, at all
+four corners at once, each with its own header and netlist. The four runs
+shared ``build/logic`` and stopped each other's simulations. Each run now
+works in its own signoff folder. The flow is built once by ``make flow``,
+since four parallel flows would need eight cores, and the flow bench only
+times the routed block and reads its reports.

@@ -115,6 +115,8 @@ make test         # measurement tests, sequencer testbench, signoff run on each 
 
 `make bench BENCH=noise CORNER=slow_hot` runs one bench at one corner while
 designing. `make layout` draws the amplifier core into `build/layout/ota.gds`.
+`make flow` routes the sequencer through the stock OpenROAD flow in
+`build/flow` and runs the kit's KLayout DRC on its GDS, for the flow bench.
 `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges, outside the sign-off run (results in
 `doc/crossings.rst`). `.ci/run` installs what is missing, builds everything from
@@ -133,7 +135,8 @@ named here and have not been run with the project.
 | xschem 3.4 | netlists of the leaf cells |
 | Magic 8.3 with the kit's set-up | layout of the amplifier core |
 | KLayout 0.30 Python module | EXTBlock over rppd in the layout, and the layout picture |
-| Icarus Verilog 13 (`iverilog`, `vvp`) | the sequencer in d_cosim and its testbench |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the sequencer in d_cosim and its testbenches |
+| OpenROAD flow scripts at `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | the sequencer's routed block, its timing and DRC |
 | Tcl 8.6 with tcltest | measurement scripts and their tests |
 | GNU make | builds and runs |
 | signoff | the project's sign-off |
@@ -156,7 +159,9 @@ The parts of the project are kept as follows.
 | `spice/sensor.spice` | bench model of the sensor, fixed and moving |
 | `spice/sequencer.spice` | d_cosim wrapper of the sequencer |
 | `rtl/sequencer.sv` | the sequencer |
-| `tb/sequencer_tb.sv` | self-checking testbench of the sequencer |
+| `tb/sequencer_tb.sv` | self-checking testbench of the sequencer, alone or driving the model |
+| `tb/sequencer_reset_tb.sv` | power-up of the sequencer from unknown inputs, in every order of arrival |
+| `flow/` | OpenROAD flow settings, SDC and timing script of the sequencer |
 | `tb/sequencer_preset.sv` | the sequencer with its flops preset inside a reset, for the start-up bench |
 | `benches/` | one ngspice deck per bench, and the bench control timing |
 | `scripts/` | Tcl measurement scripts |
