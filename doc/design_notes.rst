@@ -760,3 +760,17 @@ shared ``build/logic`` and stopped each other's simulations. Each run now
 works in its own signoff folder. The flow is built once by ``make flow``,
 since four parallel flows would need eight cores, and the flow bench only
 times the routed block and reads its reports.
+
+6.5 Model demodulator running through the reset cycle (open)
+------------------------------------------------------------
+
+With the model's parameters from the block runs at tt, the logic bench read
+22 failures (12 at the 24-cycle frame, 10 at 32), each one VOP - VON moving
+by up to 8.6 mV in the reset cycle while DEN was low. DEN falls on the
+clock edge where DEM rises. The model's demodulator schedules the next
+pair to close dem_on_ns (1.29 ns) after the DEM edge and the opening
+dem_off_ns (0.40 ns) after the DEN edge, so the later close lands with DEN
+low and the filter follows the amplifier through the reset. The circuit's
+switch drivers keep both pairs open while DEN is low. In a copy of the
+project whose model closes a pair only while DEN is high, the hold checks
+passed. The fix belongs to the model and is not made here.

@@ -96,39 +96,21 @@ proc logic::simulate {name sources defines plusargs} {
     return $text
 }
 
-# Model files, packages first, since Icarus needs a package before its use
-proc logic::model_sources {} {
-    variable root
-    set files [lsort [glob -nocomplain [file join $root model *.sv]]]
-    if {![llength $files]} {
-        error "logic: no model in [file join $root model]"
-    }
-    set packages {}
-    set modules {}
-    foreach file $files {
-        set channel [open $file]
-        set text [read $channel]
-        close $channel
-        if {[regexp -line {^\s*package\s} $text]} {
-            lappend packages $file
-        } else {
-            lappend modules $file
-        }
-    }
-    return [concat $packages $modules]
-}
-
 proc logic::bench {} {
     variable root
     variable other_frame
     cd $root
 
     # Model parameters from the block runs at this corner
-    source [file join $root scripts model.tcl]
-    set plusargs [model::plusargs [model::parameters]]
+    uplevel #0 [list source [file join $root scripts model.tcl]]
+    set plusargs [::model::plusargs [::model::parameters]]
 
     set rtl   [file join $root rtl sequencer.sv]
-    set cycle [list {*}[model_sources] [file join $root tb sequencer_tb.sv] $rtl]
+    set model {}
+    foreach file $::model::sources {
+        lappend model [file join $root $file]
+    }
+    set cycle [list {*}$model [file join $root tb sequencer_tb.sv] $rtl]
     set reset [list [file join $root tb sequencer_reset_tb.sv] $rtl]
 
     set bench_runs {}
