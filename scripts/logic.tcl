@@ -66,6 +66,28 @@ proc logic::totals {runs} {
     return [list $failures $unknowns]
 }
 
+# Runs named *_other must be at the other frame length, and every other run
+# at one design length that differs from it.
+proc logic::check_frames {runs other_frame} {
+    set design {}
+    foreach {name result} $runs {
+        set frame [dict get $result frame]
+        if {[string match *_other $name]} {
+            if {$frame != $other_frame} {
+                error "logic: $name ran at a frame of $frame cycles, not $other_frame"
+            }
+        } elseif {$design eq ""} {
+            set design $frame
+        } elseif {$frame != $design} {
+            error "logic: $name ran at a frame of $frame cycles, the others at $design"
+        }
+    }
+    if {$design eq "" || $design == $other_frame} {
+        error "logic: no run at the design's own frame length apart from $other_frame"
+    }
+    return $design
+}
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -123,6 +145,8 @@ proc logic::bench {} {
         lappend reset_runs sequencer_reset_tb$suffix \
             [summary [simulate sequencer_reset_tb$suffix $reset $defines {}]]
     }
+
+    check_frames [concat $bench_runs $reset_runs] $other_frame
 
     foreach {name result} [concat $bench_runs $reset_runs] {
         puts [format "%-24s frame %3d, checks %7d, failures %d, unknowns %d" $name \

@@ -10,12 +10,6 @@ module sequencer_reset_tb;
   localparam int  ORDERS      = 24;
   localparam int  STARTS      = 8 * ORDERS;
 
-`ifdef OTHER_FRAME
-  localparam int unsigned FRAME = `OTHER_FRAME;
-`else
-  localparam int unsigned FRAME = 24;
-`endif
-
   // Tallies over every start
   int checks      = 0;
   int unknowns    = 0;
@@ -34,7 +28,12 @@ module sequencer_reset_tb;
     logic CLK, RST_N, POR_N, TEST;
     logic CAR, RST, CLP, TDP, TDN, DEM, DEN;
 
-    sequencer #(.FRAME(FRAME)) dut (.*);
+    // The design's own frame length, or another one given at compile time
+`ifdef OTHER_FRAME
+    sequencer #(.FRAME(`OTHER_FRAME)) dut (.*);
+`else
+    sequencer dut (.*);
+`endif
 
     localparam int  ORDER      = start % ORDERS;
     localparam bit  CLOCK_HIGH = (start / ORDERS) % 2;
@@ -104,16 +103,16 @@ module sequencer_reset_tb;
       #3000.0  RST_N = 1'b1;
       #2300.7  POR_N = 1'b1;
       released = 1;
-      repeat (4 * FRAME) @(posedge CLK);
+      repeat (4 * dut.FRAME) @(posedge CLK);
 
       // A later reset from RST_N alone
       #210.0   RST_N = 1'b0;
       #1300.0  RST_N = 1'b1;
-      repeat (2 * FRAME) @(posedge CLK);
+      repeat (2 * dut.FRAME) @(posedge CLK);
 
       if (!applied)
         begin failures++; miss(start, "the reset was never applied"); end
-      if (car_edges_after_release < 2 * (FRAME - 2))
+      if (car_edges_after_release < 2 * (dut.FRAME - 2))
         begin failures++; miss(start, $sformatf("%0d CAR edges after the release", car_edges_after_release)); end
       finished++;
     end
@@ -136,17 +135,19 @@ module sequencer_reset_tb;
   end
 
   // Budget and summary
+  int frame;
   initial begin
     $timeformat(-9, 1, "", 10);
-    #((10.0 + 6 * FRAME) * 2 * HALF_PERIOD + 30000.0);
+    frame = power_up[0].dut.FRAME;
+    #((10.0 + 6 * frame) * 2 * HALF_PERIOD + 30000.0);
     if (finished != STARTS) begin
       failures += STARTS - finished;
       $display("FAIL %0d of %0d starts did not finish", STARTS - finished, STARTS);
     end
     $display("frame %0d cycles, starts %0d, resets applied %0d, checks %0d",
-             FRAME, STARTS, resets_seen, checks);
+             frame, STARTS, resets_seen, checks);
     $display("summary frame=%0d checks=%0d failures=%0d unknowns=%0d",
-             FRAME, checks, failures, unknowns);
+             frame, checks, failures, unknowns);
     $finish;
   end
 

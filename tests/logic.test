@@ -46,6 +46,25 @@ test logic-1.5 {totals do not swap failures and unknowns} -body {
                         a [logic::summary [case logic_misses.log]]]
 } -result {4 3}
 
+# frame lengths
+test logic-3.1 {runs at the design frame and the other one pass} -body {
+    logic::check_frames [list a [dict create frame 24] a_other [dict create frame 32] \
+                             b [dict create frame 24] b_other [dict create frame 32]] 32
+} -result 24
+
+test logic-3.2 {a run at the wrong other frame fails} -body {
+    logic::check_frames [list a [dict create frame 24] a_other [dict create frame 24]] 32
+} -returnCodes error -match glob -result {*a_other ran at a frame of 24 cycles, not 32*}
+
+test logic-3.3 {design runs at two frame lengths fail} -body {
+    logic::check_frames [list a [dict create frame 24] b [dict create frame 28] \
+                             a_other [dict create frame 32]] 32
+} -returnCodes error -match glob -result {*b ran at a frame of 28*}
+
+test logic-3.4 {a design frame equal to the other one fails} -body {
+    logic::check_frames [list a [dict create frame 32] a_other [dict create frame 32]] 32
+} -returnCodes error -match glob -result {*apart from 32*}
+
 # broken logs
 test logic-2.1 {a run that stopped before its summary fails} -body {
     logic::summary [case logic_cut.log]
