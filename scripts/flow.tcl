@@ -158,6 +158,16 @@ proc flow::need_env {args} {
     }
 }
 
+# The RTL and the flow's files, one after another
+proc flow::sources {} {
+    variable root
+    set text ""
+    foreach path [list [file join $root rtl sequencer.sv] {*}[lsort [glob [file join $root flow *]]]] {
+        append text "== [file tail $path]\n" [slurp $path "flow source"]
+    }
+    return $text
+}
+
 # Routed block from the RTL, and the kit's KLayout DRC of its GDS
 proc flow::build {} {
     variable root
@@ -178,7 +188,9 @@ proc flow::build {} {
         [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc run_drc.py] \
         --path=[file join [dict get $paths results] 6_final.gds] --topcell=sequencer \
         --run_dir=[dict get $paths drc] --mp=1 --no_density
-    close [open [file join $work built] w]
+    set channel [open [file join $work built] w]
+    puts -nonewline $channel [sources]
+    close $channel
     puts "flow built in $work"
 }
 
@@ -192,15 +204,13 @@ proc flow::bench {} {
     set odb     [file join $results 6_final.odb]
     set sdc     [file join $root flow sequencer.sdc]
 
-    # A block older than its sources was not built from them.
+    # The build keeps a copy of its sources, which must match the present ones.
     set stamp [file join [dict get $paths work] built]
     if {![file exists $stamp]} {
         error "flow: no routed block in [dict get $paths work], run 'make flow'"
     }
-    foreach source [list [file join $root rtl sequencer.sv] {*}[glob [file join $root flow *]]] {
-        if {[file mtime $source] > [file mtime $stamp]} {
-            error "flow: $source is newer than the routed block, run 'make flow'"
-        }
+    if {[slurp $stamp "copy of the flow's sources"] ne [sources]} {
+        error "flow: the routed block was built from other sources, run 'make flow'"
     }
 
     set work [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR)
