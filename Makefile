@@ -19,9 +19,10 @@ NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl layout logic-check bench chain signoff crossings test clean
+.PHONY: all netlists rtl layout model model-linearity model-noise logic-check bench chain \
+        signoff crossings test clean
 
-all: netlists rtl layout
+all: netlists rtl layout model
 
 # ----------------------------------------------------------------------------
 # Leaf cell netlists
@@ -76,6 +77,45 @@ logic-check: rtl/sequencer.sv tb/sequencer_tb.sv | build
 	vvp -n build/sequencer_tb_other.vvp | tee build/sequencer_tb_other.log
 	@grep -qx PASS build/sequencer_tb.log
 	@grep -qx PASS build/sequencer_tb_other.log
+
+# ----------------------------------------------------------------------------
+# Real-number model of the front end
+# ----------------------------------------------------------------------------
+
+MODEL_SOURCES := model/afe_plusargs.sv model/afe_driver.sv model/afe_testcap.sv \
+                 model/afe_charge_amp.sv model/afe_demod.sv model/afe_model.sv
+MODEL_DECKS   := benches/model_cells.sp benches/model_amp.sp benches/model_noise.sp \
+                 benches/demod.sp benches/controls.spice spice/afe.spice spice/sensor.spice
+SEED          ?= 1
+
+# the model alone and inside each of its testbenches
+model: build/model/afe_model.vvp build/model/model_sweep_tb.vvp build/model/model_noise_tb.vvp
+
+build/model/afe_model.vvp: $(MODEL_SOURCES) | build
+	@mkdir -p build/model
+	iverilog -g2012 -s afe_model -o $@ $(MODEL_SOURCES)
+
+build/model/model_sweep_tb.vvp: $(MODEL_SOURCES) tb/model_sweep_tb.sv | build
+	@mkdir -p build/model
+	iverilog -g2012 -s model_sweep_tb -o $@ $^
+
+build/model/model_noise_tb.vvp: $(MODEL_SOURCES) rtl/sequencer.sv tb/model_noise_tb.sv | build
+	@mkdir -p build/model
+	iverilog -g2012 -s model_noise_tb -o $@ $^
+
+# Model parameters from the model bench's block decks at tt. The records
+# below run on the model alone, outside CI.
+build/model/parameters_tt.log: $(MODEL_SOURCES) $(MODEL_DECKS) scripts/model.tcl \
+                               $(NETLISTS) build/layout/ota.gds
+	@mkdir -p build/model
+	signoff sim $(CONFIG) model --corner tt > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+model-linearity: model build/model/parameters_tt.log
+	tclsh scripts/model.tcl linearity build/model/parameters_tt.log build/model/linearity.dat
+
+model-noise: model build/model/parameters_tt.log
+	tclsh scripts/model.tcl noise build/model/parameters_tt.log $(SEED) build/model/noise_spectrum.dat
 
 # ----------------------------------------------------------------------------
 # Benches and sign-off

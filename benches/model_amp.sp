@@ -7,8 +7,9 @@ asaph-sense model parameters of the charge amplifier
 * then the first PM fall at 2.5 us with the demodulator already running, so
 * the amplifier carries its sensor, feedback and demodulator load. Two runs,
 * at 0 and 5 fF. The differential output is read before the edge and at the
-* end of the half period. The time from 63.2 % to 86.5 % of the step is one
-* closed-loop time constant.
+* end of the half period, and so is the input common mode, which the
+* carrier's uncancelled charge moves. The time from 63.2 % to 86.5 % of the
+* step is one closed-loop time constant.
 
 .include spice/afe.spice
 .include spice/sensor.spice
@@ -45,20 +46,25 @@ let failed = 0
 foreach delta 0 5
   alterparam delta = $delta
   reset
-  save v(PM) v(OUTP) v(OUTN) v(xafe.xcore.vocm)
+  save v(PM) v(SP) v(SN) v(OUTP) v(OUTN) v(xafe.xcore.vocm)
   tran 0.2n 2.995u 0 1n
   let vd = v(OUTP) - v(OUTN)
+  let vcm = (v(SP) + v(SN)) / 2
   let vd_high = 1e9
   let vd_low = 1e9
   let pm_high = 1e9
   let pm_low = 1e9
   let vocm = 1e9
+  let vcm_high = 1e9
+  let vcm_low = 1e9
   meas tran vd_high avg vd from=2.40u to=2.49u
   meas tran vd_low avg vd from=2.95u to=2.99u
   meas tran pm_high avg v(PM) from=2.3u to=2.45u
   meas tran pm_low avg v(PM) from=2.8u to=2.95u
   meas tran vocm avg v(xafe.xcore.vocm) from=2.3u to=2.45u
-  if vd_high > 1e8 or vd_low > 1e8 or pm_high > 1e8 or pm_low > 1e8 or vocm > 1e8
+  meas tran vcm_high avg vcm from=2.40u to=2.49u
+  meas tran vcm_low avg vcm from=2.95u to=2.99u
+  if vd_high > 1e8 or vd_low > 1e8 or pm_high > 1e8 or pm_low > 1e8 or vocm > 1e8 or vcm_high > 1e8 or vcm_low > 1e8
     echo "Error: a measure of the $delta fF run found nothing"
     let failed = 1
   end
@@ -82,10 +88,11 @@ let tau_ns = 1e9 * (t_two - t_one)
 let step_5_mv = 1000 * step
 let step_0_mv = 1000 * ({$run_0}.vd_low - {$run_0}.vd_high)
 let pm_step_v = pm_low - pm_high
+let cm_step_v = vcm_low - vcm_high
 let delta_ff = $delta
 let vocm_v = vocm
 if failed = 0
-  print delta_ff step_0_mv step_5_mv pm_step_v tau_ns vocm_v
+  print delta_ff step_0_mv step_5_mv pm_step_v cm_step_v tau_ns vocm_v
 end
 .endc
 

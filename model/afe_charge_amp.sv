@@ -29,10 +29,12 @@ module afe_charge_amp (
   real offset_ff;
   real noise_zf;
   real vocm_v;
+  real cm_ratio;
   int  seed;
 
   real gain;
   real charge_ref;
+  real pm_ref;
   real noise_v;
   real last_pm;
   real last_edge_ns;
@@ -45,12 +47,14 @@ module afe_charge_amp (
     offset_ff    = real_arg("offset_ff");
     noise_zf     = real_arg("noise_zf");
     vocm_v       = positive_arg("vocm_v");
+    cm_ratio     = real_arg("cm_ratio");
     seed         = int_arg("seed");
 
     // closed-loop gain T / (1 + T)
     gain = 1.0 / (1.0 + 10.0 ** (-loop_gain_db / 20.0));
 
     charge_ref   = 0.0;
+    pm_ref       = pm;
     noise_v      = 0.0;
     last_pm      = pm;
     last_edge_ns = 0.0;
@@ -70,7 +74,7 @@ module afe_charge_amp (
   // The offset is a carrier-synchronous charge, an input delta C that
   // follows PM as the sensor's does.
   function automatic real input_charge();
-    return q_p - q_n + offset_ff * (pm - vocm_v);
+    return q_p - q_n + offset_ff * (pm - sp);
   endfunction
 
   // OUTP - OUTN on the present segment
@@ -80,7 +84,10 @@ module afe_charge_amp (
 
   // Every input change starts a new exponential from the present output
   // towards Vout = T / (1 + T) * dQ / Cfb, dQ counted from the reset's
-  // release. Reset and clamp return the outputs to VOCM.
+  // release. The loop holds the inputs' difference, but their common mode
+  // follows the charge that the cancellation leaves from each PM step,
+  // Vcm = VOCM + cm_ratio * (PM - PM at release). Reset and clamp return
+  // inputs and outputs to VOCM.
   always @(RST or CLP or pm or q_p or q_n) begin : step
     real now;
     real start;
@@ -108,11 +115,17 @@ module afe_charge_amp (
 
     if (RST !== 1'b0 || CLP !== 1'b0) begin
       resetting = 1'b1;
+      sp        = vocm_v;
+      sn        = vocm_v;
       target    = 0.0;
     end else begin
-      if (resetting)
+      if (resetting) begin
+        pm_ref     = pm;
         charge_ref = input_charge();
+      end
       resetting = 1'b0;
+      sp        = vocm_v + cm_ratio * (pm - pm_ref);
+      sn        = sp;
       target    = gain * (input_charge() - charge_ref) / cfb_ff + noise_v;
     end
 

@@ -21,13 +21,13 @@ namespace eval model {
     variable step_deck  benches/demod.sp
     variable cells_figures {vdd_v vc_v pm_delay_ns ctest_ff ctest_other_ff cfb_ff
                             dem_off_ns dem_on_ns rc_us}
-    variable amp_figures   {delta_ff step_0_mv step_5_mv pm_step_v tau_ns vocm_v}
+    variable amp_figures   {delta_ff step_0_mv step_5_mv pm_step_v cm_step_v tau_ns vocm_v}
     variable noise_figures {out_nv}
     variable step_figures  {step_mv}
 
     # plusargs of the model, in print order
     variable names {vdd_v vc_v pm_delay_ns ctest_ff cfb_ff tau_ns loop_gain_db
-                    offset_ff noise_zf vocm_v rc_us dem_on_ns dem_off_ns seed}
+                    offset_ff noise_zf vocm_v cm_ratio rc_us dem_on_ns dem_off_ns seed}
 
     variable sources {model/afe_plusargs.sv model/afe_driver.sv model/afe_testcap.sv
                       model/afe_charge_amp.sv model/afe_demod.sv model/afe_model.sv}
@@ -136,9 +136,11 @@ proc model::run_deck {deck_path name figures} {
 # Parameters
 # ----------------------------------------------------------------------------
 
-# The static gain is the amplifier's step against dC * dPM / Cfb, and the
-# loaded loop gain T the one that gives it, T / (1 + T). The offset is the
-# step at 0 fF referred to the input through that gain.
+# The stators see PM's step less that of the input common mode, which the
+# carrier's uncancelled charge moves. The static gain is the amplifier's step
+# against dC * (dPM - dVcm) / Cfb, and the loaded loop gain T the one that
+# gives it, T / (1 + T). The offset is the step at 0 fF referred to the input
+# through that gain.
 proc model::derive {cells amp noise} {
     set cfb_ff [dict get $cells cfb_ff]
     set vc_v [dict get $cells vc_v]
@@ -155,8 +157,9 @@ proc model::derive {cells amp noise} {
         error "TDP couples $ctest_ff fF into SP and [dict get $cells ctest_other_ff] fF into SN"
     }
 
+    set swing_v [expr {$pm_step_v - [dict get $amp cm_step_v]}]
     set step_v [expr {([dict get $amp step_5_mv] - [dict get $amp step_0_mv]) / 1000.0}]
-    set gain [expr {$step_v * $cfb_ff / ($pm_step_v * $delta_ff)}]
+    set gain [expr {$step_v * $cfb_ff / ($swing_v * $delta_ff)}]
     if {$gain <= 0.0 || $gain >= 1.0} {
         error "static gain of the amplifier is $gain, not between 0 and 1"
     }
@@ -168,9 +171,10 @@ proc model::derive {cells amp noise} {
     dict set parameters tau_ns [dict get $amp tau_ns]
     dict set parameters loop_gain_db [expr {20.0 * log10($gain / (1.0 - $gain))}]
     dict set parameters offset_ff \
-        [expr {[dict get $amp step_0_mv] / 1000.0 * $cfb_ff / ($gain * $pm_step_v)}]
+        [expr {[dict get $amp step_0_mv] / 1000.0 * $cfb_ff / ($gain * $swing_v)}]
     dict set parameters noise_zf [expr {[dict get $noise out_nv] * $cfb_ff / $vc_v * 1.0e-3}]
     dict set parameters vocm_v [dict get $amp vocm_v]
+    dict set parameters cm_ratio [expr {[dict get $amp cm_step_v] / $pm_step_v}]
     foreach name {rc_us dem_on_ns dem_off_ns} {
         dict set parameters $name [dict get $cells $name]
     }
