@@ -17,12 +17,12 @@ namespace eval model {
     # block decks and their figures
     variable cells_deck benches/model_cells.sp
     variable amp_deck   benches/model_amp.sp
-    variable noise_deck benches/model_noise.sp
+    variable loop_deck  benches/model_loop.sp
     variable step_deck  benches/demod.sp
     variable cells_figures {vdd_v vc_v pm_delay_ns ctest_ff ctest_other_ff cfb_ff
                             dem_off_ns dem_on_ns rc_us}
     variable amp_figures   {delta_ff step_0_mv step_5_mv pm_step_v cm_step_v tau_ns vocm_v}
-    variable noise_figures {out_nv}
+    variable loop_figures  {plateau_hz loop_gain_db carrier_db out_nv}
     variable step_figures  {step_mv}
 
     # plusargs of the model, in print order
@@ -137,42 +137,39 @@ proc model::run_deck {deck_path name figures} {
 # ----------------------------------------------------------------------------
 
 # The stators see PM's step less that of the input common mode, which the
-# carrier's uncancelled charge moves. The static gain is the amplifier's step
-# against dC * (dPM - dVcm) / Cfb, and the loaded loop gain T the one that
-# gives it, T / (1 + T). The offset is the step at 0 fF referred to the input
-# through that gain.
-proc model::derive {cells amp noise} {
+# carrier's uncancelled charge moves. The static gain is T / (1 + T) with T
+# the loaded loop gain on its plateau, and the offset is the step at 0 fF
+# referred to the input through it.
+proc model::derive {cells amp loop} {
     set cfb_ff [dict get $cells cfb_ff]
     set vc_v [dict get $cells vc_v]
     set pm_step_v [dict get $amp pm_step_v]
-    set delta_ff [dict get $amp delta_ff]
+    set swing_v [expr {$pm_step_v - [dict get $amp cm_step_v]}]
     if {$cfb_ff <= 0 || $vc_v <= 0} {
         error "Cfb $cfb_ff fF and Vc $vc_v V must be above zero"
     }
-    if {$pm_step_v == 0 || $delta_ff == 0} {
+    if {$pm_step_v == 0 || $swing_v == 0 || [dict get $amp delta_ff] == 0} {
         error "no PM step or no delta C in the amplifier run"
     }
     set ctest_ff [dict get $cells ctest_ff]
     if {$ctest_ff <= 0 || abs([dict get $cells ctest_other_ff]) > 0.1 * $ctest_ff} {
         error "TDP couples $ctest_ff fF into SP and [dict get $cells ctest_other_ff] fF into SN"
     }
-
-    set swing_v [expr {$pm_step_v - [dict get $amp cm_step_v]}]
-    set step_v [expr {([dict get $amp step_5_mv] - [dict get $amp step_0_mv]) / 1000.0}]
-    set gain [expr {$step_v * $cfb_ff / ($swing_v * $delta_ff)}]
-    if {$gain <= 0.0 || $gain >= 1.0} {
-        error "static gain of the amplifier is $gain, not between 0 and 1"
+    if {[step_pct $cells $amp] <= 0} {
+        error "the amplifier's step has the wrong sign"
     }
+    set loop_gain_db [dict get $loop loop_gain_db]
+    set gain [expr {1.0 / (1.0 + 10.0 ** (-$loop_gain_db / 20.0))}]
 
     set parameters [dict create]
     foreach name {vdd_v vc_v pm_delay_ns ctest_ff cfb_ff} {
         dict set parameters $name [dict get $cells $name]
     }
     dict set parameters tau_ns [dict get $amp tau_ns]
-    dict set parameters loop_gain_db [expr {20.0 * log10($gain / (1.0 - $gain))}]
+    dict set parameters loop_gain_db $loop_gain_db
     dict set parameters offset_ff \
         [expr {[dict get $amp step_0_mv] / 1000.0 * $cfb_ff / ($gain * $swing_v)}]
-    dict set parameters noise_zf [expr {[dict get $noise out_nv] * $cfb_ff / $vc_v * 1.0e-3}]
+    dict set parameters noise_zf [expr {[dict get $loop out_nv] * $cfb_ff / $vc_v * 1.0e-3}]
     dict set parameters vocm_v [dict get $amp vocm_v]
     dict set parameters cm_ratio [expr {[dict get $amp cm_step_v] / $pm_step_v}]
     foreach name {rc_us dem_on_ns dem_off_ns} {
@@ -182,18 +179,31 @@ proc model::derive {cells amp noise} {
     return $parameters
 }
 
-# the block decks at the corner that signoff has set
-proc model::parameters {} {
+# the amplifier's 5 fF step against dC * (dPM - dVcm) / Cfb, in %
+proc model::step_pct {cells amp} {
+    set swing_v [expr {[dict get $amp pm_step_v] - [dict get $amp cm_step_v]}]
+    set step_v [expr {([dict get $amp step_5_mv] - [dict get $amp step_0_mv]) / 1000.0}]
+    return [expr {100.0 * $step_v * [dict get $cells cfb_ff] / ($swing_v * [dict get $amp delta_ff])}]
+}
+
+# the block decks at the corner that signoff has set; CHECKS, if named,
+# receives the figures that check the parameters
+proc model::parameters {{checks {}}} {
     variable cells_deck
     variable amp_deck
-    variable noise_deck
+    variable loop_deck
     variable cells_figures
     variable amp_figures
-    variable noise_figures
+    variable loop_figures
     set cells [run_deck $cells_deck model_cells $cells_figures]
     set amp [run_deck $amp_deck model_amp $amp_figures]
-    set noise [run_deck $noise_deck model_noise $noise_figures]
-    return [derive $cells $amp $noise]
+    set loop [run_deck $loop_deck model_loop $loop_figures]
+    if {$checks ne ""} {
+        upvar 1 $checks figures
+        set figures [dict create amp_step_pct [step_pct $cells $amp] \
+            plateau_hz [dict get $loop plateau_hz] carrier_db [dict get $loop carrier_db]]
+    }
+    return [derive $cells $amp $loop]
 }
 
 proc model::plusargs {parameters} {
@@ -519,7 +529,7 @@ proc model::bench {} {
 
     set transistors [start_deck $step_deck transistor_step]
     if {[catch {
-        set parameters [parameters]
+        set parameters [parameters checks]
         set points [sweep $parameters $directory 0.0 $step_ff 2]
     } message]} {
         catch {exec kill {*}[pid [lindex $transistors 0]]}
@@ -531,6 +541,7 @@ proc model::bench {} {
     set model_mv [expr {[lindex $points 1 1] - [lindex $points 0 1]}]
     set transistor_mv [dict get $step step_mv]
     print_parameters $parameters
+    print_parameters $checks
     puts [format "model_step_mv = %.6g" $model_mv]
     puts [format "transistor_step_mv = %.6g" $transistor_mv]
     puts [format "agree_pct = %.6g" [agree_pct $model_mv $transistor_mv]]

@@ -23,7 +23,7 @@ set cells [dict create vdd_v 1.2 vc_v 0.6 pm_delay_ns 0.5 ctest_ff 5.0 ctest_oth
     cfb_ff 100.0 dem_off_ns 0.4 dem_on_ns 1.3 rc_us 1.0]
 set amp [dict create delta_ff 5.0 step_0_mv -1.2 step_5_mv -61.14 pm_step_v -1.2 cm_step_v 0.0 \
     tau_ns 3.5 vocm_v 0.33]
-set noise [dict create out_nv 60.0]
+set loop [dict create plateau_hz 2000.0 loop_gain_db 60.0 carrier_db 34.0 out_nv 60.0]
 
 # ----------------------------------------------------------------------------
 # ngspice logs
@@ -58,40 +58,40 @@ test model-1.6 {the last value printed under a name is taken} -body {
 # Parameters from block figures
 # ----------------------------------------------------------------------------
 
-# The 5 fF step is -59.94 mV against -60 mV ideal, so T / (1 + T) = 0.999.
-test model-2.1 {static gain 0.999 gives a loop gain of 999, 59.991 dB} -body {
-    format %.3f [dict get [model::derive $cells $amp $noise] loop_gain_db]
-} -result 59.991
+test model-2.1 {the loop gain is taken as the deck prints it} -body {
+    dict get [model::derive $cells $amp $loop] loop_gain_db
+} -result 60.0
 
+# T = 1000 gives T / (1 + T) = 0.999001, and the 0 fF step of -1.2 mV
+# against -1.2 V * 5 fF / 100 fF = -60 mV for 5 fF is 0.1001 fF.
 test model-2.2 {the step at 0 fF is referred to the input with its sign} -body {
-    format %.4f [dict get [model::derive $cells $amp $noise] offset_ff]
+    format %.4f [dict get [model::derive $cells $amp $loop] offset_ff]
 } -result 0.1001
 
 test model-2.3 {output noise 60 nV/rtHz with Cfb 100 fF and Vc 0.6 V is 10 zF/rtHz} -body {
-    format %.3f [dict get [model::derive $cells $amp $noise] noise_zf]
+    format %.3f [dict get [model::derive $cells $amp $loop] noise_zf]
 } -result 10.000
 
-# The inputs rise 12 mV as PM falls 1.2 V, so the stators see 1.212 V and
-# the same step is 0.98911 of its ideal, T = 90.8.
+# The inputs rise 12 mV as PM falls 1.2 V, so the stators see 1.212 V.
 test model-2.4 {the input common-mode step is taken off the stators' swing} -body {
-    set parameters [model::derive $cells [dict replace $amp cm_step_v 0.012] $noise]
-    list [format %.3f [dict get $parameters loop_gain_db]] [dict get $parameters cm_ratio]
-} -result {39.163 -0.01}
+    set parameters [model::derive $cells [dict replace $amp cm_step_v 0.012] $loop]
+    list [format %.4f [dict get $parameters offset_ff]] [dict get $parameters cm_ratio]
+} -result {0.0991 -0.01}
 
-test model-2.5 {a step of the wrong sign fails} -body {
-    model::derive $cells [dict replace $amp step_5_mv 58.74] $noise
-} -returnCodes error -match glob -result {static gain of the amplifier is -0.999*}
+test model-2.5 {the amplifier's step of -59.94 mV is 99.9 % of -60 mV} -body {
+    format %.3f [model::step_pct $cells $amp]
+} -result 99.900
 
-test model-2.6 {a step above the ideal fails} -body {
-    model::derive $cells [dict replace $amp step_5_mv -61.3] $noise
-} -returnCodes error -match glob -result {static gain of the amplifier is 1.0016*}
+test model-2.6 {a step of the wrong sign fails} -body {
+    model::derive $cells [dict replace $amp step_5_mv 58.74] $loop
+} -returnCodes error -result {the amplifier's step has the wrong sign}
 
 test model-2.7 {a test capacitor on the wrong input fails} -body {
-    model::derive [dict replace $cells ctest_ff 0.0 ctest_other_ff 5.0] $amp $noise
+    model::derive [dict replace $cells ctest_ff 0.0 ctest_other_ff 5.0] $amp $loop
 } -returnCodes error -result {TDP couples 0.0 fF into SP and 5.0 fF into SN}
 
 test model-2.8 {every plusarg of the model is returned, with the seed} -body {
-    expr {[dict keys [model::derive $cells $amp $noise]] eq [list {*}$model::names]}
+    expr {[dict keys [model::derive $cells $amp $loop]] eq [list {*}$model::names]}
 } -result 1
 
 # ----------------------------------------------------------------------------
@@ -286,7 +286,8 @@ test model-6.13 {a garbled record line fails} -body {
 # ----------------------------------------------------------------------------
 
 # ideal parameters: the step must read Vc * dC / Cfb, less 4 * tau / T for
-# the settling of each half period
+# the settling of each half period. The low-pass has had eight time
+# constants since the demodulator started, so 0.03 % of the step is left.
 proc ideal {tau_ns} {
     dict create vdd_v 1.2 vc_v 0.6 pm_delay_ns 0.0 ctest_ff 5.0 cfb_ff 100.0 \
         tau_ns $tau_ns loop_gain_db 200.0 offset_ff 0.0 noise_zf 0.0 vocm_v 0.35 \
@@ -295,23 +296,23 @@ proc ideal {tau_ns} {
 
 test model-7.1 {a fast ideal amplifier reads Vc * dC / Cfb, 30 mV for 5 fF} -constraints icarus -body {
     set points [model::sweep [ideal 0.001] [makeDirectory model_ideal] 0.0 5.0 2]
-    format %.2f [expr {[lindex $points 1 1] - [lindex $points 0 1]}]
-} -result 30.00
+    near [expr {[lindex $points 1 1] - [lindex $points 0 1]}] 30.0 0.02
+} -result 1
 
 test model-7.2 {settling of 5 ns loses 4 * 5 / 1000 of the step} -constraints icarus -body {
     set points [model::sweep [ideal 5.0] [makeDirectory model_settle] 0.0 5.0 2]
-    format %.2f [expr {[lindex $points 1 1] - [lindex $points 0 1]}]
-} -result 29.40
+    near [expr {[lindex $points 1 1] - [lindex $points 0 1]}] 29.4 0.02
+} -result 1
 
 test model-7.3 {a negative delta C reads a negative output} -constraints icarus -body {
     set points [model::sweep [ideal 0.001] [makeDirectory model_sign] -5.0 5.0 3]
-    lmap point $points {format %.2f [lindex $point 1]}
-} -result {-30.00 0.00 30.00}
+    lmap point $points expected {-30.0 0.0 30.0} {near [lindex $point 1] $expected 0.02}
+} -result {1 1 1}
 
 test model-7.4 {inputs that fall 2 % of PM's step widen the stators' swing by 2 %} -constraints icarus -body {
     set points [model::sweep [dict replace [ideal 0.001] cm_ratio -0.02] [makeDirectory model_cm] 0.0 5.0 2]
-    format %.2f [expr {[lindex $points 1 1] - [lindex $points 0 1]}]
-} -result 30.60
+    near [expr {[lindex $points 1 1] - [lindex $points 0 1]}] 30.6 0.02
+} -result 1
 
 test model-7.5 {a missing parameter stops the model} -constraints icarus -body {
     model::sweep [dict remove [ideal 1.0] rc_us] [makeDirectory model_missing] 0.0 5.0 2
