@@ -712,3 +712,52 @@ because stdout was block-buffered into the same log, and the script reported
 a device without a margin. ngspice now runs line-buffered. The script also
 refuses a margin that is not a decimal number, since Tcl's number test
 accepts nan.
+
+6 Model
+=======
+
+The notes below were met while the real-number model and its bench were
+built. Their figures come from ``signoff sim signoff/asaph_sense.toml model``
+at the corner named, with the amplifier core extracted, except those of 6.2,
+which come from the loop deck run alone in ngspice on the header and
+netlist that signoff wrote for tt.
+
+6.1 Static gain above one at slow_cold
+--------------------------------------
+
+The first model bench took the amplifier's gain from its own 5 fF step, as
+the T / (1 + T) that makes the step equal dC * dPM / Cfb, and turned it into
+a loop gain. At slow_cold the step read 1.3 % above that ideal, which no
+finite loop gain gives, and the bench stopped. The cancellation capacitors
+are cap_cmim, 10 % larger at the worst-speed corner, while the bench
+sensor's stators are fixed, so each PM fall leaves a common-mode charge
+that lifts both inputs by 13.7 mV, and the stators see 1.093 V rather than
+the 1.080 V of PM. The model now moves its inputs' common mode by cm_ratio
+times each PM step, read in the same run, and the amplifier block counts
+the stators' charge against that swing. The corrected step still read
+0.01 % above its ideal, a share that the Cfb probe and the plateau readings
+cannot resolve. The loop gain is therefore measured on its own with Tian's
+probes, and the step against its ideal is only printed, as amp_step_pct.
+
+6.2 Loop gain below its plateau at low frequency
+------------------------------------------------
+
+With the 100 MOhm bias of the noise bench in place, Tian's probes read the
+loop gain at 10 Hz with a feedback factor near one, because the resistor
+and not Cfb then closes the loop. A 1e12 H choke in series with each bias
+resistor leaves the operating point as it was and opens the resistor in
+the AC run. The gain then falls again below a few hundred hertz, with its
+phase leading by up to 70 degrees (58.8 dB at 100 Hz against 68.1 dB on the
+plateau at tt), so the inputs still see a resistive path that was not
+traced. The model takes the gain where its phase falls through zero, on the
+plateau between that corner and the dominant pole (2.2 kHz at tt).
+
+6.3 PM low through the first reset in the model
+-----------------------------------------------
+
+The driver model first set PM low at time zero and waited for CAR to move.
+A testbench that declares CAR high sets it before that process waits, so PM
+stayed low through the reset and its first fall was lost. The 5 fF step
+came out nearly the same, since the demodulator takes the difference of
+the two PM levels, but the reset then referred the charge to PM low. The
+driver now takes its first level from CAR as it stands.

@@ -115,7 +115,10 @@ make test         # measurement tests, sequencer testbench, signoff run on each 
 
 `make bench BENCH=noise CORNER=slow_hot` runs one bench at one corner while
 designing. `make layout` draws the amplifier core into `build/layout/ota.gds`.
-`make crossings` runs each block's shortest bench at the crossings of the
+`make model-linearity` and `make model-noise` run the model alone, with its
+parameters from the model bench's block decks at tt, and write
+`build/model/linearity.dat` and `build/model/noise_spectrum.dat` (results in
+`doc/model_records.rst`). `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges, outside the sign-off run (results in
 `doc/crossings.rst`). `.ci/run` installs what is missing, builds everything from
 source, runs `make test` and prints the open items.
@@ -156,8 +159,10 @@ The parts of the project are kept as follows.
 | `spice/sensor.spice` | bench model of the sensor, fixed and moving |
 | `spice/sequencer.spice` | d_cosim wrapper of the sequencer |
 | `rtl/sequencer.sv` | the sequencer |
+| `model/` | real-number SystemVerilog model of the front end, one block a file |
 | `tb/sequencer_tb.sv` | self-checking testbench of the sequencer |
 | `tb/sequencer_preset.sv` | the sequencer with its flops preset inside a reset, for the start-up bench |
+| `tb/model_sweep_tb.sv`, `tb/model_noise_tb.sv` | the model on the demodulator bench's timing, and a long record with the sequencer |
 | `benches/` | one ngspice deck per bench, and the bench control timing |
 | `scripts/` | Tcl measurement scripts |
 | `tests/` | tcltest tests of the scripts, and planted faults in `tests/faults/` |
