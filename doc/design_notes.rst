@@ -761,3 +761,114 @@ parameter or device prints nothing and leaves no vector, so a loop over the
 devices would have echoed the previous device's value. The budget bench
 unsets every quantity before each device's reads, and the script refuses a
 device line with an empty or non-numeric field.
+
+7 Model
+=======
+
+The notes below were met while the real-number model and its bench were
+built. Their figures come from ``signoff sim signoff/asaph_sense.toml model``
+at the corner named, with the amplifier core extracted, except those of 7.2,
+which come from the loop deck run alone in ngspice on the header and
+netlist that signoff wrote for tt.
+
+7.1 Static gain above one at slow_cold
+--------------------------------------
+
+The first model bench took the amplifier's gain from its own 5 fF step, as
+the T / (1 + T) that makes the step equal dC * dPM / Cfb, and turned it into
+a loop gain. At slow_cold the step read 1.3 % above that ideal, which no
+finite loop gain gives, and the bench stopped. The cancellation capacitors
+are cap_cmim, 10 % larger at the worst-speed corner, while the bench
+sensor's stators are fixed, so each PM fall leaves a common-mode charge
+that lifts both inputs by 13.7 mV, and the stators see 1.093 V rather than
+the 1.080 V of PM. The model now moves its inputs' common mode by cm_ratio
+times each PM step, read in the same run, and the amplifier block counts
+the stators' charge against that swing. The corrected step still read
+0.01 % above its ideal, a share that the Cfb probe and the plateau readings
+cannot resolve. The loop gain is therefore measured on its own with Tian's
+probes, and the step against its ideal is only printed, as amp_step_pct.
+
+7.2 Loop gain below its plateau at low frequency
+------------------------------------------------
+
+With the 100 MOhm bias of the noise bench in place, Tian's probes read the
+loop gain at 10 Hz with a feedback factor near one, because the resistor
+and not Cfb then closes the loop. A 1e12 H choke in series with each bias
+resistor leaves the operating point as it was and opens the resistor in
+the AC run. The gain then falls again below a few hundred hertz, with its
+phase leading by up to 70 degrees (58.8 dB at 100 Hz against 68.1 dB on the
+plateau at tt), so the inputs still see a resistive path that was not
+traced. The model takes the gain where its phase falls through zero, on the
+plateau between that corner and the dominant pole (2.2 kHz at tt).
+
+7.3 PM low through the first reset in the model
+-----------------------------------------------
+
+The driver model first set PM low at time zero and waited for CAR to move.
+A testbench that declares CAR high sets it before that process waits, so PM
+stayed low through the reset and its first fall was lost. The 5 fF step
+came out nearly the same, since the demodulator takes the difference of
+the two PM levels, but the reset then referred the charge to PM low. The
+driver now takes its first level from CAR as it stands.
+
+8 Sequencer testbenches and flow
+================================
+
+The notes below were met while the sequencer's bench around the model, its
+reset test and its OpenROAD flow were built. The logic figures come from
+``tclsh scripts/logic.tcl bench`` and the timing figures from
+``tclsh scripts/flow.tcl bench`` on the routed block of ``make flow``.
+
+8.1 Self-test level read on the ripple
+--------------------------------------
+
+The demodulator's low-pass leaves a ripple at the carrier of about the
+demodulated level itself. With stand-in model parameters (Vc 0.6 V, Ctest
+5 fF, Cfb 100 fF, a 1 us low-pass), a TDP run read 7.8 mV just after a PM
+rise against Vc * Ctest / Cfb of 30 mV. The bench now takes the mean of
+VOP - VON just after the last falling and rising PM edges, which read
+29.7 mV, and judges only runs whose last falling edge had the demodulator
+running. A run that ends on the first pulse after a reset holds a ripple
+extreme, because DEN falls on a PM edge.
+
+8.2 Carrier outputs failing hold by the clock uncertainty
+---------------------------------------------------------
+
+CAR and DEM follow CLK through one gate and reach their pins 0.47 ns after
+the edge at the fast corner. With 0.5 ns of clock uncertainty on hold as
+well as setup, both read -0.03 ns of hold slack. The uncertainty stands for
+the bench clock's jitter, which moves the next edge and not the launching
+one, so the SDC now puts it on setup only.
+
+8.3 Density markers on the block
+--------------------------------
+
+The kit's KLayout deck read eight markers on the routed block, all of them
+global density rules (AFil.g, M1.j to M5.j, TM1.c and TM2.c), with no other
+marker. A block of about 1500 um2 of cells cannot meet die-level densities,
+which are met on the whole die after fill, so the flow runs the deck with
+``--no_density``. The density rules are not run on the block.
+
+8.4 Command benches run at every corner
+---------------------------------------
+
+``signoff sim`` ran the logic bench, which declares ``no_corners``, at all
+four corners at once, each with its own header and netlist. The four runs
+shared ``build/logic`` and stopped each other's simulations. Each run now
+works in its own signoff folder. The flow is built once by ``make flow``,
+since four parallel flows would need eight cores, and the flow bench only
+times the routed block and reads its reports.
+
+8.5 Model demodulator running through the reset cycle (open)
+------------------------------------------------------------
+
+With the model's parameters from the block runs at tt, the logic bench read
+22 failures (12 at the 24-cycle frame, 10 at 32), each one VOP - VON moving
+by up to 8.6 mV in the reset cycle while DEN was low. DEN falls on the
+clock edge where DEM rises. The model's demodulator schedules the next
+pair to close dem_on_ns (1.29 ns) after the DEM edge and the opening
+dem_off_ns (0.40 ns) after the DEN edge, so the later close lands with DEN
+low and the filter follows the amplifier through the reset. The circuit's
+switch drivers keep both pairs open while DEN is low. In a copy of the
+project whose model closes a pair only while DEN is high, the hold checks
+passed. The fix belongs to the model and is not made here.
