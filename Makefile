@@ -191,10 +191,17 @@ inputs: all
 	mkdir -p build/inputs
 	for sweep in $(INPUT_SWEEPS); do \
 	  signoff sim $(CONFIG) demod supply --corner tt --at $$sweep -j 2 \
-	    --out build/inputs/$${sweep%%=*} > build/inputs/$${sweep%%=*}.log 2>&1 || exit 1; \
-	done
+	    --out build/inputs/$${sweep%%=*} > build/inputs/$${sweep%%=*}.log 2>&1; \
+	done; true
 	signoff sim $(CONFIG) noise settle --corner tt --at ibias=8u,12u -j 2 \
-	  --out build/inputs/ibias_noise > build/inputs/ibias_noise.log 2>&1
+	  --out build/inputs/ibias_noise > build/inputs/ibias_noise.log 2>&1; true
+	@# a row missed off the nominal point is a result; a bench without figures is not
+	@for sweep in $(INPUT_SWEEPS); do for bench in demod supply; do \
+	  test $$(grep -c "^$$bench tt $${sweep%%=*}=" build/inputs/$${sweep%%=*}.log) -eq 2 || \
+	    { echo "error: $$bench gave no figures for $$sweep"; exit 1; }; done; done
+	@for bench in noise settle; do \
+	  test $$(grep -c "^$$bench tt ibias=" build/inputs/ibias_noise.log) -eq 2 || \
+	    { echo "error: $$bench gave no figures for ibias"; exit 1; }; done
 	grep -h '^[a-z]* tt ' build/inputs/*.log
 
 # Datasheet plots, committed as doc/*.png. The noise spectrum and the step
