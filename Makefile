@@ -84,7 +84,7 @@ logic-check: rtl/sequencer.sv tb/sequencer_tb.sv | build
 
 MODEL_SOURCES := model/afe_plusargs.sv model/afe_driver.sv model/afe_testcap.sv \
                  model/afe_charge_amp.sv model/afe_demod.sv model/afe_model.sv
-MODEL_DECKS   := benches/model_cells.sp benches/model_amp.sp benches/model_noise.sp \
+MODEL_DECKS   := benches/model_cells.sp benches/model_amp.sp benches/model_loop.sp \
                  benches/demod.sp benches/controls.spice spice/afe.spice spice/sensor.spice
 SEED          ?= 1
 
