@@ -1,0 +1,155 @@
+..
+   ----------------------------------------------------------------------------
+   model_records.rst -- model parameters, agreement, linearity and noise
+   ----------------------------------------------------------------------------
+
+=========================
+asaph-sense model records
+=========================
+
+The real-number model of the front end (``model/``) holds one module for
+each block, written as its equations, and runs event by event in Icarus:
+every edge starts a closed-form exponential, so a record of a second takes
+a few minutes. Every parameter is read at time zero from a plusarg, and a
+missing or garbled one stops the run. The model bench of the sign-off
+configuration measures the parameters in block decks at its own corner,
+runs the model and the transistors on the demodulator bench's 5 fF step,
+and prints their agreement. Every figure in this document is a model
+figure unless it is marked as a transistor figure, and the transistor
+figures come from the front end with the amplifier core extracted.
+
+1 Blocks
+========
+
+The blocks of the model and their equations are listed below.
+
+=================  ================  ==================================================
+Block              Module            Equation
+=================  ================  ==================================================
+driver             afe_driver        PM = VDD/2 +- Vc, pm_delay_ns after CAR
+test capacitors    afe_testcap       charge Ctest * VDD onto SP (TDP) or SN (TDN)
+sensor             afe_model         Q(SP) - Q(SN) = delta C * (PM - Vcm)
+charge amplifier   afe_charge_amp    OUTP - OUTN moves towards T / (1 + T) * dQ / Cfb
+                                     with time constant tau_ns from every change,
+                                     dQ counted from the release of the reset
+input common mode  afe_charge_amp    Vcm = VOCM + cm_ratio * (PM - PM at release)
+offset             afe_charge_amp    an input delta C of offset_ff, moving with PM
+noise              afe_charge_amp    one Gaussian draw per half period, white after
+                                     demodulation at noise_zf * Vc / Cfb
+demodulator        afe_demod         straight while DEM is high, crossed while low,
+                                     open while DEN is low; the closed pair opens
+                                     dem_off_ns and the next closes dem_on_ns after
+                                     the edge, into an RC low-pass of rc_us
+=================  ================  ==================================================
+
+Reset (RST) and clamp (CLP) return the amplifier's inputs and outputs to
+VOCM. The ports carry the value at the last event, and the testbenches read
+the filter's exact value and integral through ``afe_demod``'s functions
+``difference_at`` and ``area_at``.
+
+2 Parameters
+============
+
+The parameters come from three block decks. ``benches/model_cells.sp``
+holds the driver with the bench sensor, the test capacitor, the feedback
+cell and the demodulator, each with its terminals held by sources.
+``benches/model_amp.sp`` runs the front end from a reset through one PM
+fall with the demodulator running, at 0 and 5 fF. ``benches/model_loop.sp``
+breaks the differential loop at the amplifier outputs with Tian's probes
+and reads the output noise at 1 MHz, as the noise bench does. The table
+below gives the parameters at each corner.
+
+============  =======  =========  ========  ========  =========  ======================================
+Parameter     tt       slow_cold  slow_hot  fast_hot  Unit       Measured as
+============  =======  =========  ========  ========  =========  ======================================
+vdd_v         1.2      1.08       1.08      1.32      V          supply at the cells
+vc_v          0.6      0.54       0.54      0.66      V          half the PM swing between plateaus
+pm_delay_ns   0.546    0.821      0.8005    0.3895    ns         CAR to PM, at half swing
+ctest_ff      4.9781   5.455      5.4559    4.4929    fF         charge into SP per VDD on TDP
+cfb_ff        99.942   109.84     109.84    90.143    fF         charge step on the feedback cell
+tau_ns        3.539    3.796      4.181     3.478     ns         63.2 % to 86.5 % of the step
+loop_gain_db  68.063   72.982     70.265    61.188    dB         loop gain where its phase is zero
+offset_ff     3.9e-6   -0.0089    -0.0089   0.0099    fF         step at 0 fF, referred to the input
+noise_zf      8.7875   9.1281     11.694    8.6073    zF/rtHz    output noise at 1 MHz * Cfb / Vc
+vocm_v        0.33067  0.32941    0.34255   0.32308   V          VOCM of the bias cell
+cm_ratio      1.9e-5   -0.012719  -0.01269  0.013753             input common-mode step per PM step
+rc_us         1.0126   1.2243     1.2484    0.82927   us         63.2 % to 86.5 % of an input step
+dem_on_ns     1.2915   1.78       1.9635    1.063     ns         DEM to the next switch gate
+dem_off_ns    0.399    0.62       0.5905    0.285     ns         DEM to the closed switch gate
+============  =======  =========  ========  ========  =========  ======================================
+
+The cancellation capacitors are cap_cmim and follow the capacitor corner,
+while the bench sensor's stators are fixed, so cm_ratio changes sign
+between the worst-speed and best-speed corners and moves the step by about
+1.3 % either way.
+
+3 Agreement with the transistors
+================================
+
+The model and the transistors take the demodulator bench's control timing
+(one reset, then the carrier from 2.5 us and the demodulator from 3 us), and
+each step is the output averaged over 11 to 13 us at 5 fF less that at
+0 fF. The transistor figure comes from ``benches/demod.sp`` run through the
+corner's header and netlist. The table below holds the step at each corner.
+
+=========  ==============  ===================  =========
+Corner     Model (mV)      Transistors (mV)     Agreement
+=========  ==============  ===================  =========
+tt         29.654          29.718               0.216 %
+slow_cold  24.572          24.660               0.360 %
+slow_hot   24.544          24.602               0.236 %
+fast_hot   35.658          35.711               0.148 %
+=========  ==============  ===================  =========
+
+The specification holds the agreement to 3 % at every corner. The tt
+figures come from ``make model-linearity`` on commit ed3688b, which runs
+``signoff sim signoff/asaph_sense.toml model --corner tt``. The other three
+come from ``signoff sim signoff/asaph_sense.toml model --corner X`` on
+commit 6e4ba85, whose model, decks and scripts are those of ed3688b.
+
+4 Linearity
+===========
+
+``make model-linearity`` runs the model alone on the demodulator bench's
+timing at 21 values of delta C from -5 to +5 fF, with the tt parameters of
+section 2, and writes ``build/model/linearity.dat`` (delta C in fF, output
+in mV). The line is fitted by least squares, and full scale is the fitted
+output at 5 fF. The figures of the run on commit ed3688b are listed below.
+
+=========================  ============  =========
+Figure                     Value         Unit
+=========================  ============  =========
+gain                       5.93088       mV/fF
+gain against Vc / Cfb      98.791        %
+offset                     0.0198        mV
+largest deviation          1.7e-7        % of full scale
+=========================  ============  =========
+
+The model is linear in delta C by its equations, so the deviation is
+rounding. The gain is 1.2 % under Vc / Cfb, the share that the settling of
+each half period takes after the demodulator switch closes.
+
+5 Noise
+=======
+
+``make model-noise`` runs the model with the sequencer (frame of 24
+cycles, 1 MHz clock) at delta C = 0 and seed 1, with the tt parameters of
+section 2. It records VOP - VON as the mean over each 10 us, 65536 samples
+(0.655 s), and estimates the spectrum by Welch's method with a Hann window
+over segments of 16384 samples overlapping by half, which gives bins of
+6.1 Hz from 6.1 Hz to 50 kHz. ``build/model/noise_spectrum.dat`` holds
+frequency in Hz and the density of VOP - VON in V/rtHz. The figures of the
+run on commit ed3688b are listed below, as the mean density from 10 Hz to
+1 kHz.
+
+=====================================  ==========  =========
+Figure                                 Value       Unit
+=====================================  ==========  =========
+output density, VOP - VON              51.564      nV/rtHz
+referred to the input through Vc/Cfb   8.589       zF/rtHz
+noise_zf put into the model            8.7875      zF/rtHz
+=====================================  ==========  =========
+
+The output noise is white at baseband. Referred through the ideal Vc / Cfb
+it reads 2.3 % under the density put in, of which 1.2 % is the gain of
+section 4. The remaining 1.1 % was not traced.
