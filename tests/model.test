@@ -50,7 +50,25 @@ test model-1.5 {a clean log passes} -body {
     model::check_ngspice [case model_cells.log] model_cells.log
 } -result {}
 
-test model-1.6 {the last value printed under a name is taken} -body {
+test model-1.6 {the run deck takes the header and cells and absolute includes} -body {
+    set run [file join [makeDirectory model_deck] run.sp]
+    model::write_deck benches/model_cells.sp /h/header.spice /h/cells.spice $run
+    set lines [split [model::read_text $run] \n]
+    list [string match "asaph-sense model parameters*" [lindex $lines 0]] \
+        [lindex $lines 1] [lindex $lines 2] \
+        [expr {[lsearch -exact $lines ".include [file join $root spice/sensor.spice]"] > 0}]
+} -result {1 {.include /h/header.spice} {.include /h/cells.spice} 1}
+
+test model-1.7 {a bench outside signoff fails} -setup {
+    set header_saved [array get ::env SIGNOFF_HEADER]
+    unset -nocomplain ::env(SIGNOFF_HEADER)
+} -body {
+    model::start_deck benches/model_cells.sp model_cells
+} -cleanup {
+    array set ::env $header_saved
+} -returnCodes error -match glob -result {SIGNOFF_* is not set; run this bench through signoff}
+
+test model-1.8 {the last value printed under a name is taken} -body {
     dict get [model::figures "out_nv = 1\nout_nv = 2\n" out_nv] out_nv
 } -result 2.0
 
