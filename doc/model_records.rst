@@ -14,9 +14,10 @@ a few minutes. Every parameter is read at time zero from a plusarg, and a
 missing or garbled one stops the run. The model bench of the sign-off
 configuration measures the parameters in block decks at its own corner,
 runs the model and the transistors on the demodulator bench's 5 fF step,
-and prints their agreement. Every figure in this document is a model
-figure unless it is marked as a transistor figure, and the transistor
-figures come from the front end with the amplifier core extracted.
+and prints their agreement. The parameters of section 2 and the transistor
+column of section 3 come from ngspice on the cells, with the amplifier core
+extracted and the other cells from their schematics. Every other figure is
+a model figure.
 
 1 Blocks
 ========
