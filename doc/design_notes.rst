@@ -859,8 +859,8 @@ works in its own signoff folder. The flow is built once by ``make flow``,
 since four parallel flows would need eight cores, and the flow bench only
 times the routed block and reads its reports.
 
-8.5 Model demodulator running through the reset cycle (open)
-------------------------------------------------------------
+8.5 Model demodulator running through the reset cycle
+-----------------------------------------------------
 
 With the model's parameters from the block runs at tt, the logic bench read
 22 failures (12 at the 24-cycle frame, 10 at 32), each one VOP - VON moving
@@ -869,6 +869,8 @@ clock edge where DEM rises. The model's demodulator schedules the next
 pair to close dem_on_ns (1.29 ns) after the DEM edge and the opening
 dem_off_ns (0.40 ns) after the DEN edge, so the later close lands with DEN
 low and the filter follows the amplifier through the reset. The circuit's
-switch drivers keep both pairs open while DEN is low. In a copy of the
-project whose model closes a pair only while DEN is high, the hold checks
-passed. The fix belongs to the model and is not made here.
+switch drivers keep both pairs open while DEN is low. The model's
+demodulator now reads DEN again when a pair would close, and the logic
+bench reads 0 failures and 0 unknowns at tt (``signoff sim
+signoff/asaph_sense.toml logic model --corner tt``, model agreement
+0.22 %).

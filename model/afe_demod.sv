@@ -120,9 +120,11 @@ module afe_demod (
       request <= #((dem_on_ns > dem_off_ns) ? dem_on_ns : dem_off_ns) wanted;
   end
 
+  // A close that was scheduled before DEN fell on the same edge must not
+  // land, so DEN is read again when the pair would close.
   always @(request) begin
     advance();
-    state = request;
+    state = (DEN === 1'b1) ? request : 0;
   end
 
   // new amplifier segment
