@@ -85,7 +85,44 @@ and 141 pA at fast_hot, with PM high or low alike. The drift budget allows
 13 pA, about 10 mV over a 256-cycle frame. Leakage grows with gate area, so it
 pulls against 1.1. The pair of the folded-cascode amplifier (64/0.18 um)
 draws 15 pA at tt and 58 pA at fast_hot (noise bench, extracted layout),
-and the frame is now 24 cycles (3.6). Open.
+and the frame is now 24 cycles (3.6). The drift that the leakage causes is
+held by the row frame_drift, which is met.
+
+Two narrower pairs were then run on the schematic of the amplifier
+(``signoff sim signoff/asaph_sense.toml noise --corner tt,fast_hot
+--schematic``, pair width changed in a scratch copy). The schematic reads
+more leakage than the extraction for the landed pair, so the three are
+compared on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair (um)
+     - Leakage tt (pA)
+     - Leakage fast_hot (pA)
+     - Noise tt (zF/rtHz)
+     - Noise fast_hot (zF/rtHz)
+   * - 64/0.18 (landed)
+     - 19.9
+     - 82.2
+     - 8.82
+     - 8.68
+   * - 32/0.18
+     - 13.2
+     - 52.7
+     - 10.82
+     - 10.33
+   * - 16/0.18
+     - 9.2
+     - 35.6
+     - 14.41
+     - 13.47
+
+Quartering the gate area took off only 57 % of the leakage at fast_hot,
+because the junctions of the reset and clamp switches on each input leak
+too at 85 C, while the noise rose by 63 %. No pair meets 13 pA at fast_hot
+and the noise row together, so the row is out of reach with the specified
+lv PMOS pair. It stays listed with the landed figure.
 
 1.7 Cascode headroom at fast_hot
 --------------------------------
