@@ -171,12 +171,43 @@ then alternates between +Vc * Ctest / Cfb and -Vc * Ctest / Cfb, 30 mV at
 7 Model
 =======
 
-{{MODEL}}
+A real-number SystemVerilog model of the front end (``model/``, one module
+for each block) follows the same blocks as the circuit, written as their
+equations: the carrier amplitude Vc, Cfb and Ctest, the closed-loop time
+constant and the loaded loop gain of the charge amplifier, its offset and
+input-referred noise density, and the demodulator's switch timing and RC.
+The model takes every parameter from block simulations that the model bench
+makes at the same corner, and never from typed-in values. The blocks, their
+equations and every parameter at every corner are given in the model
+records (doc/model_records.rst).
+
+The model bench runs the model and the transistors on the demodulator
+bench's 5 fF step. The table below gives both steps at each corner.
+
+{{MODEL_TABLE}}
+
+The records below run on the model alone and are model figures. Their
+parameters come from the model bench's block decks at tt.
+
+{{MODEL_RECORDS}}
 
 8 Layout
 ========
 
-{{LAYOUT}}
+The amplifier core (the ota cell, with its CMFB, nulling resistor and
+Miller and neutralisation capacitors) is drawn by one Magic Tcl script
+(layout/ota.tcl) from the kit's device generators. The input pair is a
+common-centroid ABBA array with dummies at both ends, and the two halves of
+the amplifier are mirrored about the pair's axis. Its own configuration
+(signoff/ota.toml) holds the drawn cell to zero errors in the kit's KLayout
+DRC deck, an LVS match and the phase margin of its extracted netlist in a
+loop bench. Every other bench of this datasheet also simulates that
+extraction. The picture below is made by layout/snapshot.py.
+
+{{LAYOUT_TABLE}}
+
+.. image:: ota_layout.png
+   :alt: layout of the amplifier core
 
 9 Front end for a 200 fF sensor
 ===============================

@@ -415,6 +415,21 @@ at fast_hot (11.7 zF/rtHz), two stacked 4 um devices still 24 %, and an NMOS
 with its gate 0.33 V below its source left the operating point unsolvable at
 slow_cold. The single 50 fF plates were kept. Open.
 
+2.8 Test plates crossed (planted fault)
+---------------------------------------
+
+The planted fault testcap_plates_crossed labels the two test capacitors
+with each other's input, as happens when one half of the cell is copied
+from the other. Run on a patched copy at tt, the self-test bench read
+ctest_ff = 2.4e-7 and a step of -29.6 mV, so gain_pct fell to -2.0e9 % and
+the self_test row failed (``signoff sim signoff/asaph_sense.toml selftest
+--corner tt``). The model bench on the same copy stopped on its own Ctest
+figure, printing that TDP couples 6.4e-7 fF into SP and 4.978 fF into SN
+(``signoff sim signoff/asaph_sense.toml model --corner tt``), so the fault
+moves the model's ctest_ff from 4.978 fF to nothing and the bench refuses
+to run the model with it. The sign-off run's fault entry holds the
+self_test row.
+
 3 Sequencer and start-up
 ========================
 

@@ -88,9 +88,9 @@ proc plots::baseband {data output source} {
         "set title 'Baseband output noise from a long record (model)'" \
         "set logscale xy" \
         "set xlabel 'frequency'" "set format x '%.0s %cHz'" \
-        "set ylabel 'zF/rtHz, referred to the input'" \
+        "set ylabel 'VOP - VON (nV/rtHz)'" \
         "set key top right" \
-        "plot '$data' using 1:2 with lines title 'model record'" \
+        "plot '$data' using 1:(\$2 * 1e9) with lines title 'model record, delta C = 0'" \
     ] \n]
 }
 
