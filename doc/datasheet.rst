@@ -156,7 +156,48 @@ then alternates between +Vc * Ctest / Cfb and -Vc * Ctest / Cfb, 30 mV at
 4 Input requirements
 ====================
 
-{{INPUTS}}
+The front end takes its carrier, its reference current and its supply from
+outside. The table below gives what it needs of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Requirement
+   * - CLK
+     - 1 MHz, 50 % duty cycle, edges of 1 to 20 ns, through up to 1 kOhm
+   * - IBIAS
+     - 10 uA into the pin, from a current source to VDD
+   * - VDD
+     - 1.08 to 1.32 V, ramps of 1 to 50 us tested, RST_N released before
+       or after the ramp ends
+
+The main figures were measured at tt with each input moved on its own
+(``make inputs``, which runs the demod, supply, noise and settle benches
+with ``--at``), {{IN_RUN}}. The nominal column is the sign-off run's own
+figure at tt.
+
+{{IN_TABLE}}
+
+The demodulated step depends on the duty cycle, because the amplifier is
+reset with PM high: its output sits at the reset level for the high part of
+each period and carries the whole charge step for the low part, so the
+filtered output is 2 * (1 - D) * Vc * dC / Cfb for a duty cycle D. Each
+point of duty-cycle error moves the gain by 2 %, so the 5 % gain limit
+leaves a duty cycle of 50 +- 1 % to the clock once the circuit's own error
+is taken. The clock frequency and its edges move the gain by well under
+1 %. The supply current follows IBIAS, about 40 uA for each uA, so IBIAS
+must stay within about {{IN_IBIAS_MAX}} to keep the supply current within
+0.5 mA at tt.
+
+The supply-good detector holds the sequencer in its reset state until VDD
+can run the amplifier, so RST_N may be released at any time during the
+ramp. The start-up bench ramps the supply in 1 us and in 50 us, releases
+RST_N during and after the ramp, and starts once from an all-high state.
+The first reset then leaves the output common mode within the figures below
+of VOCM ({{IN_STARTUP_RUN}}).
+
+{{IN_STARTUP}}
 
 5 Electrical characteristics
 ============================
