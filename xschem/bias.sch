@@ -27,14 +27,19 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MREF l=2u w=12u ng=6 m=1 model=sg
 C {lab_pin.sym} 20 430 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l4 lab=VSS}
 T {10 uA reference, L 2 um} -60 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MIB l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MIB l=2u w=11.4u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 430 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 220 400 0 1 {name=l8 lab=VSS}
-N 220 370 220 300 {lab=IB}
-N 220 300 280 300 {lab=IB}
-C {opin.sym} 280 300 0 0 {name=p2 lab=IB}
-T {5:6 of MREF offsets CLM
-at 0.7 V VDS} 140 520 0 0 0.2 0.2 {}
+T {0.95 of MREF, 9.4 uA} 140 520 0 0 0.2 0.2 {}
+N 220 370 220 260 {lab=IBX}
+C {lab_pin.sym} 220 300 0 1 {name=l6 lab=IBX}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 230 0 0 {name=MIBC l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 230 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} 180 230 0 0 {name=l10 lab=VCN}
+N 220 200 280 200 {lab=IB}
+C {opin.sym} 280 200 0 0 {name=p2 lab=IB}
+T {cascode holds MIB at the VDS of
+MREF, so IB does not follow VDD} 40 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MNP l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 430 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 420 400 0 1 {name=l12 lab=VSS}
@@ -89,5 +94,31 @@ C {lab_pin.sym} 1020 330 0 1 {name=l35 lab=VSS}
 T {1 pF, recharges the inputs
 after a clamp} 1000 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 170 0 1 {name=l40 lab=PREF}
+T {cascode gate bias} 1120 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MPN l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 70 0 1 {name=l50 lab=VDD}
+C {lab_pin.sym} 1220 100 0 1 {name=l51 lab=VDD}
+C {lab_pin.sym} 1180 100 0 0 {name=l52 lab=PREF}
+T {1:4 of MPD, 1 uA} 1240 120 0 0 0.2 0.2 {}
+N 1220 130 1220 170 {lab=VCN}
+N 1220 170 1220 200 {lab=VCN}
+N 1160 170 1220 170 {lab=VCN}
+N 1160 170 1160 230 {lab=VCN}
+N 1160 230 1180 230 {lab=VCN}
+C {lab_pin.sym} 1160 170 0 0 {name=l53 lab=VCN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 230 0 0 {name=MCD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 230 0 1 {name=l54 lab=VSS}
+T {half the density of MIBC, keeps
+MIB 70 mV beyond saturation} 1240 250 0 0 0.2 0.2 {}
+N 1220 260 1220 300 {lab=CX}
+N 1220 300 1220 330 {lab=CX}
+N 1160 300 1220 300 {lab=CX}
+N 1160 300 1160 360 {lab=CX}
+C {lab_pin.sym} 1160 300 0 0 {name=l57 lab=CX}
+N 1160 360 1180 360 {lab=CX}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 360 0 0 {name=MCR l=2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 390 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 1220 360 0 1 {name=l56 lab=VSS}
+T {density of MREF} 1240 400 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -120 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -200 -90 0 0 {name=p5 lab=VSS}
