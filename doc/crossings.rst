@@ -47,7 +47,11 @@ are given in the table below.
 The run below is ``make crossings`` on commit 0e51f44, 2026-12-22, on the
 schematic of every cell but the amplifier core, which is its extracted
 layout. It ran the stability, noise, settle, demod, selftest, supply and
-startup benches. Each figure is the worst of the bench at that corner.
+startup benches. Each figure is the worst of the bench at that corner. The
+supply row alone comes from a later run, ``signoff sim`` of the supply bench
+on commit ddab066 (slow_cold from signoff/asaph_sense.toml, the three
+crossings from signoff/crossings/asaph_sense_crossings.toml), after the bias
+mirror was cascoded. The other rows were not run again after that change.
 
 .. list-table::
    :header-rows: 1
@@ -107,11 +111,11 @@ startup benches. Each figure is the worst of the bench at that corner.
      - 0.2
      - -7.2
    * - supply current (mA)
-     - 0.5, at tt only
-     - 0.413
-     - 0.464
-     - 0.414
-     - 0.508
+     - at most 0.5
+     - 0.424
+     - 0.446
+     - 0.424
+     - 0.465
    * - noise (zF/rtHz)
      - at most 5
      - 9.13
@@ -135,10 +139,14 @@ and the low resistor corner puts VOCM at 270 mV. Every other start reads
 row of its own, since the sign-off run already holds the same row at every
 corner.
 
-The supply current reads 0.508 mA at fast_hot_slow_rc, above the 0.5 mA that
-the specification sets at the typical corner only. The high supply and fast
-devices raise every mirror's current through channel-length modulation.
-It is listed among the open items (crossing_supply).
+The supply current read 0.508 mA at fast_hot_slow_rc in the first run,
+above the 0.5 mA that the specification sets at the typical corner only.
+The amplifier's bias current followed the supply through the output
+conductance of the bias cell's mirror. That mirror is now cascoded (design
+notes 2.8), and the supply current reads 0.465 mA at fast_hot_slow_rc, the
+highest of every sign-off and crossing corner. The project row
+supply_current_corners holds 0.5 mA at every corner, the crossings
+included.
 
 The noise and input_leakage rows are missed here as at the sign-off
 corners, for the reasons given in the design notes.

@@ -378,6 +378,80 @@ at fast_hot (11.7 zF/rtHz), two stacked 4 um devices still 24 %, and an NMOS
 with its gate 0.33 V below its source left the operating point unsolvable at
 slow_cold. The single 50 fF plates were kept. Open.
 
+2.8 Supply current at fast devices and high supply
+--------------------------------------------------
+
+The supply bench read 0.508 mA at ff, 1.32 V and 85 C with slow passives
+(``make crossings``), against 0.464 mA at tt. A breakdown of the current by
+cell and device at those two corners (a deck that was not kept, with the
+amplifier's schematic) put 94 % of it in the amplifier, whose branches all
+copy IB, and IB rose from 9.87 uA at tt to 10.54 uA. The 6:5 ratio of 2.4
+offsets the output conductance of MIB at one drain voltage only, while the
+drain of MIB sits one PMOS gate-source voltage below VDD (0.55 V at
+slow_cold, 0.92 V at fast_hot). The amplifier's own mirrors add 2.7 % more
+between the same corners, in the drawn core.
+
+MIB is now cascoded in the bias cell. The cascode gate comes from two
+stacked diodes fed with 1 uA from PREF, one at the density of MREF and one
+at half the density of MIBC, so MIB sits within 20 mV of the drain voltage
+of MREF and at least 70 mV beyond saturation at every corner, and MIBC has
+at least 79 mV. MIB is 0.95 of MREF. IB is then 9.4 uA at tt and 9.3 to
+9.5 uA at the sign-off corners and the crossings (bias cell with the
+amplifier's IB diode, a deck that was not kept). The project row
+supply_current_corners now holds 0.5 mA at every corner.
+
+The table below gives the worst figure of each row that the change could
+move, before it (the sign-off run named in the README) and after it
+(``signoff sim`` on commit ddab066, amplifier core extracted). Supply
+current after the change is the worst of the four sign-off corners and the
+three crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+   * - supply current (mA)
+     - 0.508, fast_hot_slow_rc
+     - 0.465, fast_hot_slow_rc
+   * - supply current at tt (mA)
+     - 0.464
+     - 0.446
+   * - noise (zF/rtHz)
+     - 11.70, slow_hot
+     - 11.70, slow_hot
+   * - pm_signal (deg)
+     - 91.2, fast_hot
+     - 89.8, fast_hot
+   * - pm_cmfb (deg)
+     - 61.4, fast_hot
+     - 60.3, fast_hot
+   * - pm_reset (deg)
+     - 50.1, fast_hot
+     - 49.1, fast_hot
+   * - first_stage_margin (mV)
+     - 67.1, slow_hot
+     - 65.7, slow_hot
+   * - input_range (mV)
+     - 55.2, slow_cold
+     - 56.7, slow_cold
+   * - settling (ns)
+     - 29.5, slow_hot
+     - 29.8, fast_hot
+   * - gain (%)
+     - 97.5, fast_hot
+     - 97.5, fast_hot
+   * - reset_common_mode (mV)
+     - -8.5, fast_hot
+     - -8.7, fast_hot
+   * - startup (mV)
+     - 5.3, fast_hot
+     - 5.5, fast_hot
+
+The noise budget bench reads at most 0.73 % from .noise (fast_hot) after
+the change.
+
 3 Sequencer and start-up
 ========================
 
