@@ -29,8 +29,8 @@ RHOLD  hold0  CARH   1k
 
 * front end with the cancellation held
 xbias  IBIAS IB VOCM VCL VDD 0               bias
-xdrive CAR PM 0 0 VDD 0                      driver
-xhold  CARH PMH SP SN VDD 0                  driver
+xdrive CAR RST CLP VCL PM 0 0 VDD 0          driver
+xhold  CARH RST CLP VCL PMH SP SN VDD 0      driver
 xtest  TDP TDN SP SN VDD 0                   testcap
 xota   SP SN OUTP OUTN VOCM IB CMC CMC VDD 0 ota
 xfb    SP SN OUTP OUTN RST CLP VCL VDD 0     feedback

@@ -29,9 +29,11 @@ and an RC low-pass (12.5 kOhm and 40 pF a side) return it to baseband:
 which is 30 mV for a 5 fF step at 1.2 V. A positive dC gives a positive
 output.
 
-An inverted copy of the carrier drives two cancellation capacitors, each
-equal to one stator, onto the amplifier inputs, so the stators' common-mode
-charge does not move the inputs away from VOCM. The amplifier inputs have no
+An inverted copy of the carrier drives two cancellation plates onto the
+amplifier inputs, so the stators' common-mode charge does not move the
+inputs away from VOCM. Each plate is two capacitors in series, together
+equal to one stator, which halves their mismatch, and their middle node is
+returned to VCL with every clamp and reset. The amplifier inputs have no
 DC path, so reset switches across Cfb return inputs and outputs to VOCM once
 every frame of 24 carrier cycles. Two 5 fF test capacitors driven in phase
 with PM give a full-scale self-test step with no shaker. A SystemVerilog

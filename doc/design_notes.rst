@@ -376,7 +376,51 @@ devices in series, which halves the mismatch (12 samples: 3 sigma from
 An NMOS held off at zero VGS put 46 % of the output noise power on the plate
 at fast_hot (11.7 zF/rtHz), two stacked 4 um devices still 24 %, and an NMOS
 with its gate 0.33 V below its source left the operating point unsolvable at
-slow_cold. The single 50 fF plates were kept. Open.
+slow_cold. The single 50 fF plates were kept.
+
+The third attempt keeps the series pair and gives its middle node a switched
+path instead of a permanent one. Each plate is 100 fF on the input in series
+with 103 fF on PMB, the extra 3 fF making up for the middle node's wiring and
+switch junction, so the plate still cancels one stator. A 0.3/0.13 um NMOS
+ties each middle node to VCL whenever the clamp or the reset is closed (a
+NOR of CLP and RST in the driver). The reset, with PM high, sets the node
+at VCL every frame. Open, the switch has its gate 0.33 V below VCL, so it
+and its junction draw too little current to move the node or add noise
+within a frame. The clamp closes it at time zero, so every transient bench
+starts from a defined node. The operating point with both switches open
+(noise bench) now solves at every corner, the middle node resting at 0.14 V
+at slow_cold.
+
+The table below compares the single plates with the series pairs. The
+single-plate offset is from the sign-off run named in the README and its
+noise from ``signoff sim`` on commit 1ac4c0b. The series-pair figures come
+from ``signoff sim`` on the commit that made the change, with the
+amplifier core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Single 50 fF plates
+     - Series pairs, switched middle node
+   * - offset, 3 sigma of 12 samples at tt (fF)
+     - -0.450 to +0.352
+     - -0.157 to +0.140
+   * - offset sigma (fF)
+     - 0.134
+     - 0.050
+   * - noise at tt (zF/rtHz)
+     - 8.821
+     - 8.847
+   * - noise at slow_hot (zF/rtHz)
+     - 11.695
+     - 11.730
+   * - noise at fast_hot (zF/rtHz)
+     - 8.676
+     - 8.700
+
+The noise rises by 0.3 % at every corner. The series pairs were kept, in
+the 200 fF variant too (400 fF on the input, 403 fF on PMB).
 
 2.8 Supply current at fast devices and high supply
 --------------------------------------------------

@@ -344,12 +344,12 @@ amplifier core say so.
      - Offset read -0.44 fF at 3 sigma against 0.5 fF.
      - moderate
      - The largest contributor is the mismatch of the two 50 fF
-       cancellation capacitors. Series pairs halved it but their middle
-       node's DC path cost noise or convergence, so they were not kept
-       (design notes 2.7).
+       cancellation capacitors. Each is now a series pair of 100 and
+       103 fF whose middle node is tied to VCL while the clamp or the reset
+       is closed (design notes 2.7).
      - Row offset.
-     - Still open (listed). -0.45 to +0.35 fF at 3 sigma of 12 samples,
-       met.
+     - Closed. -0.157 to +0.140 fF at 3 sigma of 12 samples (-0.45 to
+       +0.35 before), noise 0.3 % higher.
    * - F7
      - rppd vmax warnings in the supply-good detector at fast_hot.
      - minor

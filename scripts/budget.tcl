@@ -50,6 +50,8 @@ namespace eval budget {
         frame_sn      xsen.csn
         cancel_sp     xafe.xdriver.xxc1.c1
         cancel_sn     xafe.xdriver.xxc2.c1
+        cancel_mid_sp xafe.xdriver.xxc3.c1
+        cancel_mid_sn xafe.xdriver.xxc4.c1
         test_sp       xafe.xtest.xxc1.c1
         test_sn       xafe.xtest.xxc2.c1
         wire_sp       xafe.cwsp
@@ -585,6 +587,14 @@ proc budget::terminal_capacitance {device_op at_source} {
     }
 }
 
+# Each cancellation plate is two cap_cmim in series, and its middle node is
+# held only by switches that are open in operation.
+proc budget::cancel_plate {op input} {
+    set near [dict get [named $op cap cancel_$input] c]
+    set far [dict get [named $op cap cancel_mid_$input] c]
+    expr {$near * $far / ($near + $far)}
+}
+
 # capacitance of the cap_cmim of a class, as ngspice reports it
 proc budget::named_cmim {op classes class} {
     set total 0.0
@@ -617,9 +627,10 @@ proc budget::input_capacitance {op classes side gain_p gain_n} {
     set gain(p) $gain_p
     set gain(n) $gain_n
     set pieces {}
-    foreach key [list feedback_$input stator_$input frame_$input cancel_$input test_$input wire_$input] {
+    foreach key [list feedback_$input stator_$input frame_$input test_$input wire_$input] {
         lappend pieces [dict get [named $op cap $key] c] 0.0
     }
+    lappend pieces [cancel_plate $op $input] 0.0
     foreach piece [dict get $classes wire_$input] {
         lassign $piece net capacitance
         switch -- $net {
@@ -769,8 +780,7 @@ proc budget::work {classes op figures temperature} {
     set down [named $op mos cancel_down]
     set plate [node_voltage [expr {[drain_noise $up $f] + [drain_noise $down $f]}] \
         [expr {[dict get $up gds] + [dict get $down gds]}] 0.0 $f]
-    lappend charge(drivers) [expr {$plate * abs([dict get [named $op cap cancel_sp] c]
-        - [dict get [named $op cap cancel_sn] c])}]
+    lappend charge(drivers) [expr {$plate * abs([cancel_plate $op sp] - [cancel_plate $op sn])}]
     foreach name [array names charge] {
         dict set result $name [zf [rss $charge($name)] $vc]
     }

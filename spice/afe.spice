@@ -15,7 +15,7 @@
 +                OTAP OTAN OUTP OUTN CMO CMI VOP VON PORN
 
 xbias    IBIAS IB VOCM VCL VDD VSS               bias
-xdriver  CAR PM SP SN VDD VSS                    driver
+xdriver  CAR RST CLP VCL PM SP SN VDD VSS        driver
 xtest    TDP TDN SP SN VDD VSS                   testcap
 xota     SP SN OTAP OTAN VOCM IB CMO CMI VDD VSS ota
 xfb      SP SN OUTP OUTN RST CLP VCL VDD VSS     feedback

@@ -312,11 +312,12 @@ test budget-6.1 {every contributor is worked, and the pair by hand} -body {
     set classes [budget::classify [budget::read_cell [file join $cases budget_ota.spice] ota]]
     set budget [budget::work $classes [made_up_op $classes] {vc 0.5} 300.0]
     set contributors [dict get $budget contributors]
-    # each input: six named 10 fF, one pair finger of 1 fF, a 10 fF
-    # neutralisation capacitor, the wiring (3.5 fF twice, 1.65, 0.88 and
-    # 0.23 fF on SP; 3.5 fF twice and 0.7 fF on SN), switches of 0 fF
-    set ctot_sp [expr {60e-15 + 1e-15 + 10e-15 + 7e-15 + 1.65e-15 + 0.88e-15 + 0.23e-15}]
-    set ctot_sn [expr {60e-15 + 1e-15 + 10e-15 + 7e-15 + 0.7e-15}]
+    # each input: five named 10 fF and the cancellation plate of two 10 fF
+    # in series, one pair finger of 1 fF, a 10 fF neutralisation capacitor,
+    # the wiring (3.5 fF twice, 1.65, 0.88 and 0.23 fF on SP; 3.5 fF twice
+    # and 0.7 fF on SN), switches of 0 fF
+    set ctot_sp [expr {55e-15 + 1e-15 + 10e-15 + 7e-15 + 1.65e-15 + 0.88e-15 + 0.23e-15}]
+    set ctot_sn [expr {55e-15 + 1e-15 + 10e-15 + 7e-15 + 0.7e-15}]
     set pair [expr {1e21 * hypot(1e-12 * $ctot_sp / 1e-4, 1e-12 * $ctot_sn / 1e-4) / 0.5}]
     list [lsort [dict keys $contributors]] [near [dict get $contributors pair] $pair]
 } -result {{bias cascodes clamp cmfb cmfb_sinks demod drivers fold_sinks loads pair pair_gate references reset resistors second_stage} 1}

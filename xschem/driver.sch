@@ -8,6 +8,9 @@ T {------------------------------------------------------------
 driver.sch  proof-mass driver and common-mode cancellation
 ------------------------------------------------------------} -160 -300 0 0 0.4 0.4 {}
 C {ipin.sym} -120 60 0 0 {name=p1 lab=CAR}
+C {ipin.sym} 1320 -200 0 0 {name=p7 lab=RST}
+C {ipin.sym} 1320 -170 0 0 {name=p8 lab=CLP}
+C {ipin.sym} 1320 -140 0 0 {name=p9 lab=VCL}
 C {opin.sym} 720 60 0 0 {name=p2 lab=PM}
 C {iopin.sym} 760 120 3 0 {name=p3 lab=SP}
 C {iopin.sym} 1060 120 3 0 {name=p4 lab=SN}
@@ -113,14 +116,20 @@ N 420 410 760 410 {lab=PMB}
 N 760 410 1060 410 {lab=PMB}
 C {lab_pin.sym} 600 410 3 1 {name=l29 lab=PMB}
 N 760 120 760 170 {lab=SP}
-C {sg13g2_pr/cap_cmim.sym} 760 200 0 0 {name=XC1 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X}
-T {50 fF, equal to one stator,
-top plate on SP} 780 190 0 0 0.2 0.2 {}
-N 760 230 760 410 {lab=PMB}
+C {sg13g2_pr/cap_cmim.sym} 760 200 0 0 {name=XC1 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
+T {100 fF in series with XC3 (103 fF),
+together one stator} 780 190 0 0 0.2 0.2 {}
+N 760 230 760 260 {lab=MP}
+C {lab_pin.sym} 760 250 0 0 {name=l60 lab=MP}
+C {sg13g2_pr/cap_cmim.sym} 760 290 0 0 {name=XC3 model=cap_cmim w=8.23u l=8.23u m=1 spiceprefix=X}
+N 760 320 760 410 {lab=PMB}
 N 1060 120 1060 170 {lab=SN}
-C {sg13g2_pr/cap_cmim.sym} 1060 200 0 0 {name=XC2 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X}
-T {50 fF, identical to XC1} 1080 190 0 0 0.2 0.2 {}
-N 1060 230 1060 410 {lab=PMB}
+C {sg13g2_pr/cap_cmim.sym} 1060 200 0 0 {name=XC2 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
+T {XC2 and XC4 identical to XC1 and XC3} 1080 190 0 0 0.2 0.2 {}
+N 1060 230 1060 260 {lab=MN}
+C {lab_pin.sym} 1060 250 0 0 {name=l61 lab=MN}
+C {sg13g2_pr/cap_cmim.sym} 1060 290 0 0 {name=XC4 model=cap_cmim w=8.23u l=8.23u m=1 spiceprefix=X}
+N 1060 320 1060 410 {lab=PMB}
 T {wire estimates} -60 600 0 0 0.3 0.3 {}
 C {capa.sym} 0 700 0 0 {name=Cw1 m=1 value=2f}
 C {lab_pin.sym} 0 670 0 1 {name=l40 lab=CARB}
@@ -137,3 +146,59 @@ C {lab_pin.sym} 480 730 0 1 {name=l47 lab=VSS}
 C {capa.sym} 640 700 0 0 {name=Cw5 m=1 value=5f}
 C {lab_pin.sym} 640 670 0 1 {name=l48 lab=PMB}
 C {lab_pin.sym} 640 730 0 1 {name=l49 lab=VSS}
+T {middle-node reset, closed with the clamp and the reset} 1300 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 60 0 0 {name=XM13 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 30 0 1 {name=lXM13t lab=VDD}
+C {lab_pin.sym} 1360 90 0 1 {name=lXM13s lab=NRA}
+C {lab_pin.sym} 1320 60 0 0 {name=lXM13g lab=RST}
+C {lab_pin.sym} 1360 60 0 1 {name=lXM13b lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 160 0 0 {name=XM14 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 130 0 1 {name=lXM14t lab=NRA}
+C {lab_pin.sym} 1360 190 0 1 {name=lXM14s lab=NRG}
+C {lab_pin.sym} 1320 160 0 0 {name=lXM14g lab=CLP}
+C {lab_pin.sym} 1360 160 0 1 {name=lXM14b lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 280 0 0 {name=XM15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 250 0 1 {name=lXM15t lab=NRG}
+C {lab_pin.sym} 1360 310 0 1 {name=lXM15s lab=VSS}
+C {lab_pin.sym} 1320 280 0 0 {name=lXM15g lab=RST}
+C {lab_pin.sym} 1360 280 0 1 {name=lXM15b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 280 0 0 {name=XM16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 250 0 1 {name=lXM16t lab=NRG}
+C {lab_pin.sym} 1520 310 0 1 {name=lXM16s lab=VSS}
+C {lab_pin.sym} 1480 280 0 0 {name=lXM16g lab=CLP}
+C {lab_pin.sym} 1520 280 0 1 {name=lXM16b lab=VSS}
+T {NOR of RST and CLP} 1300 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 160 0 0 {name=XM17 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 130 0 1 {name=lXM17t lab=VDD}
+C {lab_pin.sym} 1680 190 0 1 {name=lXM17s lab=MRG}
+C {lab_pin.sym} 1640 160 0 0 {name=lXM17g lab=NRG}
+C {lab_pin.sym} 1680 160 0 1 {name=lXM17b lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 280 0 0 {name=XM18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 250 0 1 {name=lXM18t lab=MRG}
+C {lab_pin.sym} 1680 310 0 1 {name=lXM18s lab=VSS}
+C {lab_pin.sym} 1640 280 0 0 {name=lXM18g lab=NRG}
+C {lab_pin.sym} 1680 280 0 1 {name=lXM18b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 160 0 0 {name=XM19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 130 0 1 {name=lXM19t lab=MP}
+C {lab_pin.sym} 1840 190 0 1 {name=lXM19s lab=VCL}
+C {lab_pin.sym} 1800 160 0 0 {name=lXM19g lab=MRG}
+C {lab_pin.sym} 1840 160 0 1 {name=lXM19b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 160 0 0 {name=XM20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 130 0 1 {name=lXM20t lab=MN}
+C {lab_pin.sym} 2000 190 0 1 {name=lXM20s lab=VCL}
+C {lab_pin.sym} 1960 160 0 0 {name=lXM20g lab=MRG}
+C {lab_pin.sym} 2000 160 0 1 {name=lXM20b lab=VSS}
+T {minimum switches, gate 0.33 V
+below VCL when open} 1800 210 0 0 0.2 0.2 {}
+C {capa.sym} 800 700 0 0 {name=Cw6 m=1 value=2f}
+C {lab_pin.sym} 800 670 0 1 {name=l70 lab=MP}
+C {lab_pin.sym} 800 730 0 1 {name=l71 lab=VSS}
+C {capa.sym} 960 700 0 0 {name=Cw7 m=1 value=2f}
+C {lab_pin.sym} 960 670 0 1 {name=l72 lab=MN}
+C {lab_pin.sym} 960 730 0 1 {name=l73 lab=VSS}
+C {capa.sym} 1120 700 0 0 {name=Cw8 m=1 value=1f}
+C {lab_pin.sym} 1120 670 0 1 {name=l74 lab=NRG}
+C {lab_pin.sym} 1120 730 0 1 {name=l75 lab=VSS}
+C {capa.sym} 1280 700 0 0 {name=Cw9 m=1 value=2f}
+C {lab_pin.sym} 1280 670 0 1 {name=l76 lab=MRG}
+C {lab_pin.sym} 1280 730 0 1 {name=l77 lab=VSS}
