@@ -21,7 +21,7 @@ PYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists rtl layout model model-linearity model-noise flow logic-check bench chain \
-        signoff crossings inputs plots test clean
+        signoff crossings variant inputs plots test clean
 
 all: netlists rtl layout model flow
 
@@ -169,6 +169,11 @@ signoff: all
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# The front end for a 200 fF sensor, with the same locked limits, outside
+# the sign-off run of CI until its rows are closed.
+variant: all
+	signoff run signoff/variants/asaph_sense_200ff.toml --out build/signoff/asaph_sense_200ff
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # outside the sign-off run. The summary is kept in build/crossings.log.

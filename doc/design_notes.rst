@@ -1044,3 +1044,42 @@ demodulator now reads DEN again when a pair would close, and the logic
 bench reads 0 failures and 0 unknowns at tt (``signoff sim
 signoff/asaph_sense.toml logic model --corner tt``, model agreement
 0.22 %).
+
+9 Front end for a 200 fF sensor
+===============================
+
+The variant keeps every cell of the 50 fF front end but its driver, whose
+cancellation plates equal one 200 fF stator and whose PMB inverter is four
+times wider, and its feedback cell. Its figures come from ``signoff run
+signoff/asaph_sense_200ff.toml -j 3`` on commit 93e79b1 (single cancellation
+plates, bias mirror without cascode) unless named otherwise. The
+configuration now lies in signoff/variants and is run by ``make variant``,
+outside CI, until the rows below are met.
+
+9.1 Reset loop margin with 620 fF on each input
+-----------------------------------------------
+
+With the 50 fF feedback cell, pm_reset read 43.9 deg at fast_hot. The reset
+switches and the 620 fF on each input put a pole near the reset loop's
+crossover. Switches of 1.5/0.13 um raised it to 46.4 deg (differential) and
+47.1 deg (common mode), and 2/0.13 um gave no more, so 1.5 um was kept
+(``signoff sim ... stability --corner fast_hot,slow_hot``).
+
+9.2 Rows still missed (open)
+----------------------------
+
+Noise read 14.3 to 19.8 zF/rtHz, since the input node carries twice the
+capacitance. At slow_cold the cancellation plates, at the +10 % cap corner,
+over-cancel the fixed stators and lift the settled input common mode 32.9 mV
+above VOCM, past the 30 mV of the plan's rule 3, which stops the demod
+bench. The offset read -0.89 to +0.69 fF at 3 sigma with single plates. At
+fast_hot the feedback factor, half that of the 50 fF front end, halves the
+loop gain against the demodulator's RC current, so the output crept 70 to
+105 uV after the bench's delta C step against a band of 71 uV (settling
+212 ns), and the chain step read 94.9 %. The fixes planned, not yet built,
+are plates a few percent smaller than the stators, so that the worst-speed
+corner no longer over-cancels, and a variant demodulator with twice the
+resistance and half the capacitance, which halves its current at the same
+1 us and raises the baseband RC noise by sqrt(2). The series-pair plates now
+in driver_200ff.sch should roughly halve the offset, which has not been
+measured.
