@@ -430,9 +430,8 @@ at slow_cold.
 
 The table below compares the single plates with the series pairs. The
 single-plate offset is from the sign-off run named in the README and its
-noise from ``signoff sim`` on commit 1ac4c0b. The series-pair figures come
-from ``signoff sim`` on the commit that made the change, with the
-amplifier core extracted.
+noise from ``signoff sim`` on commit ddab066. The series-pair figures come
+from ``signoff sim`` on commit 8af7c23, with the amplifier core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -883,6 +882,18 @@ because stdout was block-buffered into the same log, and the script reported
 a device without a margin. ngspice now runs line-buffered. The script also
 refuses a margin that is not a decimal number, since Tcl's number test
 accepts nan.
+
+4.21 Clamp read as unmeasured at a few nanovolts
+------------------------------------------------
+
+Once CLP also drove the NOR gate of the middle-node switches (2.7), the
+chain bench stopped at tt with "the controls at the delta C step were not
+measured". CLP read -5.6 nV at the step, through the gate coupling of the
+new load, and the check took any negative value for the -1 that a failed
+read keeps. The start-up bench made the same test on its preset RST and
+CLP and stopped at slow_cold, where CLP read -56 nV. Both benches now take
+only a value below -0.5 V as a failed read. No figure was taken from the
+two stopped runs.
 
 6 Noise budget
 ==============
