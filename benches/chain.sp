@@ -98,11 +98,13 @@ if level_0_end > 34.1u
 end
 
 * The step must fall inside the second frame's reset, with the clamp open.
+* A control at rest can read a few nanovolts below zero, so a read that
+* failed is told by the -1 that it keeps.
 let reset_at_step = -1
 let clamp_at_step = -1
 meas tran reset_at_step find v(RST) at=34.2u
 meas tran clamp_at_step find v(CLP) at=34.2u
-if reset_at_step < 0 or clamp_at_step < 0
+if reset_at_step < -0.5 or clamp_at_step < -0.5
   echo "Error: the controls at the delta C step were not measured"
 end
 if reset_at_step < 0.5 or clamp_at_step > 0.5 or close_2 > 34.1u or release_2 < 34.3u

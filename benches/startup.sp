@@ -79,13 +79,15 @@ let vocm = v(xafe.xcore.vocm)
 * ----------------------------------------------------------------------------
 
 * The start must really begin locked, with the reset closed and the clamp open.
+* A control at rest can read a few nanovolts below zero, so a read that
+* failed is told by the -1 that it keeps.
 let preset_rst = -1
 let preset_clp = -1
 let high_locked = -1
 meas tran preset_rst find v(RST) at=0.3u
 meas tran preset_clp find v(CLP) at=0.3u
 meas tran high_locked find cm at=0.45u
-if preset_rst < 0 or preset_clp < 0 or high_locked < -0.9
+if preset_rst < -0.5 or preset_clp < -0.5 or high_locked < -0.9
   echo "Error: the all-high start was not measured"
 end
 if preset_rst < 0.5 or preset_clp > 0.5

@@ -393,9 +393,8 @@ at slow_cold.
 
 The table below compares the single plates with the series pairs. The
 single-plate offset is from the sign-off run named in the README and its
-noise from ``signoff sim`` on commit 1ac4c0b. The series-pair figures come
-from ``signoff sim`` on the commit that made the change, with the
-amplifier core extracted.
+noise from ``signoff sim`` on commit ddab066. The series-pair figures come
+from ``signoff sim`` on commit 8af7c23, with the amplifier core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -419,8 +418,15 @@ amplifier core extracted.
      - 8.676
      - 8.700
 
-The noise rises by 0.3 % at every corner. The series pairs were kept, in
-the 200 fF variant too (400 fF on the input, 403 fF on PMB).
+The noise rises by 0.3 % at every corner. With the series pairs the other
+rows stay met: input range 56.8 mV at slow_cold, pm_reset 48.9 deg, the
+demodulated step 97.5 %, settling 29.9 ns and the reset common mode
+-9.0 mV at fast_hot, start-up 5.5 mV (fast_hot) and 4.6 mV (slow_cold),
+and the whole chain 98.96 % at tt with a frame drift of 0.85 mV (the last
+two after the bench fix of 4.21). The series pairs were kept, in the 200 fF
+variant too (400 fF on the input, 403 fF on PMB), whose noise at tt reads
+14.87 zF/rtHz against 14.84 with single plates. Its offset was not run
+again.
 
 2.8 Supply current at fast devices and high supply
 --------------------------------------------------
@@ -831,6 +837,18 @@ because stdout was block-buffered into the same log, and the script reported
 a device without a margin. ngspice now runs line-buffered. The script also
 refuses a margin that is not a decimal number, since Tcl's number test
 accepts nan.
+
+4.21 Clamp read as unmeasured at a few nanovolts
+------------------------------------------------
+
+Once CLP also drove the NOR gate of the middle-node switches (2.7), the
+chain bench stopped at tt with "the controls at the delta C step were not
+measured". CLP read -5.6 nV at the step, through the gate coupling of the
+new load, and the check took any negative value for the -1 that a failed
+read keeps. The start-up bench made the same test on its preset RST and
+CLP and stopped at slow_cold, where CLP read -56 nV. Both benches now take
+only a value below -0.5 V as a failed read. No figure was taken from the
+two stopped runs.
 
 6 Noise budget
 ==============

@@ -508,3 +508,9 @@ amplifier core is its extracted layout, and every other cell is simulated
 from its schematic netlist. The operating-point tables come from the device
 lines of the same runs' logs. Noise is a .noise estimate at a fixed operating
 point, since ngspice has no periodic noise analysis.
+
+After that run each cancellation capacitor became two in series (design
+notes 2.7), and the budget takes each plate as the series value of its two
+capacitors. On commit 8af7c23 the budget bench reads Ctot = 438.4 fF at tt
+(437.7 fF with the single plates) and stays within 0.6 % of .noise at every
+sign-off corner. The tables above were not worked again.
