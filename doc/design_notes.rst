@@ -455,8 +455,15 @@ from ``signoff sim`` on commit 8af7c23, with the amplifier core extracted.
      - 8.676
      - 8.700
 
-The noise rises by 0.3 % at every corner. The series pairs were kept, in
-the 200 fF variant too (400 fF on the input, 403 fF on PMB).
+The noise rises by 0.3 % at every corner. With the series pairs the other
+rows stay met: input range 56.8 mV at slow_cold, pm_reset 48.9 deg, the
+demodulated step 97.5 %, settling 29.9 ns and the reset common mode
+-9.0 mV at fast_hot, start-up 5.5 mV (fast_hot) and 4.6 mV (slow_cold),
+and the whole chain 98.96 % at tt with a frame drift of 0.85 mV (the last
+two after the bench fix of 4.21). The series pairs were kept, in the 200 fF
+variant too (400 fF on the input, 403 fF on PMB), whose noise at tt reads
+14.87 zF/rtHz against 14.84 with single plates. Its offset was not run
+again.
 
 2.8 Supply current at fast devices and high supply
 --------------------------------------------------
