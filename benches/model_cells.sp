@@ -19,7 +19,10 @@ RSUP   vsup   VDD    1
 * driver with the bench sensor, inputs held
 VCAR   car0   0      pulse({vdd} 0 1u 1n 1n 0.499u 1u)
 RCAR   car0   CAR    1k
-xdrv   CAR PM DSP DSN VDD 0 driver
+xdrv   CAR DRST DCLP DVCL PM DSP DSN VDD 0 driver
+VDRST  DRST   0      0
+VDCLP  DCLP   0      {vdd}
+VDVCL  DVCL   0      0.35
 xsen   PM DSP DSN 0 sensor dc=0 brownian=0
 VDSP   DSP    0      0.35
 VDSN   DSN    0      0.35

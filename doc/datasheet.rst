@@ -176,10 +176,60 @@ outside. The table below gives what it needs of each.
 
 The main figures were measured at tt with each input moved on its own
 (``make inputs``, which runs the demod, supply, noise and settle benches
-with ``--at``), {{IN_RUN}}. The nominal column is the sign-off run's own
-figure at tt.
+with ``--at``), on commit 8f03a9d, whose circuits are those of the sign-off run. The figures at the nominal
+inputs are those of section 5 at tt.
 
-{{IN_TABLE}}
+The table below gives each figure with one input moved from its nominal
+value (1 MHz, 50 %, 1 ns edges, 10 uA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input moved
+     - gain (%)
+     - supply (mA)
+     - noise (zF/rtHz)
+     - settling (ns)
+   * - CLK at 1.25 MHz (0.8 us)
+     - 98.78
+     - 0.4467
+     -
+     -
+   * - CLK at 0.8 MHz (1.25 us)
+     - 99.25
+     - 0.4458
+     -
+     -
+   * - duty cycle 40 %
+     - 118.97
+     - 0.4462
+     -
+     -
+   * - duty cycle 60 %
+     - 79.07
+     - 0.4462
+     -
+     -
+   * - CLK edges 5 ns
+     - 99.03
+     - 0.4462
+     -
+     -
+   * - CLK edges 20 ns
+     - 99.11
+     - 0.4464
+     -
+     -
+   * - IBIAS 8 uA
+     - 98.82
+     - 0.3611
+     - 9.08
+     - 28.4
+   * - IBIAS 12 uA
+     - 99.15
+     - 0.5298
+     - 8.69
+     - 23.4
 
 The demodulated step depends on the duty cycle, because the amplifier is
 reset with PM high: its output sits at the reset level for the high part of
@@ -188,8 +238,8 @@ filtered output is 2 * (1 - D) * Vc * dC / Cfb for a duty cycle D. Each
 point of duty-cycle error moves the gain by 2 %, so the 5 % gain limit
 leaves a duty cycle of 50 +- 1 % to the clock once the circuit's own error
 is taken. The clock frequency and its edges move the gain by well under
-1 %. The supply current follows IBIAS, about 40 uA for each uA, so IBIAS
-must stay within about {{IN_IBIAS_MAX}} to keep the supply current within
+1 %. The supply current follows IBIAS, about 42 uA for each uA, so IBIAS
+must stay within about 11.3 uA to keep the supply current within
 0.5 mA at tt.
 
 The supply-good detector holds the sequencer in its reset state until VDD
