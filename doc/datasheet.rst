@@ -247,19 +247,829 @@ can run the amplifier, so RST_N may be released at any time during the
 ramp. The start-up bench ramps the supply in 1 us and in 50 us, releases
 RST_N during and after the ramp, and starts once from an all-high state.
 The first reset then leaves the output common mode within the figures below
-of VOCM ({{IN_STARTUP_RUN}}).
+of VOCM (start-up bench of the sign-off run of ``.ci/run`` on a clean clone
+of commit 07f72dd, the run of section 5).
 
-{{IN_STARTUP}}
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Start, output common mode from VOCM (mV)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - all-high start, reset closed from the first instant
+     - -2.64
+     - 4.08
+     - 1.03
+     - -5.47
+   * - 1 us ramp, RST_N released during the ramp
+     - -2.64
+     - 4.08
+     - 1.03
+     - -5.47
+   * - 1 us ramp, RST_N released 4 us after it
+     - -2.64
+     - 4.08
+     - 1.03
+     - -5.47
+   * - 50 us ramp, RST_N released 5 us after it
+     - -2.64
+     - 4.08
+     - 1.03
+     - -5.47
+   * - 50 us ramp, RST_N released 5 us into it, first reset
+     - 0.99
+     - 4.55
+     - 1.03
+     - -1.08
+   * - the same start, second reset
+     - -2.64
+     - 4.08
+     - 1.03
+     - -5.47
+   * - VDD when the early start's first reset opens (V)
+     - 1.020
+     - 1.069
+     - 1.079
+     - 0.990
+
+The worst, 5.47 mV at fast_hot, is the startup row of section 5, against
+20 mV.
 
 5 Electrical characteristics
 ============================
 
-{{CHARACTERISTICS}}
+The figures of this section come from the sign-off run of ``.ci/run`` on
+a clean clone of commit 07f72dd, 2026-12-22 (``signoff run
+signoff/asaph_sense.toml`` and ``signoff run signoff/ota.toml``). In every transistor bench the amplifier core is its
+extracted layout and every other cell is its xschem netlist with junction
+areas and estimated wire loads. The model row is marked as such. The sign-off
+corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 24 14 16
+
+   * - Corner
+     - Devices
+     - Resistors and capacitors
+     - VDD (V)
+     - Temperature (C)
+   * - tt
+     - typical
+     - typical
+     - 1.20
+     - 27
+   * - slow_cold
+     - slow
+     - worst case
+     - 1.08
+     - -20
+   * - slow_hot
+     - slow
+     - worst case
+     - 1.08
+     - 85
+   * - fast_hot
+     - fast
+     - best case
+     - 1.32
+     - 85
+
+5.1 Main figures
+----------------
+
+The table below gives every figure at every corner with the limit that
+holds it. Noise is an estimate from .noise at a fixed operating point,
+since ngspice has no periodic noise analysis. Two rows miss their limit and
+are recorded as out of reach: noise, set by the PMOS input pair's flicker
+noise (section 6), and the leakage into the inputs at 85 C, gate tunnelling
+of the pair and the switch junctions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 13 11 11 11 11
+
+   * - Figure
+     - Unit
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - input-referred noise at 1 MHz (.noise estimate)
+     - zF/rtHz
+     - at most 5
+     - 8.85
+     - 9.14
+     - 11.73
+     - 8.70
+   * - demodulated 5 fF step, share of Vc * delta C / Cfb
+     - %
+     - 95 to 105
+     - 99.02
+     - 100.37
+     - 100.11
+     - 97.49
+   * - self-test step, share of Vc * Ctest / Cfb
+     - %
+     - 95 to 105
+     - 99.07
+     - 98.90
+     - 98.80
+     - 99.25
+   * - whole chain with the sequencer, 5 fF step
+     - %
+     - 95 to 105
+     - 98.96
+     - 100.38
+     - 100.29
+     - 97.52
+   * - settling to 0.1 % after a carrier edge
+     - ns
+     - at most 100
+     - 25.4
+     - 25.7
+     - 29.6
+     - 29.9
+   * - phase margin, signal loop
+     - deg
+     - at least 55
+     - 95.2
+     - 102.0
+     - 94.6
+     - 89.8
+   * - phase margin, common-mode loop
+     - deg
+     - at least 55
+     - 68.5
+     - 74.9
+     - 68.6
+     - 60.3
+   * - phase margin, reset closed
+     - deg
+     - at least 45
+     - 57.7
+     - 67.3
+     - 60.2
+     - 48.9
+   * - output common mode after the first reset, worst start
+     - mV
+     - at most 20
+     - 2.64
+     - 4.55
+     - 1.03
+     - 5.47
+   * - supply current, IBIAS included
+     - mA
+     - at most 0.5 (tt)
+     - 0.446
+     - 0.424
+     - 0.426
+     - 0.463
+   * - input common mode after the reset, from VOCM
+     - mV
+     - -20 to 20
+     - -5.31
+     - 2.22
+     - -0.89
+     - -9.05
+   * - input common-mode drift over a frame
+     - mV
+     - at most 10
+     - 0.85
+     - 0.27
+     - 0.34
+     - 3.45
+   * - leakage into each input
+     - pA
+     - at most 13
+     - 14.3
+     - 4.8
+     - 6.1
+     - 54.2
+   * - first-stage margin over vdss, reset open
+     - mV
+     - at least 50
+     - 105.6
+     - 82.9
+     - 65.7
+     - 94.6
+   * - first-stage margin over vdss, reset closed
+     - mV
+     - at least 50
+     - 105.6
+     - 82.9
+     - 65.7
+     - 94.6
+   * - model against transistors, 5 fF step
+     - %
+     - at most 3
+     - 0.23
+     - 0.36
+     - 0.24
+     - 0.12
+   * - worked noise budget against .noise
+     - %
+     - at most 10
+     - 0.48
+     - 0.43
+     - 0.44
+     - 0.60
+
+The supply current at tt, the specification's own row, is
+0.446 mA. The input range row, the first-stage
+margin through the uncancelled carrier step at 1.08 V and cold, reads
+56.8 mV at slow_cold against at least 0.
+
+5.2 Mismatch
+------------
+
+Offset and supply rejection are run on 12 mismatch samples at tt with
+fixed seeds, and read as the mean plus and minus three standard
+deviations. The table below gives both ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 20 14 14
+
+   * - Figure
+     - Unit
+     - Limit
+     - Low end
+     - High end
+   * - input-referred offset, no trim
+     - fF
+     - -0.5 to 0.5
+     - -0.157
+     - 0.140
+   * - 50 kHz tone at the demodulator, 10 mV at 1.05 MHz on VDD
+     - uV
+     - at most 100
+     - 2.4
+     - 14.2
+   * - supply rejection, the same tone against 10 mV
+     - dB
+     - at least 55 (stretch)
+     - 55.3
+     - 68.4
+
+5.3 Sequencer
+-------------
+
+The sequencer's own rows come from the same run. The logic bench runs the
+RTL around the model at each corner, with the model parameters of that
+corner. The flow rows come from one routed block timed at the standard
+cells' slow and fast Liberty corners with a 5 % derate. The table below
+gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Limit
+     - Result
+   * - rule failures of the self-checking testbench, every corner
+     - 0
+     - 0
+   * - unknown outputs after reset, every input order (Icarus)
+     - 0
+     - 0
+   * - worst setup slack, slow Liberty corner (ns)
+     - at least 0
+     - 498.2
+   * - worst hold slack, slow Liberty corner (ns)
+     - at least 0
+     - 0.282
+   * - worst setup slack, fast Liberty corner (ns)
+     - at least 0
+     - 498.9
+   * - worst hold slack, fast Liberty corner (ns)
+     - at least 0
+     - 0.119
+   * - routing and KLayout DRC violations of the routed block
+     - 0
+     - 0
+
+The flow does not run the kit's density rules on the routed block.
 
 6 Noise
 =======
 
-{{NOISE}}
+The input-referred noise at 1 MHz reads 8.70 to 11.73 zF/rtHz over the
+corners against a limit of 5 zF/rtHz, and is recorded as out of reach. The
+specification names a PMOS input pair, and the kit's sg13_lv PMOS has its
+flicker corner above 1 MHz, so the pair alone carries 81 to 84 % of the
+noise power at every corner. The budget below works the figure out
+contributor by contributor from the operating point. The spectrum below is
+the noise bench's input-referred density at tt.
+
+.. image:: noise_spectrum.png
+   :alt: input-referred noise density at tt
+
+6.1 Referral to the input
+-------------------------
+
+The input-referred noise is the differential output noise density at 1 MHz
+on OUTP - OUTN times Cfb / Vc, at the operating point that follows a reset
+(reset open, PM high). Each noise source is therefore worked as a charge
+density at an input node, in C/rtHz, and divided by Vc to give zF/rtHz. Both
+halves of the amplifier add in power. The loop gain at 1 MHz is about 60
+by hand (k * gm1 / (omega * Cc) times Cfb / Ctot,A, as below), and it lies
+near -90 degrees, so the closed-loop error is below 0.1 % and is left out.
+
+The pair cancels any current that reaches a fold node (DP, DN) at once, so a
+fold-node current i moves the input by i / gm1 and moves charge through the
+whole input node capacitance Ctot. The fold nodes stay still for these
+sources, and the pair's gate-drain capacitance and the neutralisation
+capacitor count once. A current at a first-stage output (FP, FN) must first
+pass the cascode, which takes the share k of a fold-node current. The fold
+nodes then swing by the fold gain A against the inputs, which lowers the
+input capacitance to Ctot,A, because the neutralisation capacitor (38 fF)
+outweighs the pair's gate-drain capacitance (22 fF). A current at an output
+node reaches the input through the second stage, which the Miller capacitor
+makes a diode of gm2 at 1 MHz. Nodes shared by both halves (VOCM, VCL, the
+bias nets, CMO) reach the differential output only through differences
+between the halves, in wiring capacitance to SP and SN or in
+transconductance.
+
+The equations below are those of the budget bench. S is a device's drain
+current noise at 1 MHz, the white density plus the flicker density at 1 Hz
+over f, since the kit's flicker exponent is 1. PSP reports the induced gate
+noise at 1 kHz (sig) with its correlation to the drain noise (cigid), and
+the gate tunnelling shot noise (sigs, sigd).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Contributor
+     - Charge density at one input
+     - Operating point used
+   * - input pair
+     - per finger, (Ctot / gm1)^2 * (sid * (1 - c^2) + sfl / f) +
+       (c * sqrt(sid) * Ctot / gm1 + sqrt(sig) / (2 pi 1 kHz))^2, summed
+     - gm, sid, sfl, sig, cigid
+   * - pair gate current
+     - sqrt(sigs + sigd) / omega
+     - sigs, sigd
+   * - fold sinks, CMFB sinks
+     - sqrt(S) * Ctot / gm1
+     - gm, sid, sfl
+   * - cascodes
+     - sqrt(S) / gm1 * abs(Ctot,A / k - Ctot)
+     - gm, gmb, gds
+   * - PMOS loads
+     - sqrt(S) * Ctot,A / (k * gm1)
+     - sid, sfl
+   * - second stage
+     - sqrt(S) * omega * Cc / (k * gm1 * gm2) * Ctot,A
+     - gm of MP7, S of MP7 and MN7
+   * - reset, clamp
+     - sqrt(S) / omega at the input, the output-side reset switch as the
+       second stage
+     - sid, sfl, cds
+   * - demodulator switches
+     - the closed switch's noise through Ron / abs(Ron + R + 1 / (j omega 2 C)),
+       then as the second stage
+     - gds, sid
+   * - resistors
+     - Rz: 4kT / Rz through Cc into FP, as a load; low-pass R through its
+       branch, as the second stage
+     - R from the operating point
+   * - test-plate drivers
+     - sqrt(S) / gds of the inverter holding the plate, times Ctest
+     - gds, sid, sfl
+   * - references
+     - VOCM and VCL noise (R, its capacitor and the PMOS source) times the
+       difference of their capacitance to SP and to SN
+     - R, C, S, gds
+   * - bias, CMFB
+     - bias-net noise (source current over the diode's gm) times the
+       difference of the two halves' gm over gm1, times Ctot, plus wiring
+       differences
+     - gm, S
+
+6.2 Worked budget at tt
+-----------------------
+
+The operating point at tt is listed below for one half of the amplifier,
+summed over the fingers of the extracted layout. The two halves read the
+same to three digits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 12 12 12 14 16
+
+   * - Devices
+     - Fingers
+     - Id (uA)
+     - gm (mS)
+     - gds (uS)
+     - White (A^2/Hz)
+     - Flicker at 1 MHz (A^2/Hz)
+   * - input pair
+     - 16
+     - 72.6
+     - 1.337
+     - 35.6
+     - 2.80e-23
+     - 8.05e-23
+   * - fold sink
+     - 6
+     - 47.9
+     - 0.520
+     - 18.8
+     - 6.54e-24
+     - 1.61e-24
+   * - CMFB sink
+     - 4
+     - 40.6
+     - 0.409
+     - 18.5
+     - 5.22e-24
+     - 5.20e-24
+   * - cascode
+     - 4
+     - 15.9
+     - 0.373
+     - 18.6
+     - 4.23e-24
+     - 1.71e-24
+   * - PMOS load
+     - 3
+     - 15.9
+     - 0.087
+     - 0.92
+     - 2.19e-24
+     - 6.64e-25
+   * - second stage
+     - 5
+     - 80.8
+     - 0.959
+     - 20.3
+     - 2.19e-23
+     - 1.33e-22
+   * - output sink
+     - 16
+     - 80.8
+     - 0.893
+     - 30.5
+     - 1.13e-23
+     - 2.63e-24
+
+The input node SP holds the capacitances below. The neutralisation
+capacitor, the pair's gate-drain part and the wiring to DP and DN are those
+that the fold gain scales.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Capacitance at SP
+     - fF
+   * - feedback capacitor Cfb
+     - 99.96
+   * - stator C1 and its frame capacitance (bench sensor model)
+     - 150.00
+   * - cancellation plates, 100 fF and 103 fF in series
+     - 50.71
+   * - test capacitor
+     - 4.98
+   * - wiring outside the amplifier (estimate)
+     - 3.00
+   * - extracted wiring (3.53 fF to SN counted twice)
+     - 15.35
+   * - input pair, gate to source and bulk with overlaps
+     - 52.71
+   * - input pair, gate to drain with overlap
+     - 21.95
+   * - neutralisation capacitor to DN
+     - 38.30
+   * - reset and clamp switches, junction and overlap
+     - 1.25
+   * - Ctot, fold nodes still
+     - 438.2
+   * - Ctot,A, fold gain A = 2.65
+     - 396.3
+
+The fold node sees the cascode's gm + gmb + gds and the drain conductance of
+the pair and both sinks, so the cascode takes k = 0.856 of a fold-node
+current and the fold gain is A = 2.65. With Vc = 0.5998 V and
+Cfb = 99.96 fF, the contributors are worked as follows. The budget takes
+the mean of the two inputs, 438.4 fF for Ctot and 396.5 fF for Ctot,A,
+since SN's wiring differs from SP's. The last column is the same group read
+from the .noise plot, as a cross-check only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 46 12 12
+
+   * - Contributor
+     - Working at tt
+     - Budget (zF/rtHz)
+     - .noise (zF/rtHz)
+   * - input pair
+     - 10.4 pA/rtHz over 1.337 mS is 7.79 nV/rtHz, times 438.4 fF is 3.42e-21 C/rtHz per side. Correlated gate noise adds 0.6 % in power.
+     - 8.080
+     - 8.031
+   * - pair gate current
+     - 15.6 pA of tunnelling current, 2.24 fA/rtHz over omega per side
+     - 0.839
+     - 0.839
+   * - CMFB sinks
+     - 3.23 pA/rtHz times 438.4 fF over 1.337 mS
+     - 2.496
+     - 2.498
+   * - fold sinks
+     - 2.85 pA/rtHz times 438.4 fF over 1.337 mS
+     - 2.207
+     - 2.209
+   * - PMOS loads
+     - 1.69 pA/rtHz times 396.5 fF over 0.856 * 1.337 mS
+     - 1.380
+     - 1.381
+   * - cascodes
+     - 2.44 pA/rtHz over 1.337 mS times abs(396.5 / 0.856 - 438.4) fF
+     - 0.107
+     - 0.108
+   * - test-plate drivers
+     - 2.65 pA/rtHz over 0.41 mS is 6.4 nV/rtHz on each 4.98 fF plate
+     - 0.075
+     - 0.076
+   * - references
+     - 84.8 nV/rtHz on VOCM at 1 MHz times 0.47 fF of wiring difference
+     - 0.066
+     - 0.059
+   * - second stage
+     - 13.0 pA/rtHz times omega * 797 fF over 1.144 mS * 0.959 mS, times 396.5 fF
+     - 0.055
+     - 0.065
+   * - resistors
+     - Rz = 2254 Ohm in series with Cc = 797 fF, low-pass 12.5 kOhm
+     - 0.025
+     - 0.026
+   * - clamp, reset
+     - switches open
+     - 0.0041, 0.0039
+     - 0.017, 0.029
+   * - bias, CMFB, demodulator switches
+     - shared nodes and the closed demodulator switch (Ron = 138 Ohm)
+     - 0.0035, 0.0003, 0.0005
+     - 0.055, 0.008, 0.0006
+   * - root sum of squares
+     - budget against the noise bench's in_zf
+     - 8.889
+     - 8.846
+
+The budget reads 0.48 % above the .noise estimate at tt. The input pair
+carries 83 % of the budget's power, the two sinks 14 % and the loads
+2.4 %. The groups that reach the output only through common-mode paths
+(bias, CMFB, clamp and reset) are below the .noise plot's figures, because
+the budget counts only the asymmetries it can see at the operating point,
+and none of them exceeds 0.06 zF/rtHz at tt.
+
+6.3 Every corner
+----------------
+
+The budget of every contributor at every corner is listed below, with the
+noise bench's estimate and the difference that the noise_budget row holds
+to 10 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Contributor (zF/rtHz)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - input pair
+     - 8.080
+     - 8.401
+     - 10.808
+     - 7.855
+   * - pair gate current
+     - 0.839
+     - 0.542
+     - 0.585
+     - 1.424
+   * - CMFB sinks
+     - 2.496
+     - 2.504
+     - 3.175
+     - 2.448
+   * - fold sinks
+     - 2.207
+     - 2.320
+     - 2.889
+     - 2.152
+   * - PMOS loads
+     - 1.380
+     - 1.346
+     - 1.782
+     - 1.476
+   * - cascodes
+     - 0.107
+     - 0.052
+     - 0.073
+     - 0.190
+   * - test-plate drivers
+     - 0.075
+     - 0.096
+     - 0.122
+     - 0.067
+   * - references
+     - 0.066
+     - 0.071
+     - 0.078
+     - 0.061
+   * - second stage
+     - 0.055
+     - 0.059
+     - 0.091
+     - 0.054
+   * - resistors
+     - 0.025
+     - 0.028
+     - 0.042
+     - 0.024
+   * - clamp
+     - 0.0041
+     - 0.0001
+     - 0.0124
+     - 0.0980
+   * - reset
+     - 0.0039
+     - 0.0000
+     - 0.0061
+     - 0.0761
+   * - bias
+     - 0.0035
+     - 0.0035
+     - 0.0045
+     - 0.0036
+   * - demodulator switches
+     - 0.0005
+     - 0.0006
+     - 0.0011
+     - 0.0006
+   * - CMFB
+     - 0.0003
+     - 0.0003
+     - 0.0004
+     - 0.0003
+   * - budget_zf
+     - 8.889
+     - 9.184
+     - 11.781
+     - 8.752
+   * - noise_zf (.noise, as the noise bench)
+     - 8.846
+     - 9.145
+     - 11.730
+     - 8.700
+   * - error_pct
+     - 0.48
+     - 0.43
+     - 0.44
+     - 0.60
+
+The operating-point figures behind the table are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Vc (V)
+     - 0.600
+     - 0.540
+     - 0.540
+     - 0.660
+   * - Cfb (fF)
+     - 99.96
+     - 109.80
+     - 109.85
+     - 90.11
+   * - Ctot (fF)
+     - 438.4
+     - 456.5
+     - 454.6
+     - 420.3
+   * - Ctot,A (fF)
+     - 396.5
+     - 403.4
+     - 397.7
+     - 390.4
+   * - gm1 per side (mS)
+     - 1.337
+     - 1.453
+     - 1.160
+     - 1.204
+   * - fold gain A
+     - 2.65
+     - 2.64
+     - 2.82
+     - 2.63
+   * - cascode share k
+     - 0.856
+     - 0.861
+     - 0.849
+     - 0.842
+
+6.4 Noise at baseband
+---------------------
+
+The low-pass resistors of the demodulator add their thermal noise after the
+demodulator, at baseband, where the 1 MHz figure cannot see it. Two
+resistors of R give sqrt(8kTR) across VOP - VON, and the demodulated output
+is Vc * delta C / Cfb, so their share referred to the input is
+sqrt(8kTR) * Cfb / Vc. R is measured at each corner on a second
+demodulator cell in the bench, with 2 uA through one resistor alone. A
+.noise run at 10 kHz on VOP - VON with the demodulator held in one phase
+(DEM and DEN high) gives the demodulator cell's own share (both resistors,
+the closed switches and their drivers) as baseband_nv. The total is the root
+sum of squares of in_zf and that share. The baseband figures at every
+corner are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - R of one low-pass resistor (kOhm)
+     - 12.50
+     - 13.65
+     - 13.90
+     - 11.38
+   * - sqrt(8kTR) (nV/rtHz)
+     - 20.36
+     - 19.54
+     - 23.45
+     - 21.22
+   * - rc_zf, sqrt(8kTR) * Cfb / Vc (zF/rtHz)
+     - 3.39
+     - 3.97
+     - 4.77
+     - 2.90
+   * - baseband_nv, demodulator cell at 10 kHz (nV/rtHz)
+     - 20.43
+     - 19.65
+     - 23.61
+     - 21.31
+   * - baseband_zf (zF/rtHz)
+     - 3.41
+     - 4.00
+     - 4.80
+     - 2.91
+   * - in_zf at 1 MHz (zF/rtHz)
+     - 8.85
+     - 9.14
+     - 11.73
+     - 8.70
+   * - total_zf at VOP - VON (zF/rtHz)
+     - 9.48
+     - 9.98
+     - 12.68
+     - 9.17
+
+The .noise share exceeds sqrt(8kTR) by 0.4 to 0.6 %, the on-resistance of
+the closed switches. With the switches static, the amplifier's own noise at
+10 kHz, mostly the pair's flicker noise, passes straight to VOP - VON
+(364.7 nV/rtHz at tt), while in operation the demodulator moves it to 1 MHz
+and the low-pass removes it, so that figure is not one of the front end in
+operation.
+
+The demodulator is held for three cycles of every frame of 24, and the
+low-pass keeps its value meanwhile. The model's long record (section 7.2)
+reads the baseband output 12.7 % above the in_zf put into it, of which the
+hold explains sqrt(24/21), 6.9 %, so the density at VOP - VON in operation
+lies above total_zf by about that much. No transistor bench runs a record
+long enough to measure it.
+
+6.5 Runs
+--------
+
+Every figure of this section comes from the budget and noise benches of
+the run of section 5 (commit 07f72dd). The operating-point tables are read
+from the device lines of the budget bench's log at tt, grouped by the
+budget script's own classes. The amplifier core is its extracted layout,
+and every other cell is simulated from its schematic netlist. Noise is a
+.noise estimate at a fixed operating point, since ngspice has no periodic
+noise analysis.
 
 7 Model
 =======
@@ -271,18 +1081,108 @@ constant and the loaded loop gain of the charge amplifier, its offset and
 input-referred noise density, and the demodulator's switch timing and RC.
 The model takes every parameter from block simulations that the model bench
 makes at the same corner, and never from typed-in values. The blocks, their
-equations and every parameter at every corner are given in the model
-records (doc/model_records.rst).
+equations and every parameter at every corner are given in the
+asaph-sense model records, sections 1 and 2.
 
 The model bench runs the model and the transistors on the demodulator
 bench's 5 fF step. The table below gives both steps at each corner.
 
-{{MODEL_TABLE}}
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
 
-The records below run on the model alone and are model figures. Their
-parameters come from the model bench's block decks at tt.
+   * - Corner
+     - Model (mV)
+     - Transistors (mV)
+     - Agreement (%)
+   * - tt
+     - 29.650
+     - 29.720
+     - 0.23
+   * - slow_cold
+     - 24.587
+     - 24.677
+     - 0.36
+   * - slow_hot
+     - 24.558
+     - 24.616
+     - 0.24
+   * - fast_hot
+     - 35.649
+     - 35.691
+     - 0.12
 
-{{MODEL_RECORDS}}
+The steps come from the model bench of the run of section 5, whose
+transistor side is the demodulator bench with the amplifier core extracted.
+The specification holds the agreement to 3 % at every corner.
+
+7.1 Records
+-----------
+
+``make model-linearity`` on commit 07f72dd ran the model alone at 21 values
+of delta C from -5 to +5 fF, both signs, and ``make model-noise`` on the
+same commit ran a seeded record of 65536 samples of 10 us with the
+sequencer. Both are model figures, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 40 24
+
+   * - Record
+     - Figure
+     - Value
+   * - linearity, 21 points from -5 to +5 fF
+     - gain
+     - 5.930 mV/fF
+   * - 
+     - gain against Vc / Cfb
+     - 98.80 %
+   * - 
+     - offset
+     - 0.018 mV
+   * - 
+     - largest deviation from the fitted line
+     - 1.2e-7 % of full scale
+   * - noise, 0.655 s at delta C = 0, seed 1
+     - output density, 10 Hz to 1 kHz
+     - 59.8 nV/rtHz
+   * - 
+     - referred to the input through Vc / Cfb
+     - 9.97 zF/rtHz
+   * - 
+     - noise_zf put into the model
+     - 8.84 zF/rtHz
+
+The model is linear in delta C by its equations, so the deviation is
+rounding, and the transfer curve below is a model figure. The transistor
+benches measure the step at 5 fF only (section 5).
+
+.. image:: transfer_curve.png
+   :alt: model transfer curve from -5 to +5 fF
+
+7.2 Baseband noise
+------------------
+
+The long record gives the baseband spectrum below, a model figure. It is
+white down to the lowest bin, 6.1 Hz, because the model carries the
+amplifier's noise as white at the carrier and the reset each frame removes
+any drift. Its level lies 12.7 % above the density put in, which the model
+records explain in part by the demodulator hold (section 6.4).
+
+.. image:: baseband_noise.png
+   :alt: model baseband output noise density
+
+7.3 Step response
+-----------------
+
+The step response below is the whole chain at tt with the sequencer acting
+(chain bench, ``make plots`` on commit 07f72dd), a transistor figure with
+the amplifier core extracted. The ripple is the carrier left by the
+first-order low-pass, and the flat parts are the demodulator's hold at each
+frame start.
+
+.. image:: step_response.png
+   :alt: whole chain step response at tt
 
 8 Layout
 ========
@@ -297,7 +1197,26 @@ DRC deck, an LVS match and the phase margin of its extracted netlist in a
 loop bench. Every other bench of this datasheet also simulates that
 extraction. The picture below is made by layout/snapshot.py.
 
-{{LAYOUT_TABLE}}
+The drawn core measures 6854 um2. In the run of section 5 it had zero
+errors in the kit's KLayout DRC deck (density and antenna rules not run), an
+LVS match against its schematic, and the phase margin below in the loop
+bench with its extracted netlist, against at least 55 deg.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - phase margin of the extracted core in the loop bench (deg)
+     - 96.0
+     - 101.5
+     - 94.5
+     - 91.2
+
 
 .. image:: ota_layout.png
    :alt: layout of the amplifier core

@@ -55,46 +55,54 @@ with their reason, in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| input-referred noise at 1 MHz, estimated from .noise | at most 5 | 11.701 | zF/rtHz | slow_hot | 8.6085 | 11.701 | core extracted | missed |
-| demodulated output for a 5 fF delta C, as a share of Vc * delta C / Cfb | 95 to 105 | 97.529 | % | fast_hot | 97.529 | 100.28 | core extracted | met |
-| self-test step as a share of Vc * Ctest / Cfb | 95 to 105 | 98.821 | % | slow_hot | 98.821 | 99.307 | core extracted | met |
-| input-referred offset under mismatch, no trim | -0.5 to 0.5 | -0.45034 | fF | tt, 3sigma of 12 samples | -0.45034 | 0.35205 | core extracted | met |
-| 50 kHz tone at the demodulator output before the low-pass, for 10 mV at 1.05 MHz on VDD | at most 100 | 19.947 | uV | tt, 3sigma of 12 samples | -5.3035 | 19.947 | core extracted | met |
-| phase margin of the signal loop with sensor and feedback load | at least 55 | 91.211 | deg | fast_hot | 91.211 | 101.49 | core extracted | met |
-| phase margin of the common-mode feedback loop | at least 55 | 61.362 | deg | fast_hot | 61.362 | 74.506 | core extracted | met |
-| phase margin with the reset switches closed, the lower of differential and common mode | at least 45 | 50.055 | deg | fast_hot | 50.055 | 66.353 | core extracted | met |
-| output common mode from VOCM at the end of the first reset, worst of every start | at most 20 | 5.2964 | mV | fast_hot | 1.019 | 5.2964 | core extracted | met |
-| average supply current in operation, bias current included | at most 0.5 | 0.46416 | mA | tt | 0.46416 | 0.46416 | core extracted | met |
-| charge amplifier settles to 0.1 % after a carrier edge | at most 100 | 29.49 | ns | slow_hot | 24.848 | 29.49 | core extracted | met |
-| whole chain with the sequencer acting, typical corner | 95 to 105 | 98.981 | % | tt | 98.981 | 98.981 | core extracted | met |
-| whole chain with the sequencer acting, every corner | 95 to 105 | 97.51 | % | fast_hot | 97.51 | 100.31 | core extracted | met |
-| model against transistors on the 5 fF step | at most 3 | | % | | | | | not built |
-| worked noise budget against the .noise estimate | at most 10 | | % | | | | | not built |
-| self-checking testbench of the sequencer around the model | at most 0 | | | | | | | not built |
-| unknown outputs after reset in Icarus | at most 0 | | | | | | | not built |
-| setup and hold slack at the slow and fast corners, 5 % derate | at least 0 | | ns | | | | | not built |
-| routing and DRC violations of the routed sequencer | at most 0 | | | | | | | not built |
-| input-referred noise at the sensor's Brownian floor (stretch) | at most 3.5 | 11.701 | zF/rtHz | slow_hot | 8.6085 | 11.701 | core extracted | missed |
-| supply rejection, 10 mV at 1.05 MHz against the 50 kHz tone (stretch) | at least 55 | 38.783 | dB | tt, 3sigma of 12 samples | 38.783 | 92.13 | core extracted | missed |
-| net leakage into each input node, PM held high and held low (project) | at most 13 | 57.794 | pA | fast_hot | 4.6804 | 57.794 | core extracted | missed |
-| input common mode after the reset, from VOCM (project) | -20 to 20 | -8.4727 | mV | fast_hot | -8.4727 | 2.3858 | core extracted | met |
-| first-stage margin over vdss through the uncancelled carrier step (project) | at least 0 | 55.236 | mV | slow_cold | 55.236 | 55.236 | core extracted | met |
-| drift of the input common mode over one whole frame (project) | at most 10 | 3.701 | mV | fast_hot | 0.26363 | 3.701 | core extracted | met |
-| smallest first-stage margin over vdss, reset open (project) | at least 50 | 67.111 | mV | slow_hot | 67.111 | 108.6 | core extracted | met |
-| smallest first-stage margin over vdss, reset closed (project) | at least 50 | 67.113 | mV | slow_hot | 67.113 | 108.58 | core extracted | met |
+| input-referred noise at 1 MHz, estimated from .noise | at most 5 | 11.73 | zF/rtHz | slow_hot | 8.6995 | 11.73 | core extracted | missed |
+| demodulated output for a 5 fF delta C, as a share of Vc * delta C / Cfb | at least 95, at most 105 | 97.49 | % | fast_hot | 97.49 | 100.37 | core extracted | met |
+| self-test step as a share of Vc * Ctest / Cfb | at least 95, at most 105 | 98.802 | % | slow_hot | 98.802 | 99.255 | core extracted | met |
+| input-referred offset under mismatch, no trim | at least -0.5, at most 0.5 | -0.15712 | fF | tt, 3sigma of 12 samples | -0.15712 | 0.1401 | core extracted | met |
+| 50 kHz tone at the demodulator output before the low-pass, for 10 mV at 1.05 MHz on VDD, delta C = 0 | at most 100 | 14.246 | uV | tt, 3sigma of 12 samples | 2.4074 | 14.246 | core extracted | met |
+| phase margin of the signal loop with sensor and feedback load | at least 55 | 89.846 | deg | fast_hot | 89.846 | 102.05 | core extracted | met |
+| phase margin of the common-mode feedback loop | at least 55 | 60.326 | deg | fast_hot | 60.326 | 74.876 | core extracted | met |
+| phase margin with the reset switches closed (feedback factor near 1), differential and common mode, the lower of the two | at least 45 | 48.914 | deg | fast_hot | 48.914 | 67.302 | core extracted | met |
+| output common mode from VOCM at the end of the first reset, worst of slow and fast supply ramps and an all-high start | at most 20 | 5.4677 | mV | fast_hot | 1.0343 | 5.4677 | core extracted | met |
+| average supply current in operation, bias current included | at most 0.5 | 0.44619 | mA | tt | 0.44619 | 0.44619 | core extracted | met |
+| charge amplifier settles to 0.1 % after a carrier edge | at most 100 | 29.944 | ns | fast_hot | 25.425 | 29.944 | core extracted | met |
+| whole chain with the sequencer acting, typical corner: 5 fF step as a share of Vc * delta C / Cfb | at least 95, at most 105 | 98.965 | % | tt | 98.965 | 98.965 | core extracted | met |
+| whole chain with the sequencer acting: 5 fF step as a share of Vc * delta C / Cfb | at least 95, at most 105 | 97.519 | % | fast_hot | 97.519 | 100.38 | core extracted | met |
+| model against transistors on the 5 fF step, model parameters from block runs at the same corner | at most 3 | 0.36402 | % | slow_cold | 0.11783 | 0.36402 | model and core extracted | met |
+| worked noise budget against the .noise estimate | at most 10 | 0.59979 | % | fast_hot | 0.4329 | 0.59979 | core extracted | met |
+| self-checking testbench of the sequencer around the model | at most 0 | 0 |  | all four corners | 0 | 0 | RTL and model | met |
+| unknown outputs after reset in Icarus | at most 0 | 0 |  | all four corners | 0 | 0 | RTL | met |
+| worst setup slack at the slow corner, 5 % derate | at least 0 | 498.2 | ns | routed block | 498.2 | 498.2 | routed sequencer | met |
+| worst hold slack at the slow corner, 5 % derate | at least 0 | 0.282 | ns | routed block | 0.282 | 0.282 | routed sequencer | met |
+| worst setup slack at the fast corner, 5 % derate | at least 0 | 498.91 | ns | routed block | 498.91 | 498.91 | routed sequencer | met |
+| worst hold slack at the fast corner, 5 % derate | at least 0 | 0.1187 | ns | routed block | 0.1187 | 0.1187 | routed sequencer | met |
+| routing and DRC violations of the routed sequencer | at most 0 | 0 |  | routed block | 0 | 0 | routed sequencer | met |
+| input-referred noise at the sensor's Brownian floor (stretch) | at most 3.5 | 11.73 | zF/rtHz | slow_hot | 8.6995 | 11.73 | core extracted | missed |
+| 10 mV at 1.05 MHz on VDD against the 50 kHz tone at the demodulator output (stretch) | at least 55 | 55.265 | dB | tt, 3sigma of 12 samples | 55.265 | 68.399 | core extracted | met |
+| net leakage into each input node, PM held high and held low (project) | at most 13 | 54.198 | pA | fast_hot | 4.75 | 54.198 | core extracted | missed |
+| input common mode after the reset, from VOCM (project) | at least -20, at most 20 | -9.0451 | mV | fast_hot | -9.0451 | 2.2215 | core extracted | met |
+| smallest first-stage drain-source margin over vdss with the cancellation held still (project) | at least 0 | 56.774 | mV | slow_cold | 56.774 | 56.774 | core extracted | met |
+| smallest first-stage drain-source margin over vdss, reset open (project) | at least 50 | 65.667 | mV | slow_hot | 65.667 | 105.6 | core extracted | met |
+| smallest first-stage drain-source margin over vdss, reset closed (project) | at least 50 | 65.669 | mV | slow_hot | 65.669 | 105.57 | core extracted | met |
+| drift of the input common mode over one whole frame (project) | at most 10 | 3.4516 | mV | fast_hot | 0.266 | 3.4516 | core extracted | met |
+| average supply current in operation at every corner, bias current included (project) | at most 0.5 | 0.46321 | mA | fast_hot | 0.4238 | 0.46321 | core extracted | met |
 
-Run: `signoff run signoff/asaph_sense.toml` on commit 768b24d, 2026-12-22,
-at tt, slow_cold, slow_hot and fast_hot, with 12 mismatch samples at tt for
-the offset and supply-ripple rows. The two first-stage margin rows were
-added in the next commit, 0e51f44, whose circuits are the same, and their
-figures come from `signoff sim signoff/asaph_sense.toml margins` on it.
-Noise is an estimate from .noise, since ngspice has no periodic noise
-analysis.
+Run: `.ci/run` with an empty HOME on a clean clone of commit 07f72dd,
+2026-12-22, whose `signoff run signoff/asaph_sense.toml` ran tt, slow_cold,
+slow_hot and fast_hot, with 12 mismatch samples at tt for the offset and
+supply-ripple rows. It ended in SIGNOFF OPEN for the front end (only the
+listed noise and leakage rows failed, and every planted fault was caught)
+and SIGNOFF PASS for the drawn core. The logic rows ran at every corner,
+each with the model parameters of its corner. The flow rows come from one
+routed sequencer timed at the standard cells' slow and fast Liberty
+corners. Noise is an estimate from .noise, since ngspice has no periodic
+noise analysis. The asaph-sense datasheet, section 5, gives every figure at
+every corner.
 
-The drawn amplifier core has its own configuration, `signoff/ota.toml`. On
-commit 0e51f44 `signoff run signoff/ota.toml` ends in SIGNOFF PASS: zero
-DRC errors in the kit's KLayout deck, an LVS match (6854 um2), and the
-phase margin of the extracted core in its loop bench as below.
+The drawn amplifier core has its own configuration, `signoff/ota.toml`. In
+the same run `signoff run signoff/ota.toml` ended in SIGNOFF PASS: zero DRC
+errors in the kit's KLayout deck, an LVS match (6854 um2), and the phase
+margin of the extracted core in its loop bench as below.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
@@ -120,9 +128,14 @@ designing. `make layout` draws the amplifier core into `build/layout/ota.gds`.
 `make model-linearity` and `make model-noise` run the model alone, with its
 parameters from the model bench's block decks at tt, and write
 `build/model/linearity.dat` and `build/model/noise_spectrum.dat` (results in
-`doc/model_records.rst`). `make crossings` runs each block's shortest bench at the crossings of the
-specification's ranges, outside the sign-off run (results in
-`doc/crossings.rst`). `.ci/run` installs what is missing, builds everything from
+the asaph-sense model records, sections 4 and 5). `make crossings` runs each
+block's shortest bench at the crossings of the specification's ranges,
+outside the sign-off run (results in asaph-sense range crossings). `make inputs`
+moves the clock, duty cycle, edges and IBIAS one at a time at tt (results in
+the datasheet, section 4). `make plots` remakes the datasheet's plots with
+gnuplot, which it installs from Debian's packages where it is missing.
+`make variant` runs the front end for a 200 fF sensor, outside CI (datasheet,
+section 9). `.ci/run` installs what is missing, builds everything from
 source, runs `make test` and prints the open items.
 
 ## 3 Tools
@@ -142,6 +155,7 @@ named here and have not been run with the project.
 | OpenROAD flow scripts at `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | the sequencer's routed block, its timing and DRC |
 | Tcl 8.6 with tcltest | measurement scripts and their tests |
 | GNU make | builds and runs |
+| gnuplot (Debian's gnuplot-nox) | the datasheet's plots, `make plots` only |
 | signoff | the project's sign-off |
 
 `signoff` runs the project's benches at the corners of the specification and
@@ -172,7 +186,7 @@ The parts of the project are kept as follows.
 | `scripts/` | Tcl measurement scripts |
 | `tests/` | tcltest tests of the scripts, and planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations (front end, drawn core, crossings), the locked limits and the open items |
-| `doc/` | design notes, design review, noise budget, crossings, run times and the layout picture |
+| `doc/` | datasheet, design notes, design review, model records, crossings, run times, and the datasheet's plots |
 
 ## 5 Front-end ports
 
