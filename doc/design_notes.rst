@@ -806,6 +806,52 @@ Ctest is 4.98 fF at tt, 4.50 fF at fast_hot and 5.46 fF at slow_cold, and
 drift at the end of a frame moves the demodulated step by less than
 0.1 point. Open, both rows are met.
 
+4.19 Chain step outside the shorter reset
+-----------------------------------------
+
+Once the reset closed for half a cycle only (2.6), the chain bench stopped
+with "the delta C step does not fall inside the second frame's reset" at tt
+and fast_hot: the step at 33.7 to 33.9 us now came before the reset closed
+at 34.0 us, and the run ended on the fourth reset it measures. The step
+moved to 34.1 to 34.3 us, inside the reset, and the run to 83 us. The
+bench's own checks caught the slip, so no figure was taken from it.
+
+4.20 Margin line split in the command-bench log
+-----------------------------------------------
+
+The margins and range benches read one line per device from ngspice's log.
+An ngspice note on stderr landed in the middle of an echoed margin line,
+because stdout was block-buffered into the same log, and the script reported
+a device without a margin. ngspice now runs line-buffered. The script also
+refuses a margin that is not a decimal number, since Tcl's number test
+accepts nan.
+
+4.21 Clamp read as unmeasured at a few nanovolts
+------------------------------------------------
+
+Once CLP also drove the NOR gate of the middle-node switches (2.7), the
+chain bench stopped at tt with "the controls at the delta C step were not
+measured". CLP read -5.6 nV at the step, through the gate coupling of the
+new load, and the check took any negative value for the -1 that a failed
+read keeps. The start-up bench made the same test on its preset RST and
+CLP and stopped at slow_cold, where CLP read -56 nV. Both benches now take
+only a value below -0.5 V as a failed read. No figure was taken from the
+two stopped runs.
+
+4.22 Core loop bench without the sensor's stator size
+-----------------------------------------------------
+
+The bench sensor took its stator size from a parameter (sensor_stator) when
+the 200 fF variant came, and only the front end's configuration set it. The
+drawn core's own configuration did not, so its loop bench stopped at every
+corner with "Expression err: sensor_stator" and the core's sign-off failed
+in CI. That configuration now includes the 50 fF stator size too. Its loop
+bench also loaded the inputs with one 50 fF cancellation capacitor, where
+the driver now has two in series (100 fF and 103 fF, 50.7 fF) with a middle
+node that floats in the signal phase. The bench now carries the pair, and
+pm_signal_drawn read 96.0 deg at tt (``signoff sim signoff/ota.toml
+ota_loop --corner tt``, commit 07f72dd).
+
 5 Layout
 ========
 
@@ -869,38 +915,6 @@ lock-up that the clamp prevents in the front end. The bench sets a nodeset
 near the clamped state (FP and FN at 0.68 V, CMO at 0.43 V), which only
 chooses where the solver starts, and every corner then passes the
 operating-point check.
-
-4.19 Chain step outside the shorter reset
------------------------------------------
-
-Once the reset closed for half a cycle only (2.6), the chain bench stopped
-with "the delta C step does not fall inside the second frame's reset" at tt
-and fast_hot: the step at 33.7 to 33.9 us now came before the reset closed
-at 34.0 us, and the run ended on the fourth reset it measures. The step
-moved to 34.1 to 34.3 us, inside the reset, and the run to 83 us. The
-bench's own checks caught the slip, so no figure was taken from it.
-
-4.20 Margin line split in the command-bench log
------------------------------------------------
-
-The margins and range benches read one line per device from ngspice's log.
-An ngspice note on stderr landed in the middle of an echoed margin line,
-because stdout was block-buffered into the same log, and the script reported
-a device without a margin. ngspice now runs line-buffered. The script also
-refuses a margin that is not a decimal number, since Tcl's number test
-accepts nan.
-
-4.21 Clamp read as unmeasured at a few nanovolts
-------------------------------------------------
-
-Once CLP also drove the NOR gate of the middle-node switches (2.7), the
-chain bench stopped at tt with "the controls at the delta C step were not
-measured". CLP read -5.6 nV at the step, through the gate coupling of the
-new load, and the check took any negative value for the -1 that a failed
-read keeps. The start-up bench made the same test on its preset RST and
-CLP and stopped at slow_cold, where CLP read -56 nV. Both benches now take
-only a value below -0.5 V as a failed read. No figure was taken from the
-two stopped runs.
 
 6 Noise budget
 ==============
@@ -1062,6 +1076,15 @@ demodulator now reads DEN again when a pair would close, and the logic
 bench reads 0 failures and 0 unknowns at tt (``signoff sim
 signoff/asaph_sense.toml logic model --corner tt``, model agreement
 0.22 %).
+
+8.6 Plot target stopped by the noise row
+---------------------------------------
+
+``make plots`` runs the noise and chain benches at tt for its spectrum and
+step, and stopped there because ``signoff sim`` exits non-zero when a row is
+missed, which the noise row is at every corner. The target now goes on past
+the verdict, and the plot script refuses a missing or garbled data file, so
+a bench that wrote nothing still stops it.
 
 9 Front end for a 200 fF sensor
 ===============================
