@@ -1086,6 +1086,16 @@ missed, which the noise row is at every corner. The target now goes on past
 the verdict, and the plot script refuses a missing or garbled data file, so
 a bench that wrote nothing still stops it.
 
+8.7 Flow broken by a parallel make
+----------------------------------
+
+``make -j 2 all`` stopped in the flow with "No rule to make target
+2_1_floorplan.sdc", while a serial make built it. The stock flow's make
+took the -j and the job server of the make above it, and its steps need
+each other's files without rules between them. The flow script now clears
+MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the stock flow, and
+``make -j2 flow`` then built the routed block.
+
 9 Front end for a 200 fF sensor
 ===============================
 

@@ -178,6 +178,12 @@ proc flow::build {} {
     file delete -force $work
     file mkdir $work
     set cores [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : 2}]
+
+    # The stock flow's steps depend on each other's files without rules
+    # between them, so a parallel make from above must not reach it.
+    foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+        unset -nocomplain ::env($name)
+    }
     run [file join $work flow.log] make -f [file join $::env(FLOW_HOME) Makefile] \
         DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work NUM_CORES=$cores
 
