@@ -116,19 +116,20 @@ N 420 410 760 410 {lab=PMB}
 N 760 410 1060 410 {lab=PMB}
 C {lab_pin.sym} 600 410 3 1 {name=l29 lab=PMB}
 N 760 120 760 170 {lab=SP}
-C {sg13g2_pr/cap_cmim.sym} 760 200 0 0 {name=XC1 model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
-T {400 fF in series with XC3 (403 fF),
-together one stator} 780 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 760 200 0 0 {name=XC1 model=cap_cmim w=15.95u l=15.95u m=1 spiceprefix=X}
+T {384 fF in series with XC3 (387 fF), 4 % below
+one stator, so that the +10 % cap corner
+leaves the inputs under 30 mV above VOCM} 780 190 0 0 0.2 0.2 {}
 N 760 230 760 260 {lab=MP}
 C {lab_pin.sym} 760 250 0 0 {name=l60 lab=MP}
-C {sg13g2_pr/cap_cmim.sym} 760 290 0 0 {name=XC3 model=cap_cmim w=16.34u l=16.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 290 0 0 {name=XC3 model=cap_cmim w=16.01u l=16.01u m=1 spiceprefix=X}
 N 760 320 760 410 {lab=PMB}
 N 1060 120 1060 170 {lab=SN}
-C {sg13g2_pr/cap_cmim.sym} 1060 200 0 0 {name=XC2 model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1060 200 0 0 {name=XC2 model=cap_cmim w=15.95u l=15.95u m=1 spiceprefix=X}
 T {XC2 and XC4 identical to XC1 and XC3} 1080 190 0 0 0.2 0.2 {}
 N 1060 230 1060 260 {lab=MN}
 C {lab_pin.sym} 1060 250 0 0 {name=l61 lab=MN}
-C {sg13g2_pr/cap_cmim.sym} 1060 290 0 0 {name=XC4 model=cap_cmim w=16.34u l=16.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1060 290 0 0 {name=XC4 model=cap_cmim w=16.01u l=16.01u m=1 spiceprefix=X}
 N 1060 320 1060 410 {lab=PMB}
 T {wire estimates} -60 600 0 0 0.3 0.3 {}
 C {capa.sym} 0 700 0 0 {name=Cw1 m=1 value=2f}
