@@ -41,9 +41,10 @@ build/%.spice: xschem/%.sch | build
 build:
 	mkdir -p build
 
-# Cells of the 200 fF variant: its own driver and feedback, renamed to the
-# cells that the front end instantiates, and the other cells as they are.
-VARIANT_OWN := driver feedback
+# Cells of the 200 fF variant: its own driver, feedback and demodulator,
+# renamed to the cells that the front end instantiates, and the other cells
+# as they are.
+VARIANT_OWN := driver feedback demod
 
 define variant_cell
 build/200ff/$(1).spice: xschem/$(1)_200ff.sch | build
