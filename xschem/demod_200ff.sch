@@ -131,8 +131,8 @@ C {lab_pin.sym} 2580 250 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 2580 550 0 1 {name=l76 lab=VSS}
 T {wire estimate} 2560 275 0 0 0.2 0.2 {}
 T {wire estimate} 2560 575 0 0 0.2 0.2 {}
-T {5 pF each, 20 pF in all, half that of the 50 fF demodulator;
-plates alternate for symmetry} 2940 620 0 0 0.2 0.2 {}
+T {5 pF each, 20 pF in all, half that of the 50 fF
+demodulator. Plates alternate for symmetry.} 2940 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -20 0 0 {name=XM1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=XM2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 680 0 0 {name=XM3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
