@@ -1063,16 +1063,31 @@ bench reads 0 failures and 0 unknowns at tt (``signoff sim
 signoff/asaph_sense.toml logic model --corner tt``, model agreement
 0.22 %).
 
+8.6 Flow stopped inside a parallel make
+---------------------------------------
+
+``make -j 2 all`` on commit 07f72dd stopped in the flow, whose own make
+found no rule for 2_1_floorplan.sdc, while the netlists, layout and
+sequencer were built. ``make flow`` on its own then built the routed block
+and the remaining targets followed with ``make -j 2 all``. The cause was
+not looked into.
+
 9 Front end for a 200 fF sensor
 ===============================
 
-The variant keeps every cell of the 50 fF front end but its driver, whose
-cancellation plates equal one 200 fF stator and whose PMB inverter is four
-times wider, and its feedback cell. Its figures come from ``signoff run
-signoff/asaph_sense_200ff.toml -j 3`` on commit 93e79b1 (single cancellation
-plates, bias mirror without cascode) unless named otherwise. The
-configuration now lies in signoff/variants and is run by ``make variant``,
-outside CI, until the rows below are met.
+The variant keeps every cell of the 50 fF front end but three. Its driver
+carries series-pair cancellation plates sized 4 % below one 200 fF stator
+and a PMB inverter four times wider, its feedback cell has 1.5/0.13 um
+reset switches, and its demodulator has twice the resistance and half the
+capacitance of the 50 fF one. The configuration lies in signoff/variants
+and is run by ``make variant``, outside CI, until its rows are met. Its
+last whole run, ``signoff run signoff/asaph_sense_200ff.toml -j 3`` on
+commit 93e79b1 (single cancellation plates, bias mirror without cascode),
+missed noise, gain at slow_cold, offset, settling at fast_hot and chain at
+fast_hot. The notes below record the fixes since, with figures from
+``signoff sim signoff/variants/asaph_sense_200ff.toml BENCH --corner
+CORNER -j 2`` on the schematic with the amplifier core extracted, on the
+commit named.
 
 9.1 Reset loop margin with 620 fF on each input
 -----------------------------------------------
@@ -1083,21 +1098,269 @@ crossover. Switches of 1.5/0.13 um raised it to 46.4 deg (differential) and
 47.1 deg (common mode), and 2/0.13 um gave no more, so 1.5 um was kept
 (``signoff sim ... stability --corner fast_hot,slow_hot``).
 
-9.2 Rows still missed (open)
+9.2 Input common mode at the +10 % cap corner
+---------------------------------------------
+
+The cancellation plates are cap_cmim and follow the cap corner, while the
+stators of the bench sensor are fixed. At the slow corners the plates are
+10 % larger than drawn and over-cancel the stators, so the inputs rise in
+every PM-low half period. With the series pairs equal to one stator (400 fF
+in series with 403 fF), the settled input common mode reached 33.5 mV above
+VOCM at slow_cold and the demod bench stopped at its 30 mV guard (commit
+07f72dd). The rise is the plate excess times the 1.08 V PM step over about
+695 fF on each input, 1.55 mV for each femtofarad, on top of the +2.5 mV
+that the reset leaves. The plates were made 4 % smaller (15.95 um and
+16.01 um squares, 384 fF in series with 387 fF) in commit 07bd859. The
+table below gives the demod bench on commit b55153a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain (%)
+     - Highest input common mode (mV)
+     - Lowest input common mode (mV)
+   * - tt
+     - 96.94
+     - -4.7
+     - -18.9
+   * - slow_cold
+     - 99.82
+     - 20.2
+     - 2.5
+   * - slow_hot
+     - 99.30
+     - 17.2
+     - -0.6
+   * - fast_hot
+     - 93.60
+     - -7.7
+     - -64.4
+
+The input common mode now stays within 30 mV above VOCM at every corner,
+but the gain at fast_hot is missed (9.3).
+
+9.3 Gain at fast_hot against the uncancelled carrier (open)
+-----------------------------------------------------------
+
+At fast_hot the plates are 10 % smaller than drawn and under-cancel the
+stators, so the inputs fall in every PM-low half period. The stators then
+see the PM step less that fall, and the signal charge shrinks by the same
+share. The demod bench's fast_hot deck, rerun in a scratch folder with
+the outputs written out (commit b55153a, 5 fF run less 0 fF run), gave a
+settled step of 69.85 mV against 2 * Vc * delta C / Cfb = 73.25 mV
+(95.4 %), with the inputs falling 55.8 mV for a PM fall of 1320 mV
+(4.2 %). The edges take another 1.8 %, since the demodulator switches with
+the carrier and the closed loop's time constant is about 6 ns (signal loop
+crossover 26.9 MHz at fast_hot, stability bench). The loss follows the
+plate size, as the table below shows (demod bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plates, nominal
+     - slow_cold highest common mode (mV)
+     - fast_hot lowest common mode (mV)
+     - fast_hot gain (%)
+     - Run
+   * - equal to one stator
+     - 33.5 (bench stopped)
+     - -48.9
+     - 94.73
+     - slow_cold on 07f72dd, fast_hot on a copy of b55153a with these
+       plates
+   * - 2 % below (16.12 um, 16.18 um)
+     - 27.1
+     - -56.4
+     - 94.18
+     - copy of b55153a with these plates
+   * - 4 % below (15.95 um, 16.01 um)
+     - 20.2
+     - -64.4
+     - 93.60
+     - b55153a
+
+The gain at slow_cold was 100.43 % with the 2 % plates and 99.82 % with the
+4 % plates. The demodulator of 9.4 moved the fast_hot gain by under
+0.01 % (93.592 % before it, 93.599 % after). No plate size meets both
+rows. From the three sizes, the 30 mV guard at slow_cold needs plates of at
+most about 197.8 fF, and 95 % at fast_hot needs at least about 202 fF.
+The 4 % plates were kept for their 10 mV of margin on the guard. The chain
+bench misses at fast_hot for the same reason (93.62 %).
+
+A larger Cfb takes both losses down, since it adds to the capacitance on
+each input and raises the feedback factor, but it raises the input-referred
+noise with that capacitance. The table below gives two trials on scratch
+copies of commit b55153a with 150 fF feedback capacitors (9.95 um squares in
+feedback_200ff.sch), run with the same commands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - slow_cold gain (%), highest common mode (mV)
+     - fast_hot gain (%)
+     - noise over the four corners (zF/rtHz)
+   * - 150 fF Cfb, 4 % plates
+     - 100.30, 19.1
+     - 94.58
+     - 15.28 to 21.08
+   * - 150 fF Cfb, 2 % plates
+     - 100.87, 25.5
+     - 95.13
+     - not run
+   * - 100 fF Cfb, 4 % plates (b55153a)
+     - 99.82, 20.2
+     - 93.60
+     - 14.35 to 19.64
+
+With the 4 % plates the larger Cfb kept pm_reset at 46.12 deg (fast_hot)
+and raised the noise by about 7 % at every corner. The pair of 150 fF and the 2 %
+plates meets the gain at every corner (98.20 % at tt, 100.52 % at slow_hot
+with the common mode 22.5 mV above VOCM) with 0.13 % to spare at fast_hot,
+and the chain reads 98.23 % at tt, 100.56 % at slow_hot and 95.18 % at
+fast_hot. Its other rows were not run. Neither trial was kept, since the
+noise row would be made worse. A trim of the cancellation has not been
+tried.
+
+9.4 Output creep at fast_hot
 ----------------------------
 
-Noise read 14.3 to 19.8 zF/rtHz, since the input node carries twice the
-capacitance. At slow_cold the cancellation plates, at the +10 % cap corner,
-over-cancel the fixed stators and lift the settled input common mode 32.9 mV
-above VOCM, past the 30 mV of the plan's rule 3, which stops the demod
-bench. The offset read -0.89 to +0.69 fF at 3 sigma with single plates. At
-fast_hot the feedback factor, half that of the 50 fF front end, halves the
-loop gain against the demodulator's RC current, so the output crept 70 to
-105 uV after the bench's delta C step against a band of 71 uV (settling
-212 ns), and the chain step read 94.9 %. The fixes planned, not yet built,
-are plates a few percent smaller than the stators, so that the worst-speed
-corner no longer over-cancels, and a variant demodulator with twice the
-resistance and half the capacitance, which halves its current at the same
-1 us and raises the baseband RC noise by sqrt(2). The series-pair plates now
-in driver_200ff.sch should roughly halve the offset, which has not been
-measured.
+The feedback factor of this variant is half that of the 50 fF front end, so
+the loop gain against the current that the demodulator's RC draws at each
+switch change is halved too. At fast_hot the output still moved by up to
+101.7 uV between 100 ns after an edge and the next edge, and settling read
+203.1 ns (commit 07f72dd).
+The variant's own demodulator (demod_200ff.sch, commit b55153a) has two
+25 kOhm resistors (rppd, 1 by 97.07 um) and four 5 pF cap_cmim (57.68 um
+squares), which keep the 1 us time constant and halve the current. Its
+netlist holds the devices and connections of demod.sch with only the
+resistors and capacitors resized, which was checked device by device
+against build/demod.spice. The baseband noise of the RC rises by sqrt(2).
+The table below gives the settle bench on commit b55153a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settling (ns)
+     - Creep from 100 ns after an edge (uV)
+     - reset_common_mode (mV)
+   * - tt
+     - 41.1
+     - 13.8
+     - -4.9
+   * - slow_cold
+     - 40.2
+     - 5.6
+     - 2.5
+   * - slow_hot
+     - 48.6
+     - 10.1
+     - -0.6
+   * - fast_hot
+     - 49.7
+     - 49.3
+     - -8.6
+
+9.5 Offset of the series pairs
+------------------------------
+
+With single 200 fF plates the offset read -0.89 to +0.69 fF at 3 sigma. The
+series pairs at the size of commit 07bd859 read -0.295 to +0.281 fF at
+3 sigma (sigma 0.096 fF, samples from -0.159 to +0.135 fF) against
++-0.5 fF, which is less than half. The figure comes from 12 mismatch
+samples at tt (``signoff sim ... offset --corner tt --samples 12 -j 2``,
+commit b55153a).
+
+9.6 Other rows after the changes
+--------------------------------
+
+The rows that the plate and demodulator changes could move were run on
+commit b55153a, and all of them are met. The table below gives the worst
+figure over the corners run. The model's own reading of the fast_hot
+corner agrees with 9.3 (input common-mode step 4.2 % of the PM step, loop
+time constant 6.06 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst figure
+     - Corners run
+   * - pm_signal (deg)
+     - 89.9 (fast_hot)
+     - all four
+   * - pm_cmfb (deg)
+     - 61.4 (fast_hot)
+     - all four
+   * - pm_reset (deg)
+     - 46.07 (fast_hot)
+     - all four
+   * - self_test (%)
+     - 97.79 (slow_hot), highest 98.21 (fast_hot)
+     - all four
+   * - chain_typical (%)
+     - 96.90 (tt)
+     - tt
+   * - frame_drift (mV)
+     - 2.04 (fast_hot)
+     - tt, fast_hot
+   * - startup (mV)
+     - 5.47 (fast_hot), 4.55 (slow_cold)
+     - fast_hot, slow_cold
+   * - supply_current_corners (mA)
+     - 0.464 (fast_hot), 0.447 at tt
+     - all four
+   * - first_stage_margin (mV)
+     - 65.7 (slow_hot)
+     - all four
+   * - first_stage_margin_reset (mV)
+     - 65.7 (slow_hot)
+     - all four
+   * - input_range (mV)
+     - 46.4 (slow_cold)
+     - slow_cold
+   * - supply_ripple (uV, 3 sigma of 12 samples)
+     - 9.19 (tt)
+     - tt
+   * - supply_rejection_stretch (dB, 3 sigma of 12 samples)
+     - 58.5 (tt)
+     - tt
+   * - noise_budget (%)
+     - 0.53 (fast_hot)
+     - all four
+   * - model_agreement (%)
+     - 0.17 (tt), 0.08 (fast_hot)
+     - tt, fast_hot
+   * - logic_bench, logic_reset
+     - 0 failures, 0 unknowns
+     - all four
+
+9.7 Rows still missed (open)
+----------------------------
+
+The table below lists the rows that the variant still misses on commit
+b55153a, with their best figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figures
+     - Reason
+   * - gain
+     - 93.60 % at fast_hot, 96.94 to 99.82 % elsewhere
+     - uncancelled carrier at the -10 % cap corner (9.3)
+   * - chain
+     - 93.62 % at fast_hot, 96.90 % at tt
+     - as gain
+   * - noise (zF/rtHz)
+     - 14.72 (tt), 15.28 (slow_cold), 19.64 (slow_hot), 14.35 (fast_hot)
+     - flicker noise of the PMOS pair on twice the input capacitance (1.1)
+   * - input_leakage (pA)
+     - 54.1 at fast_hot, 14.3 at tt, 4.7 to 6.1 at the slow corners
+     - gate tunnelling of the pair, as in the 50 fF front end (1.6)
+
+The noise row is out of reach in this variant as in the 50 fF front end. The
+whole variant run (``make variant``) has not been run on commit b55153a.
