@@ -1224,4 +1224,197 @@ bench with its extracted netlist, against at least 55 deg.
 9 Front end for a 200 fF sensor
 ===============================
 
-{{VARIANT}}
+A variant of the front end reads a sensor with 200 fF stators. It keeps
+every cell of the 50 fF front end but the three below, and has its own
+configuration with the same locked limits and a 200 fF bench sensor. The
+feedback capacitors stay at 100 fF, so the output for a given delta C is
+that of the 50 fF front end, and the input node carries about 700 fF
+instead of 440 fF. The cells that differ are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Cell
+     - Change from the 50 fF front end
+     - Reason
+   * - driver
+     - cancellation plates of two cap_cmim in series, 15.95 um and 16.01 um squares (384 fF and 387 fF), 4 % below one stator; PMB inverter four times wider
+     - the plates carry four times the charge, and at the +10 % cap corner plates equal to the stator lift the inputs 33.5 mV above VOCM
+   * - feedback
+     - reset switches 1.5/0.13 um
+     - 620 fF on each input puts a pole near the reset loop crossover
+   * - demod
+     - low-pass of two 25 kOhm rppd and four 5 pF cap_cmim
+     - the same 1 us at half the current, which the halved loop gain must supply at each switch change
+
+9.1 Characteristics
+-------------------
+
+The figures below come from ``make variant`` (``signoff run
+signoff/variants/asaph_sense_200ff.toml``) on a clean clone of commit
+19fa229, 2026-12-22, at the four sign-off corners, with the amplifier core
+extracted and every other cell from its schematic netlist. The run ended in
+SIGNOFF FAIL, on the four rows named after the table. The variant's
+configuration is kept outside CI until those rows are met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 13 11 11 11 11
+
+   * - Figure
+     - Unit
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - input-referred noise at 1 MHz (.noise estimate)
+     - zF/rtHz
+     - at most 5
+     - 14.72
+     - 15.28
+     - 19.64
+     - 14.35
+   * - demodulated 5 fF step, share of Vc * delta C / Cfb
+     - %
+     - 95 to 105
+     - 96.94
+     - 99.82
+     - 99.30
+     - 93.60
+   * - self-test step, share of Vc * Ctest / Cfb
+     - %
+     - 95 to 105
+     - 98.15
+     - 98.06
+     - 97.78
+     - 98.21
+   * - whole chain with the sequencer, 5 fF step
+     - %
+     - 95 to 105
+     - 96.90
+     - 99.90
+     - 99.42
+     - 93.62
+   * - settling to 0.1 % after a carrier edge
+     - ns
+     - at most 100
+     - 41.1
+     - 40.2
+     - 48.6
+     - 49.7
+   * - phase margin, signal loop
+     - deg
+     - at least 55
+     - 93.2
+     - 97.3
+     - 92.9
+     - 89.9
+   * - phase margin, common-mode loop
+     - deg
+     - at least 55
+     - 69.7
+     - 76.2
+     - 69.9
+     - 61.4
+   * - phase margin, reset closed
+     - deg
+     - at least 45
+     - 53.2
+     - 58.2
+     - 50.3
+     - 46.1
+   * - output common mode after the first reset, worst start
+     - mV
+     - at most 20
+     - 2.64
+     - 4.55
+     - 1.03
+     - 5.47
+   * - supply current, IBIAS included
+     - mA
+     - at most 0.5 (tt)
+     - 0.447
+     - 0.424
+     - 0.426
+     - 0.464
+   * - input common mode after the reset, from VOCM
+     - mV
+     - -20 to 20
+     - -4.95
+     - 2.46
+     - -0.64
+     - -8.59
+   * - input common-mode drift over a frame
+     - mV
+     - at most 10
+     - 0.48
+     - 0.15
+     - 0.19
+     - 2.04
+   * - leakage into each input
+     - pA
+     - at most 13
+     - 14.3
+     - 4.7
+     - 6.1
+     - 54.1
+   * - first-stage margin over vdss, reset open
+     - mV
+     - at least 50
+     - 105.6
+     - 82.9
+     - 65.7
+     - 94.6
+   * - first-stage margin over vdss, reset closed
+     - mV
+     - at least 50
+     - 105.6
+     - 82.9
+     - 65.7
+     - 94.6
+   * - model against transistors, 5 fF step
+     - %
+     - at most 3
+     - 0.17
+     - 0.33
+     - 0.26
+     - 0.08
+   * - worked noise budget against .noise
+     - %
+     - at most 10
+     - 0.40
+     - 0.36
+     - 0.41
+     - 0.53
+
+Under 12 mismatch samples at tt the offset read -0.295 to
++0.281 fF at three standard deviations, and the 50 kHz tone
+9.2 uV (supply rejection 58.5 dB). The supply
+current at tt is 0.447 mA. The logic and flow
+rows read as in section 5.3. The baseband noise at VOP - VON, the worked
+budget's total_zf, is 15.5, 16.3, 20.8 and 14.9 zF/rtHz at tt, slow_cold,
+slow_hot and fast_hot, with the low-pass resistors at sqrt(2) times their
+share in the 50 fF front end.
+
+9.2 Rows not met
+----------------
+
+Four rows miss their limits. Noise (14.3 to 19.6 zF/rtHz) is out of reach
+as in the 50 fF front end, and higher, since the PMOS pair's flicker noise
+now works into about 700 fF. The leakage into the inputs is that of the 50
+fF front end. The gain and the chain step at fast_hot read 93.60 % and
+93.62 % against 95 %. The cancellation plates are cap_cmim and follow the
+cap corner, while the stators are fixed, so at fast_hot the plates are
+about 10 % smaller than drawn and leave part of the stators' common-mode
+charge uncancelled. The inputs then fall 55.8 mV in each PM-low half
+period, 4.2 % of the 1.32 V PM step, and the stators see the PM step less
+that fall. The same spread at slow_cold over-cancels and lifts the inputs
+towards the 30 mV limit on the input common mode. Plates equal to the
+stator, 2 % below and 4 % below were run, and no plate size meets both: the
+slow_cold limit needs plates of at most about 197.8 fF, and 95 % at
+fast_hot at least about 202 fF. A 150 fF Cfb with plates 2 % below met the
+gain at every corner in a trial, with 0.13 % to spare at fast_hot, at about
+7 % more noise, and was not taken. A trim of the cancellation has not been
+built.

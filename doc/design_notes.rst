@@ -1386,5 +1386,8 @@ b55153a, with their best figures.
      - 54.1 at fast_hot, 14.3 at tt, 4.7 to 6.1 at the slow corners
      - gate tunnelling of the pair, as in the 50 fF front end (1.6)
 
-The noise row is out of reach in this variant as in the 50 fF front end. The
-whole variant run (``make variant``) has not been run on commit b55153a.
+The noise row is out of reach in this variant as in the 50 fF front end.
+``make variant`` on a clean clone of commit 19fa229, whose variant cells are
+those of b55153a, ended in SIGNOFF FAIL on exactly these four rows with the
+same figures, and met every other row at every corner (datasheet,
+section 9).
