@@ -219,9 +219,14 @@ plots: all model-linearity model-noise
 	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && \
 	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
 	rm -rf build/plots
-	@# the noise row is missed at tt, so the verdict is not the plots' concern;
-	@# a bench that wrote no data stops the plot below
-	signoff sim $(CONFIG) noise chain --corner tt -j 2 --out build/plots; true
+	@# The noise row is missed at tt, so the verdict is not the plots' concern,
+	@# but each bench must have measured its row.
+	signoff sim $(CONFIG) noise chain --corner tt -j 2 --out build/plots \
+	  > build/plots.log 2>&1; true
+	@for row in noise chain; do \
+	  grep -Eq "^row $$row, (met|missed) " build/plots.log || \
+	    { cat build/plots.log; echo "error: the $$row row was not measured"; exit 1; }; \
+	done
 	tclsh scripts/plots.tcl spectrum build/plots/spec/noise/tt/noise_spectrum.dat \
 	  doc/noise_spectrum.png "noise bench at tt, commit $(PLOT_SOURCE)"
 	tclsh scripts/plots.tcl step build/plots/spec/chain/tt/chain_vout.dat \

@@ -1083,8 +1083,9 @@ signoff/asaph_sense.toml logic model --corner tt``, model agreement
 ``make plots`` runs the noise and chain benches at tt for its spectrum and
 step, and stopped there because ``signoff sim`` exits non-zero when a row is
 missed, which the noise row is at every corner. The target now goes on past
-the verdict, and the plot script refuses a missing or garbled data file, so
-a bench that wrote nothing still stops it.
+the verdict, and it then requires a measured noise row and chain row in the
+benches' log, so a bench that stopped after writing its data still stops
+the plots. The plot script also refuses a missing or garbled data file.
 
 8.7 Flow broken by a parallel make
 ----------------------------------
