@@ -6,18 +6,18 @@ asaph-sense whole-chain bench
 * The supply ramps up in 5 us and RST_N is released at 6 us, so the first
 * frame's reset comes from the sequencer itself. delta C is held at 0, then
 * stepped to 5 fF while the second frame's reset is closed. Each level is the
-* filtered output averaged over the demodulating part of one whole frame,
-* from the end of its demodulator hold to the start of the next reset, so
-* the frame's last cycles are in. The first frame gives the 0 fF level, and
-* the third the 5 fF level. The third frame follows a whole frame at 5 fF, so
-* its reset leaves the amplifier output where the second frame's did and the
-* low-pass resumes from its own ripple. The step between the levels is
-* judged against the corner's own Vc * delta C / Cfb.
+* filtered output averaged over one whole frame of 24 carrier periods, from
+* the start of the demodulator's run to its start in the next frame, so the
+* hold and the reset are in, as a converter after the front end sees them.
+* The first frame gives the 0 fF level, and the third the 5 fF level. The
+* step between the levels is judged against the corner's own
+* Vc * delta C / Cfb.
 *
 * The inputs float from the opening of a reset to the closing of the next
-* clamp. Their common mode is read with PM low 600 ns after the reset opens
-* and 20 ns before the clamp closes, and the difference is scaled to the
-* whole floating time, which gives the drift of one frame.
+* clamp. Their common mode is read with PM low 600 ns after the demodulator
+* starts, once PM has left its mid-supply park, and 20 ns before the clamp
+* closes, and the difference is scaled to the whole floating time, which
+* gives the drift of one frame.
 
 .include spice/afe.spice
 .include spice/sensor.spice
@@ -54,7 +54,7 @@ VFOCM  FVOCM  0      0.35
 .control
 set num_threads=1
 save v(PM) v(VOP) v(VON) v(SP) v(SN) v(RST) v(CLP) v(DEN) i(VFON)
-tran 0.5n 83u 0 2n
+tran 0.5n 86u 0 10n
 let vout = v(VOP) - v(VON)
 let cm = (v(SP) + v(SN)) / 2
 
@@ -81,62 +81,67 @@ end
 let frame_us = 1e6 * (close_3 - close_2)
 let release_us = 1e6 * release_1
 
-* level windows, between the end of a hold and the next reset
-let level_0_start = -1
-let level_0_end = -1
-let level_5_start = -1
-let level_5_end = -1
-meas tran level_0_start when v(DEN)=0.5 rise=1 from=$&release_1
-meas tran level_0_end when v(DEN)=0.5 fall=1 from=$&level_0_start
-meas tran level_5_start when v(DEN)=0.5 rise=2 from=34.3u
-meas tran level_5_end when v(DEN)=0.5 fall=1 from=$&level_5_start
-if level_0_start < 0 or level_0_end < 0 or level_5_start < 0 or level_5_end < 0
+* level windows, whole frames from one start of the demodulator to the next
+let run_1 = -1
+let run_2 = -1
+let run_3 = -1
+let run_4 = -1
+meas tran run_1 when v(DEN)=0.5 rise=1 from=$&release_1
+meas tran run_2 when v(DEN)=0.5 rise=2 from=$&release_1
+meas tran run_3 when v(DEN)=0.5 rise=3 from=$&release_1
+meas tran run_4 when v(DEN)=0.5 rise=4 from=$&release_1
+if run_1 < 0 or run_2 < 0 or run_3 < 0 or run_4 < 0
   echo "Error: a level window has no whole frame in the run"
 end
-if level_0_end > 34.1u
-  echo "Error: the 0 fF level window ends after the delta C step"
-end
+let level_0_start = run_1
+let level_0_end = run_2
+let level_5_start = run_3
+let level_5_end = run_4
 
-* The step must fall inside the second frame's reset, with the clamp open.
+* The step must fall inside the second frame's reset, with the clamp open,
+* which the demodulator's hold spans.
 * A control at rest can read a few nanovolts below zero, so a read that
 * failed is told by the -1 that it keeps.
 let reset_at_step = -1
 let clamp_at_step = -1
+let held_at_step = -1
 meas tran reset_at_step find v(RST) at=34.2u
 meas tran clamp_at_step find v(CLP) at=34.2u
-if reset_at_step < -0.5 or clamp_at_step < -0.5
+meas tran held_at_step find v(DEN) at=34.2u
+if reset_at_step < -0.5 or clamp_at_step < -0.5 or held_at_step < -0.5
   echo "Error: the controls at the delta C step were not measured"
 end
-if reset_at_step < 0.5 or clamp_at_step > 0.5 or close_2 > 34.1u or release_2 < 34.3u
+if reset_at_step < 0.5 or clamp_at_step > 0.5 or held_at_step > 0.5 or close_2 > 34.1u or release_2 < 34.3u
   echo "Error: the delta C step does not fall inside the second frame's reset"
 end
-if level_0_start < release_1 or level_0_end > close_2 or level_5_start < release_3 or level_5_end > close_4
+if level_0_start < release_1 or level_0_end < 34.3u or level_0_end > release_3 or level_5_start < release_3 or level_5_end < close_4
   echo "Error: the level windows are not the first and third frames"
 end
 
-* The windows must hold whole carrier periods with no reset or hold inside.
+* Each window must hold 24 whole carrier periods with one reset and one
+* hold inside.
 let level_0_periods = 1e6 * (level_0_end - level_0_start)
 let level_5_periods = 1e6 * (level_5_end - level_5_start)
-if abs(level_0_periods - floor(level_0_periods + 0.5)) > 0.01 or abs(level_5_periods - floor(level_5_periods + 0.5)) > 0.01
-  echo "Error: a level window does not hold whole carrier periods"
+if abs(level_0_periods - 24) > 0.01 or abs(level_5_periods - 24) > 0.01
+  echo "Error: a level window does not hold one whole frame"
 end
 let level_0_inner = level_0_start + 5n
 let level_0_outer = level_0_end - 5n
 let level_5_inner = level_5_start + 5n
 let level_5_outer = level_5_end - 5n
-let reset_0 = 1
-let held_0 = 0
-let reset_5 = 1
-let held_5 = 0
+let reset_0 = -1
+let held_0 = -1
+let reset_5 = -1
+let held_5 = -1
 meas tran reset_0 max v(RST) from=$&level_0_inner to=$&level_0_outer
 meas tran held_0 min v(DEN) from=$&level_0_inner to=$&level_0_outer
 meas tran reset_5 max v(RST) from=$&level_5_inner to=$&level_5_outer
 meas tran held_5 min v(DEN) from=$&level_5_inner to=$&level_5_outer
-if reset_0 > 0.5 or reset_5 > 0.5
-  echo "Error: a reset falls inside a level window"
+if reset_0 < 0.5 or reset_5 < 0.5
+  echo "Error: a level window holds no reset"
 end
-if held_0 < 0.5 or held_5 < 0.5
-  echo "Error: the demodulator is held inside a level window"
+if held_0 > 0.5 or held_5 > 0.5
+  echo "Error: a level window holds no demodulator hold"
 end
 
 * ----------------------------------------------------------------------------
@@ -175,12 +180,13 @@ print vc_mv cfb_ff ideal_mv step_mv step_pct
 let drift_mv = 0
 foreach frame 1 2 3
   let opened = release_$frame
+  let running = run_$frame
   let clamped = -1
   meas tran clamped when v(CLP)=0.5 rise=1 from=$&opened
   if clamped < 0
     echo "Error: no clamp closes after frame $frame"
   end
-  let first = opened + 600n
+  let first = running + 600n
   let last = clamped - 20n
   let cm_first = -1
   let cm_last = -1

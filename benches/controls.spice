@@ -2,34 +2,45 @@
 * controls.spice -- bench timing of the front-end control signals
 * ----------------------------------------------------------------------------
 *
-* One reset as the sequencer makes it, then the carrier. At the nominal
-* clock (1 us period, 50 % duty, 1 ns edges) PM is held high for cycles 0
-* and 1, the clamp opens at 1 us, the reset closes at 1.5 us and opens at
-* 2 us, PM first falls at 2.5 us and the demodulator runs from 3 us. Every
-* time scales with clk_period, and the falling clock edges follow clk_duty,
-* so a bench can move the clock with --at. Each signal leaves its source
-* with clk_edge edges through 1 kOhm. The test plates follow the carrier
-* inside their windows, which open and close while PM is low. delay adds to
-* the carrier and demodulator phase alone.
+* Frames as the sequencer makes them, then the carrier. At the nominal clock
+* (1 us period, 50 % duty, 1 ns edges) each frame starts with a hold of
+* three cycles: CAR is held high for cycles 0 and 1, the clamp is closed
+* for cycle 0, the reset closes at 1.5 us and opens at 2 us, and the
+* demodulator runs from 3 us, where the driver takes PM off its mid-supply
+* park. frame is the frame length in cycles; its default puts the second
+* frame beyond any bench. Every time scales with clk_period, and the
+* falling clock edges follow clk_duty, so a bench can move the clock with
+* --at. Each signal leaves its source with clk_edge edges through 1 kOhm.
+* The test plates follow the carrier inside their windows, which open and
+* close while PM is low. delay adds to the carrier and demodulator phase
+* alone.
 
 .param clk_period = 1u
 .param clk_duty   = 0.5
 .param clk_edge   = 1n
 
 .subckt controls CAR RST CLP DEM DEN TDP TDN VSS
-+                p_on=0 p_off=0 n_on=0 n_off=0 delay=0
++                p_on=0 p_off=0 n_on=0 n_off=0 delay=0 frame=1000
+
+* clock, and the hold of cycles 0 and 1
+* The hold changes in the middle of a high clock phase, where the sequencer's
+* OR of clock and hold cannot glitch.
+VCLK  clk0  VSS  pulse({vdd} 0 {clk_duty * clk_period + delay} {clk_edge} {clk_edge}
++                      {(1 - clk_duty) * clk_period - clk_edge} {clk_period})
+VHLD  hld0  VSS  pulse({vdd} 0 {(2 + clk_duty / 2) * clk_period + delay} {clk_edge} {clk_edge}
++                      {(frame - 2) * clk_period - clk_edge} {frame * clk_period})
 
 * carrier and demodulator phase
-VCAR  car0  VSS  pulse({vdd} 0 {(2 + clk_duty) * clk_period + delay} {clk_edge} {clk_edge}
-+                      {(1 - clk_duty) * clk_period - clk_edge} {clk_period})
-VDEM  dem0  VSS  pulse({vdd} 0 {(2 + clk_duty) * clk_period + delay} {clk_edge} {clk_edge}
-+                      {(1 - clk_duty) * clk_period - clk_edge} {clk_period})
+BCAR  car0  VSS  V = max(v(clk0, VSS), v(hld0, VSS))
+BDEM  dem0  VSS  V = max(v(clk0, VSS), v(hld0, VSS))
 
 * reset, clamp, demodulator enable
-VRST  rst0  VSS  pwl(0 0 {(1 + clk_duty) * clk_period} 0 {(1 + clk_duty) * clk_period + clk_edge} {vdd}
-+                      {2 * clk_period} {vdd} {2 * clk_period + clk_edge} 0)
-VCLP  clp0  VSS  pwl(0 {vdd} {clk_period} {vdd} {clk_period + clk_edge} 0)
-VDEN  den0  VSS  pwl(0 0 {3 * clk_period} 0 {3 * clk_period + clk_edge} {vdd})
+VRST  rst0  VSS  pulse(0 {vdd} {(1 + clk_duty) * clk_period} {clk_edge} {clk_edge}
++                      {(1 - clk_duty) * clk_period - clk_edge} {frame * clk_period})
+VCLP  clp0  VSS  pulse({vdd} 0 {clk_period} {clk_edge} {clk_edge}
++                      {(frame - 1) * clk_period - clk_edge} {frame * clk_period})
+VDEN  den0  VSS  pulse(0 {vdd} {3 * clk_period} {clk_edge} {clk_edge}
++                      {(frame - 3) * clk_period - clk_edge} {frame * clk_period})
 
 * test plates
 BTDP  tdp0  VSS  V = v(car0, VSS) * ((time > {p_on}) && (time < {p_off}))

@@ -19,10 +19,11 @@ RSUP   vsup   VDD    1
 * driver with the bench sensor, inputs held
 VCAR   car0   0      pulse({vdd} 0 1u 1n 1n 0.499u 1u)
 RCAR   car0   CAR    1k
-xdrv   CAR DRST DCLP DVCL PM DSP DSN VDD 0 driver
+xdrv   CAR DRST DCLP DVCL DDEN PM DMID DSP DSN VDD 0 driver
 VDRST  DRST   0      0
 VDCLP  DCLP   0      {vdd}
 VDVCL  DVCL   0      0.35
+VDDEN  DDEN   0      {vdd}
 xsen   PM DSP DSN 0 sensor dc=0 brownian=0
 VDSP   DSP    0      0.35
 VDSN   DSN    0      0.35
@@ -31,7 +32,8 @@ VDSN   DSN    0      0.35
 VTDP   tdp0   0      pwl(0 0 1.2u 0 1.201u {vdd} 1.7u {vdd} 1.701u 0)
 RTDP   tdp0   TDP    1k
 RTDN   TDN    0      1k
-xtst   TDP TDN TSP TSN VDD 0 testcap
+xtst   TDP TDN VDD TMID TSP TSN VDD 0 testcap
+VTMID  TMID   0      {vdd / 2}
 VTSP   TSP    0      0.35
 VTSN   TSN    0      0.35
 

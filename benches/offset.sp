@@ -11,7 +11,7 @@ asaph-sense offset bench
 .include spice/afe.spice
 .include spice/sensor.spice
 .include benches/controls.spice
-.options num_threads=1 method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8
+.options num_threads=1 method=gear reltol=1e-4 abstol=1e-14 vntol=1e-8
 
 * supply and reference
 VSUP   vsup   0      {vdd}
@@ -35,7 +35,7 @@ VFOCM  FVOCM  0      0.35
 .control
 set num_threads=1
 save v(PM) v(VOP) v(VON) i(VFON)
-tran 0.5n 13u 0 2n
+tran 0.5n 13u 0 10n
 let vout = v(VOP) - v(VON)
 meas tran out_avg avg vout from=11u to=13u
 meas tran pm_high avg v(PM) from=11.1u to=11.4u

@@ -3,18 +3,19 @@ asaph-sense self-test bench
 * selftest.sp -- self-test step from the test plates
 * ----------------------------------------------------------------------------
 *
-* Two runs from a real reset. In the first the positive test plate moves
-* with PM from the first PM low after the reset, in the second the negative
-* plate. Each level is the filtered output averaged over the same two
-* carrier periods after the reset as in the demodulator bench (11 to 13 us),
-* so both rows are judged at the same place in the frame. The step is half
-* the difference of the two levels and is judged with its sign against
-* Vc * Ctest / Cfb. Ctest and Cfb are measured on spare cells.
+* Two runs from a real reset, each holding a second frame's hold and reset.
+* In the first the positive test plate is enabled from the start, in the
+* second the negative plate, as the sequencer enables one plate for a whole
+* frame. Each level is the filtered output averaged over one whole frame of
+* 24 carrier periods, the hold included, over the same window as in the
+* demodulator bench. The step is half the difference of the two levels and
+* is judged with its sign against Vc * Ctest / Cfb. Ctest and Cfb are
+* measured on spare cells.
 
 .include spice/afe.spice
 .include spice/sensor.spice
 .include benches/controls.spice
-.options num_threads=1 method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8
+.options num_threads=1 method=gear reltol=1e-4 abstol=1e-14 vntol=1e-8
 
 * supply and reference
 VSUP   vsup   0      {vdd}
@@ -24,9 +25,9 @@ IREF   VDD    IBIAS  10u
 * controls with one test plate moving (side 1 positive, 2 negative), front
 * end and sensor
 .param side = 1
-xctl   CAR RST CLP DEM DEN TDP TDN 0 controls
-+      p_on={side == 1 ? 2.75u : 99u} p_off=99u
-+      n_on={side == 2 ? 2.75u : 99u} n_off=99u
+xctl   CAR RST CLP DEM DEN TDP TDN 0 controls frame=24
++      p_on={side == 1 ? 0 : 99u} p_off=99u
++      n_on={side == 2 ? 0 : 99u} n_off=99u
 xafe   VDD 0 IBIAS CAR RST CLP TDP TDN DEM DEN PM SP SN OUTP OUTN VOP VON PORN afe
 xsen   PM SP SN 0 sensor dc=0 brownian=0
 
@@ -39,7 +40,8 @@ VFON   FON    0      0.35
 VFOCM  FVOCM  0      0.35
 
 * Ctest probe: a full plate swing, charge into the input
-xctp   TTP 0 TSP TSN VDD 0 testcap
+xctp   TTP 0 VDD TMID TSP TSN VDD 0 testcap
+VTMID  TMID   0      {vdd / 2}
 VTTP   TTP    0      pwl(0 0 1u 0 1.001u {vdd})
 VTSP   TSP    0      0.35
 VTSN   TSN    0      0.35
@@ -51,10 +53,10 @@ foreach side 1 2
   alterparam side = $side
   reset
   save v(PM) v(VOP) v(VON) v(xctp.tpp) i(VFON) i(VTSP)
-  tran 0.5n 13u 0 2n
+  tran 0.5n 33u 0 10n
   let vout = v(VOP) - v(VON)
   let level = 1e9
-  meas tran level avg vout from=11u to=13u
+  meas tran level avg vout from=9u to=33u
   if level > 1e8
     echo "Error: the level of test plate $side was not measured"
   end

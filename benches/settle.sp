@@ -5,10 +5,12 @@ asaph-sense settling bench
 *
 * One real reset, then ten carrier cycles with the sensor at +5 fF. At the
 * falling carrier edge of 6.5 us the sensor steps to -5 fF, so the demodulator
-* load swings hardest in the cycles after it. Every PM edge from the release
-* of the reset to the end of the run is judged: the time from the edge until
-* the differential output stays within 0.1 % of its step, the step being
-* taken from the level before the edge to the level 5 ns before the next one.
+* load swings hardest in the cycles after it. Every PM edge from the end of
+* the mid-supply park at 3 us to the end of the run is judged: the time from
+* the edge until the differential output stays within 0.1 % of its step, the
+* step being taken from the level before the edge to the level 5 ns before
+* the next one. The first edge leaves the park, so it is found at three
+* quarters of the supply rather than at half.
 
 .include spice/afe.spice
 .include spice/sensor.spice
@@ -39,20 +41,24 @@ let half = v(vsup)[0] / 2
 let period = 1u
 let failed = 0
 
-* every PM edge, 2.5 us to 10 us
+* every PM edge, 3 us to 10 us
 let settle_ns = 0
 let worst_edge_us = 0
 let creep_uv = 0
 let edge = 0
-while edge < 16
-  let nominal = 2.5u + edge * period / 2
+while edge < 15
+  let nominal = 3u + edge * period / 2
   let window_start = nominal - 20n
   let window_end = nominal + 20n
   let edge_time = -1
+  let threshold = half
+  if edge = 0
+    let threshold = 1.5 * half
+  end
   if edge % 2 = 0
-    meas tran edge_time when v(PM)=half fall=1 from=$&window_start to=$&window_end
+    meas tran edge_time when v(PM)=threshold rise=1 from=$&window_start to=$&window_end
   else
-    meas tran edge_time when v(PM)=half rise=1 from=$&window_start to=$&window_end
+    meas tran edge_time when v(PM)=threshold fall=1 from=$&window_start to=$&window_end
   end
   if edge_time < 0
     echo "Error: PM edge near $&nominal s not found"

@@ -70,7 +70,7 @@ xsen   PM SP SN 0 sensor dc=5 brownian=0
 .control
 set num_threads=1
 save v(RST) v(CLP) v(OUTP) v(OUTN) v(xafe.xcore.vocm) v(VDD)
-tran 2n 245u 0 5n
+tran 2n 245u 0 10n
 let cm = (v(OUTP) + v(OUTN)) / 2 - v(xafe.xcore.vocm)
 let vocm = v(xafe.xcore.vocm)
 

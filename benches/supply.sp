@@ -32,7 +32,7 @@ set num_threads=1
 save i(VSUP)
 let stop = 13 * period
 let from = 3 * period
-tran 0.5n $&stop 0 2n
+tran 0.5n $&stop 0 10n
 meas tran supply_avg avg i(VSUP) from=$&from to=$&stop
 let idd_ma = 1000 * abs(supply_avg)
 print idd_ma

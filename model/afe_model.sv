@@ -25,12 +25,14 @@ module afe_model (
 
   afe_driver driver (
     .CAR (CAR),
+    .DEN (DEN),
     .pm  (pm)
   );
 
   afe_testcap testcap (
     .TDP (TDP),
     .TDN (TDN),
+    .DEN (DEN),
     .q_p (q_test_p),
     .q_n (q_test_n)
   );

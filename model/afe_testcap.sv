@@ -7,6 +7,7 @@
 module afe_testcap (
   input  logic TDP,
   input  logic TDN,
+  input  logic DEN,
   output real  q_p,
   output real  q_n
 );
@@ -23,10 +24,18 @@ module afe_testcap (
     q_n      = 0.0;
   end
 
+  // Plate voltage
+  // VDD with the control and DEN high, VDD/2 with the control high and DEN
+  // low, VSS with the control low.
+  function automatic real plate(input logic control, input logic den);
+    if (control !== 1'b1) return 0.0;
+    return (den === 1'b1) ? vdd_v : vdd_v / 2.0;
+  endfunction
+
   // Q = Ctest * Vplate, fC
-  // Each plate swings from VSS to VDD with its control. The plate drivers'
-  // delay is left out, because it only moves the settling that follows.
-  always @(TDP) q_p = (TDP === 1'b1) ? ctest_ff * vdd_v : 0.0;
-  always @(TDN) q_n = (TDN === 1'b1) ? ctest_ff * vdd_v : 0.0;
+  // The plate drivers' delay is left out, because it only moves the settling
+  // that follows.
+  always @(TDP or DEN) q_p = ctest_ff * plate(TDP, DEN);
+  always @(TDN or DEN) q_n = ctest_ff * plate(TDN, DEN);
 
 endmodule

@@ -45,7 +45,6 @@ module sequencer #(
   logic       demod_enable;
 
   logic       reset_arm;
-  logic [4:0] test_count;
   logic       enable_p;
   logic       enable_n;
 
@@ -96,23 +95,17 @@ module sequencer #(
     else               reset_arm <= cycle == 1;
 
   // Test plate enables
-  // The enables move only at a falling edge where PM falls. Inside the hold
-  // PM stays high, so an enable change there would put a step off a PM edge.
+  // The plates take turns a frame each, and an enable moves only at the
+  // falling edge of cycle 0, while the hold parks PM and the clamp is still
+  // closed. The plate's step then lands before the reset stores the inputs,
+  // and every frame carries one test state throughout.
   always_ff @(negedge CLK or negedge reset_n_sync)
     if (!reset_n_sync) begin
-      test_count <= 5'd0;
-      enable_p   <= 1'b0;
-      enable_n   <= 1'b0;
-    end else if (!hold) begin
-      if (test_on) begin
-        test_count <= test_count + 5'd1;
-        enable_p   <= !test_count[4];
-        enable_n   <=  test_count[4];
-      end else begin
-        test_count <= 5'd0;
-        enable_p   <= 1'b0;
-        enable_n   <= 1'b0;
-      end
+      enable_p <= 1'b0;
+      enable_n <= 1'b0;
+    end else if (cycle == '0) begin
+      enable_p <= test_on & !enable_p;
+      enable_n <= test_on &  enable_p;
     end
 
   // Gated outputs

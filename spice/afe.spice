@@ -15,8 +15,8 @@
 +                OTAP OTAN OUTP OUTN CMO CMI VOP VON PORN
 
 xbias    IBIAS IB VOCM VCL VDD VSS               bias
-xdriver  CAR RST CLP VCL PM SP SN VDD VSS        driver
-xtest    TDP TDN SP SN VDD VSS                   testcap
+xdriver  CAR RST CLP VCL DEN PM VMID SP SN VDD VSS driver
+xtest    TDP TDN DEN VMID SP SN VDD VSS          testcap
 xota     SP SN OTAP OTAN VOCM IB CMO CMI VDD VSS ota
 xfb      SP SN OUTP OUTN RST CLP VCL VDD VSS     feedback
 xdemod   OUTP OUTN DEM DEN VOP VON VDD VSS       demod

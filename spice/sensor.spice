@@ -10,14 +10,17 @@
 * brownian = 1 adds the sensor's noise (3.5e-21 F/rtHz, white) to .noise.
 * The stator size, sensor_stator, comes from the sensor file that the
 * sign-off configuration includes (sensor_50ff.spice or sensor_200ff.spice).
+* stator_scale moves both stators off that size, as a real sensor's are.
 * The parasitics are kept at their 50 fF values for either size, since they
 * are set by the wiring and pads rather than by the stators.
+
+.param stator_scale = 1
 
 .subckt sensor PM SP SN VSS dc=0 brownian=0
 
 * stators
-C1      PM  SP   {sensor_stator + 0.5f * dc}
-C2      PM  SN   {sensor_stator - 0.5f * dc}
+C1      PM  SP   {sensor_stator * stator_scale + 0.5f * dc}
+C2      PM  SN   {sensor_stator * stator_scale - 0.5f * dc}
 
 * parasitics
 CSP     SP  VSS  100f

@@ -10,15 +10,15 @@ module model_sweep_tb #(
 
   import afe_plusargs::*;
 
-  // Control edges at the midpoints of the demodulator bench's 1 ns ramps
-  localparam real CLAMP_OFF_NS  = 1000.5;
-  localparam real RESET_ON_NS   = 1500.5;
-  localparam real RESET_OFF_NS  = 2000.5;
-  localparam real CARRIER_NS    = 2500.5;
-  localparam real ENABLE_NS     = 3000.5;
-  localparam real PERIOD_NS     = 1000.0;
-  localparam real AVERAGE_FROM  = 11000.0;
-  localparam real AVERAGE_TO    = 13000.0;
+  // Frame timing of the demodulator bench
+  // Every edge after time zero sits at the midpoint of the deck's 1 ns ramp.
+  // The level is averaged over the deck's whole frame, its hold included.
+  localparam int  FRAME        = 24;
+  localparam int  CYCLES       = 33;
+  localparam real PERIOD_NS    = 1000.0;
+  localparam real EDGE_NS      = 0.5;
+  localparam real AVERAGE_FROM = 9 * PERIOD_NS;
+  localparam real AVERAGE_TO   = CYCLES * PERIOD_NS;
 
   logic CAR = 1'b1;
   logic RST = 1'b0;
@@ -36,27 +36,29 @@ module model_sweep_tb #(
     dc_last_ff  = real_arg("dc_last_ff");
   end
 
-  // controls
+  // Controls, cycle by cycle
+  // Cycle 0 of the first frame stands from time zero, as in the deck. CAR
+  // is held high in cycles 0 and 1, the clamp closes cycle 0, the reset
+  // the second half of cycle 1, and DEN runs from cycle 3.
   initial begin
-    #(CLAMP_OFF_NS) CLP = 1'b0;
-    #(RESET_ON_NS - CLAMP_OFF_NS) RST = 1'b1;
-    #(RESET_OFF_NS - RESET_ON_NS) RST = 1'b0;
-    #(CARRIER_NS - RESET_OFF_NS);
-    forever begin
-      CAR = 1'b0;
-      DEM = 1'b0;
-      #(PERIOD_NS / 2.0);
-      CAR = 1'b1;
-      DEM = 1'b1;
-      #(PERIOD_NS / 2.0);
+    for (int index = 0; index < CYCLES; index++) begin
+      int n;
+      n = index % FRAME;
+      if (index > 0) begin
+        #(index * PERIOD_NS + EDGE_NS - $realtime);
+        DEN = n >= 3;
+        CLP = n == 0;
+        CAR = 1'b1;
+        DEM = 1'b1;
+      end
+      #(index * PERIOD_NS + PERIOD_NS / 2.0 + EDGE_NS - $realtime);
+      CAR = n <= 1;
+      DEM = n <= 1;
+      RST = n == 1;
     end
   end
 
-  initial begin
-    #(ENABLE_NS) DEN = 1'b1;
-  end
-
-  // One model a point, each averaging VOP - VON over whole carrier periods
+  // One model a point, each averaging VOP - VON over the same window
   for (genvar point = 0; point < POINTS; point++) begin : sweep
     real delta_c_ff;
     real pm, sp, sn, outp, outn, vop, von;

@@ -48,7 +48,6 @@ module sequencer_preset (
     force core.clamp        = 1'b0;
     force core.demod_enable = 1'b0;
     force core.reset_arm    = 1'b1;
-    force core.test_count   = '0;
     force core.enable_p     = 1'b0;
     force core.enable_n     = 1'b0;
     #0.001;
@@ -60,7 +59,6 @@ module sequencer_preset (
     release core.clamp;
     release core.demod_enable;
     release core.reset_arm;
-    release core.test_count;
     release core.enable_p;
     release core.enable_n;
     #2 armed = 1'b1;

@@ -45,6 +45,16 @@ module sequencer_reset_tb;
     int car_edges_after_release = 0;
     bit released = 0;
 
+    real      car_edge_time = -1.0;
+    real      clk_fall_time = -1.0;
+    real      reset_time    = -1.0;
+    real      release_time  = -1.0;
+    real      held_time     = -1.0;
+    bit [1:0] held_state    = 2'b00;
+    bit       tdp_seen      = 0;
+    bit       tdn_seen      = 0;
+    bit       tdp_first     = 0;
+
     function automatic string pins();
       return $sformatf("CAR=%b RST=%b CLP=%b TDP=%b TDN=%b DEM=%b DEN=%b",
                        CAR, RST, CLP, TDP, TDN, DEM, DEN);
@@ -102,7 +112,8 @@ module sequencer_reset_tb;
 
       #3000.0  RST_N = 1'b1;
       #2300.7  POR_N = 1'b1;
-      released = 1;
+      released     = 1;
+      release_time = $realtime;
       repeat (4 * dut.FRAME) @(posedge CLK);
 
       // A later reset from RST_N alone
@@ -114,6 +125,8 @@ module sequencer_reset_tb;
         begin failures++; miss(start, "the reset was never applied"); end
       if (car_edges_after_release < 2 * (dut.FRAME - 2))
         begin failures++; miss(start, $sformatf("%0d CAR edges after the release", car_edges_after_release)); end
+      if (TEST_HIGH && !(tdp_seen && tdn_seen))
+        begin failures++; miss(start, $sformatf("test plates seen: TDP %0d, TDN %0d", tdp_seen, tdn_seen)); end
       finished++;
     end
 
@@ -125,6 +138,54 @@ module sequencer_reset_tb;
       end
 
     always @(CAR) if (released) car_edges_after_release++;
+
+    // Test pattern after the release
+    // A test drive moves on a CAR edge, at a reset, or at the plate change:
+    // a falling CLK edge with CAR held high and the clamp closed. The test
+    // state that a CAR pulse shows is the one that the last pulse or plate
+    // change left. With TEST high the plates start with TDP after each
+    // release and both take their turn; with TEST low neither moves.
+    always @(CAR) car_edge_time = $realtime;
+    always @(negedge CLK) clk_fall_time = $realtime;
+    always @(negedge RST_N) begin reset_time = $realtime; tdp_first = 0; end
+
+    always @(TDP or TDN) if (released) begin
+      real t;
+      t = $realtime;
+      #0.001;
+      if (t != car_edge_time && t != reset_time
+          && !(t == clk_fall_time && CAR === 1'b1 && CLP === 1'b1)) begin
+        failures++;
+        miss(start, $sformatf("test drive moved off a CAR edge and off the plate change: %s", pins()));
+      end
+      if ((TDP === 1'b1 || TDN === 1'b1) && !TEST_HIGH) begin
+        failures++;
+        miss(start, $sformatf("test drive with TEST low: %s", pins()));
+      end
+      if (TDN === 1'b1 && !tdp_first) begin
+        failures++;
+        miss(start, $sformatf("TDN before TDP after a release: %s", pins()));
+      end
+      if (TDP === 1'b1) begin tdp_seen = 1; tdp_first = 1; end
+      if (TDN === 1'b1) tdn_seen = 1;
+    end
+
+    always @(posedge CAR) begin
+      #0.001;
+      if (released && held_time > release_time && held_time > reset_time
+          && {TDP, TDN} !== held_state) begin
+        failures++;
+        miss(start, $sformatf("test state moved between two CAR pulses: %s", pins()));
+      end
+      held_state = {TDP, TDN};
+      held_time  = $realtime;
+    end
+
+    always @(negedge CLK) if (CAR === 1'b1 && CLP === 1'b1) begin
+      #0.001;
+      held_state = {TDP, TDN};
+      held_time  = $realtime;
+    end
 
     // Checks at every output event and every quarter period
     always @(CAR or RST or CLP or TDP or TDN or DEM or DEN)

@@ -80,11 +80,35 @@ module sequencer_tb;
     end
   end
 
+  // Test state of the frame
+  // The synchronised TEST that the plate change reads is TEST at the rising
+  // edge that starts the last cycle of the frame before, so the first frame
+  // after a reset carries no test. The state runs from the falling CLK edge
+  // of cycle 0 to the next one: 0 none, 1 TDP, 2 TDN.
+  int  frame_kind  = 0;
+  bit  test_wanted = 0;
+  bit  frame_whole = 0;
+  real change_time = -1.0e9;
+  int  test_frames[3];
+
+  initial test_frames = '{0, 0, 0};
+
+  always @(negedge reset_in_n) begin
+    frame_kind  = 0;
+    test_wanted = 0;
+    frame_whole = 0;
+  end
+
+  always @(posedge CLK) begin
+    #1;
+    if (framed && n == frame - 1) test_wanted = TEST;
+  end
+
   // Expected levels at mid-phase samples
   int por_only_checks = 0;
 
   task automatic check_levels(input bit high_phase);
-    bit car_x, rst_x, clp_x, den_x;
+    bit car_x, rst_x, clp_x, den_x, tdp_x, tdn_x;
     checks++;
     if (RST_N && !POR_N) por_only_checks++;
     if ((^{CAR, RST, CLP, TDP, TDN, DEM, DEN}) === 1'bx) begin
@@ -100,6 +124,10 @@ module sequencer_tb;
       rst_x = high_phase ? 1'b0 : (n == 1);
       clp_x = (n == 0);
       den_x = (n >= 3);
+      tdp_x = car_x & (frame_kind == 1);
+      tdn_x = car_x & (frame_kind == 2);
+      if (TDP !== tdp_x) fail($sformatf("TDP=%b expected %b (cycle %0d, %s)", TDP, tdp_x, n, high_phase ? "high" : "low"));
+      if (TDN !== tdn_x) fail($sformatf("TDN=%b expected %b (cycle %0d, %s)", TDN, tdn_x, n, high_phase ? "high" : "low"));
     end
     if (CAR !== car_x) fail($sformatf("CAR=%b expected %b (cycle %0d, %s)", CAR, car_x, n, high_phase ? "high" : "low"));
     if (RST !== rst_x) fail($sformatf("RST=%b expected %b (cycle %0d, %s)", RST, rst_x, n, high_phase ? "high" : "low"));
@@ -159,31 +187,52 @@ module sequencer_tb;
     den_time = $realtime;
   end
 
-  // Test drives move only with PM
+  // Plate change at the falling CLK edge of cycle 0
+  // The plates take turns a frame each while TEST is wanted, TDP first.
+  always @(negedge CLK) if (framed && n == 0) begin
+    change_time = $realtime;
+    if (frame_whole) test_frames[frame_kind]++;
+`ifdef MODEL
+    if (frame_whole && frame_kind != 0) model_test_frame(frame_kind);
+`endif
+    frame_kind  = !test_wanted ? 0 : ((frame_kind == 1) ? 2 : 1);
+    frame_whole = 1;
+    #1;
+    if (dut.enable_p !== (frame_kind == 1) || dut.enable_n !== (frame_kind == 2))
+      fail($sformatf("enables %b%b after the plate change, expected test state %0d",
+                     dut.enable_p, dut.enable_n, frame_kind));
+  end
+
+  // Test drives move with PM or at the plate change
   always @(TDP) if (reset_seen) begin
     if ($realtime == tdp_time) fail("TDP glitch");
     tdp_time = $realtime;
     #0.001;
-    if (TDP && car_rise_time != tdp_time) fail("TDP rise off a CAR rise");
-    if (!TDP && car_fall_time != tdp_time && !at_reset(tdp_time)) fail("TDP fall off a CAR fall");
+    if (TDP && car_rise_time != tdp_time && change_time != tdp_time)
+      fail("TDP rise off a CAR rise and off the plate change");
+    if (!TDP && car_fall_time != tdp_time && change_time != tdp_time && !at_reset(tdp_time))
+      fail("TDP fall off a CAR fall and off the plate change");
   end
 
   always @(TDN) if (reset_seen) begin
     if ($realtime == tdn_time) fail("TDN glitch");
     tdn_time = $realtime;
     #0.001;
-    if (TDN && car_rise_time != tdn_time) fail("TDN rise off a CAR rise");
-    if (!TDN && car_fall_time != tdn_time && !at_reset(tdn_time)) fail("TDN fall off a CAR fall");
+    if (TDN && car_rise_time != tdn_time && change_time != tdn_time)
+      fail("TDN rise off a CAR rise and off the plate change");
+    if (!TDN && car_fall_time != tdn_time && change_time != tdn_time && !at_reset(tdn_time))
+      fail("TDN fall off a CAR fall and off the plate change");
   end
 
+  // Enables move only inside the hold, before the clamp opens
   int enable_changes = 0;
   always @(dut.enable_p or dut.enable_n) if (reset_seen) begin
     real t;
     t = $realtime;
     enable_changes++;
     #0.001;
-    if (!at_reset(t) && !(car_fall_time == t && CAR == 1'b0))
-      fail("enable changed while PM was not falling");
+    if (!at_reset(t) && !(change_time == t && CAR === 1'b1 && CLP === 1'b1 && RST === 1'b0))
+      fail("enable changed off the falling CLK edge of cycle 0");
   end
 
   // Holds met with a test drive high
@@ -193,42 +242,6 @@ module sequencer_tb;
     #1;
     if (framed && n == 1 && TDP) holds_with_tdp++;
     if (framed && n == 1 && TDN) holds_with_tdn++;
-  end
-
-  // Test pattern, counted in PM pulses
-  int  run_kind    = 0;
-  int  run_length  = 0;
-  int  runs_full   = 0;
-  int  pulses_after_test_off = 0;
-  real test_fall_time = -1.0;
-  real test_rise_time = -1.0;
-
-  always @(negedge TEST) begin test_fall_time = $realtime; pulses_after_test_off = 0; end
-  always @(posedge TEST) test_rise_time = $realtime;
-  always @(negedge reset_in_n) begin run_kind = 0; run_length = 0; end
-
-  always @(posedge CAR) if (framed) begin
-    int kind;
-    #1;
-    kind = TDP ? 1 : (TDN ? 2 : 0);
-    if (!TEST && kind != 0) begin
-      pulses_after_test_off++;
-      if (pulses_after_test_off > 3) fail("test drive still active 3 PM pulses after TEST fell");
-    end
-    if (kind == run_kind) begin
-      run_length++;
-      if (kind != 0 && run_length > 16) fail($sformatf("test run of %0d pulses", run_length));
-    end else begin
-      if (run_kind != 0 && kind != 0 && run_length != 16)
-        fail($sformatf("test run of %0d pulses before a switch", run_length));
-      if (run_kind != 0 && kind != 0) runs_full++;
-`ifdef MODEL
-      if (run_kind != 0 && kind != 0 && run_length == 16) model_test_run(run_kind);
-`endif
-      if (run_kind == 0 && kind == 2) fail("test pattern started with TDN");
-      run_kind   = kind;
-      run_length = 1;
-    end
   end
 
 `ifdef MODEL
@@ -300,12 +313,13 @@ module sequencer_tb;
                      outp, outn, vocm_v));
   end
 
-  // PM high while the reset is closed
+  // PM parked at mid-supply while the reset is closed
   always @(RST) begin
     #(pm_delay_ns + 0.01);
     if (RST === 1'b1) begin
       model_pm++;
-      if (pm < vdd_v / 2.0) fail($sformatf("model PM at %.3f V with the reset closed", pm));
+      if ($abs(pm - vdd_v / 2.0) > RESET_TOLERANCE_V)
+        fail($sformatf("model PM at %.3f V with the reset closed, VDD/2 %.3f V", pm, vdd_v / 2.0));
     end
   end
 
@@ -326,40 +340,29 @@ module sequencer_tb;
     end
   end
 
-  // Self-test level at the end of each full run
-  // The low-pass leaves a ripple of about the level itself, so the level is
-  // the mean of VOP - VON just after the last falling and rising PM edges,
-  // taken only where the demodulator ran at both. A run that ends on the
-  // first pulse after a reset holds a ripple extreme and is not judged. A
-  // TDP run must leave the level above half of Vc * Ctest / Cfb, and a TDN
-  // run as far below.
-  real fall_level_v   = 0.0;
-  bit  fall_level_run = 0;
-  always @(negedge CAR) begin
-    #1;
-    fall_level_v   = vop - von;
-    fall_level_run = DEN;
-  end
-
-  task automatic model_test_run(input int kind);
+  // Self-test level held through the hold after each whole test frame
+  // DEN falls as the frame's last cycle ends, so at the plate change the
+  // low-pass holds the level of the frame's carrier periods. A TDP frame
+  // must leave it above half of Vc * Ctest / Cfb, and a TDN frame as far
+  // below.
+  task automatic model_test_frame(input int kind);
     real level;
-    if (!fall_level_run) return;
-    level = 0.5 * (vop - von + fall_level_v);
+    level = vop - von;
     model_tests++;
     if (kind == 1 && level < 0.5 * test_level_v)
-      fail($sformatf("model VOP - VON %.4f V after a TDP run, Vc * Ctest / Cfb %.4f V",
+      fail($sformatf("model VOP - VON %.4f V after a TDP frame, Vc * Ctest / Cfb %.4f V",
                      level, test_level_v));
     if (kind == 2 && level > -0.5 * test_level_v)
-      fail($sformatf("model VOP - VON %.4f V after a TDN run, Vc * Ctest / Cfb %.4f V",
+      fail($sformatf("model VOP - VON %.4f V after a TDN frame, Vc * Ctest / Cfb %.4f V",
                      level, test_level_v));
   endtask
 
   task automatic model_summary();
-    $display("model: resets %0d, held reset cycles %0d, test runs %0d, PM checks %0d",
+    $display("model: resets %0d, held reset cycles %0d, test frames %0d, PM checks %0d",
              model_resets, model_holds, model_tests, model_pm);
     if (model_resets < 3) fail("model: fewer than three resets checked");
     if (model_holds  < 3) fail("model: fewer than three reset cycles checked");
-    if (model_tests  < 4) fail("model: fewer than four test runs checked");
+    if (model_tests  < 4) fail("model: fewer than four test frames checked");
   endtask
 `endif
 
@@ -415,10 +418,10 @@ module sequencer_tb;
     #5200  RST_N = 1'b1;
     #12340 POR_N = 1'b1;
 
-    // Test pattern across three frame boundaries
+    // Test pattern across four frame boundaries
     wait_frame_cycle(frame / 2);
     #(300) TEST = 1'b1;
-    repeat (3) wait_frame_cycle(0);
+    repeat (4) wait_frame_cycle(0);
     wait_frame_cycle(frame * 3 / 4);
     #(170) TEST = 1'b0;
     wait_frame_cycle(0);
@@ -434,13 +437,12 @@ module sequencer_tb;
     pulse_reset(200, 100, "cycle 2, CLK high");
     wait_frame_cycle(2);
     pulse_reset(650, 100, "cycle 2, CLK low");
-    wait_frame_cycle(frame / 4);
     wait (dut.enable_p);
-    pulse_reset(720, 2300, "enable_p, CLK low");
     wait_frame_cycle(frame / 4);
+    pulse_reset(720, 2300, "TDP frame, CLK low");
     wait (dut.enable_n);
     @(posedge CLK);
-    pulse_reset(100, 20, "enable_n, CLK high");
+    pulse_reset(100, 20, "TDN frame hold, CLK high");
     wait_frame_cycle(frame - 1);
     pulse_reset(900, 40, "last cycle, CLK low");
     wait_frame_cycle(frame / 2);
@@ -456,28 +458,31 @@ module sequencer_tb;
     wait_frame_cycle(frame / 4);
     pulse_both(800, 2100, 30, 1'b0, "quarter frame");
 
-    // Hold inside enable_p
-    wait_frame_cycle(frame - 16);
+    // TEST high across one last-cycle edge only: one TDP frame
+    wait_frame_cycle(frame - 2);
     #(620) TEST = 1'b1;
-    wait_frame_cycle(3);
+    wait_frame_cycle(frame - 1);
     #(380) TEST = 1'b0;
-    wait_cycles(30);
+    repeat (2) wait_frame_cycle(0);
+    wait_cycles(2);
 
-    // Hold inside enable_n
-    wait_frame_cycle(frame - 20);
-    #(620) TEST = 1'b1;
-    wait_frame_cycle(3);
-    #(380) TEST = 1'b0;
-    wait_cycles(30);
+    // TEST high between two last-cycle edges: no test frame
+    #(380) TEST = 1'b1;
+    wait_frame_cycle(frame - 2);
+    #(620) TEST = 1'b0;
+    repeat (2) wait_frame_cycle(0);
+    wait_cycles(2);
 
     // Summary
     $display("frame %0d cycles", frame);
-    $display("frames %0d, cycles %0d, level checks %0d, enable changes %0d, full test runs %0d",
-             frames_seen, clock_cycles, checks, enable_changes, runs_full);
+    $display("frames %0d, cycles %0d, level checks %0d, enable changes %0d",
+             frames_seen, clock_cycles, checks, enable_changes);
+    $display("whole test frames: TDP %0d, TDN %0d, none %0d",
+             test_frames[1], test_frames[2], test_frames[0]);
     $display("holds with TDP high %0d, with TDN high %0d", holds_with_tdp, holds_with_tdn);
     if (holds_with_tdp == 0 || holds_with_tdn == 0) fail("hold not covered in both test phases");
     if (frames_seen < 3) fail("fewer than three frames");
-    if (runs_full < 4)   fail("fewer than four complete test runs");
+    if (test_frames[1] < 2 || test_frames[2] < 2) fail("fewer than two whole test frames of each plate");
     $display("POR_N pulses %0d, level checks with only POR_N low %0d", por_pulses, por_only_checks);
     if (por_pulses < 3)          fail("fewer than three POR_N pulses");
     if (por_only_checks < 20)    fail("POR_N alone held the reset for under ten cycles");

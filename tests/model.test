@@ -304,8 +304,9 @@ test model-6.13 {a garbled record line fails} -body {
 # ----------------------------------------------------------------------------
 
 # ideal parameters: the step must read Vc * dC / Cfb, less 4 * tau / T for
-# the settling of each half period. The low-pass has had eight time
-# constants since the demodulator started, so 0.03 % of the step is left.
+# the settling of each half period. The low-pass has had six time
+# constants since the demodulator started, and what is left of its rise
+# averages to about 0.01 % of the step over the frame.
 proc ideal {tau_ns} {
     dict create vdd_v 1.2 vc_v 0.6 pm_delay_ns 0.0 ctest_ff 5.0 cfb_ff 100.0 \
         tau_ns $tau_ns loop_gain_db 200.0 offset_ff 0.0 noise_zf 0.0 vocm_v 0.35 \
@@ -317,9 +318,11 @@ test model-7.1 {a fast ideal amplifier reads Vc * dC / Cfb, 30 mV for 5 fF} -con
     near [expr {[lindex $points 1 1] - [lindex $points 0 1]}] 30.0 0.02
 } -result 1
 
+# The hold keeps the level that the low-pass reached at the end of a half
+# period, 0.15 mV above the mean, for 3 of the 24 cycles: 29.42 mV.
 test model-7.2 {settling of 5 ns loses 4 * 5 / 1000 of the step} -constraints icarus -body {
     set points [model::sweep [ideal 5.0] [makeDirectory model_settle] 0.0 5.0 2]
-    near [expr {[lindex $points 1 1] - [lindex $points 0 1]}] 29.4 0.02
+    near [expr {[lindex $points 1 1] - [lindex $points 0 1]}] 29.42 0.01
 } -result 1
 
 test model-7.3 {a negative delta C reads a negative output} -constraints icarus -body {

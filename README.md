@@ -15,10 +15,12 @@ cascode, a PMOS second stage, an rppd nulling resistor and a
 differential-difference-pair CMFB, around 100 fF cap_cmim
 feedback capacitors that a low-duty reset returns to VOCM every 24 cycles.
 An inverted copy of the carrier cancels the stators' common-mode charge, so
-the amplifier inputs stay at VOCM. A switching demodulator with an RC
-low-pass returns the signal to baseband, 5 fF test capacitors give a
-full-scale self-test, and a SystemVerilog sequencer times the reset, clamp,
-demodulator hold and test pattern. A supply-good detector holds the
+the amplifier inputs stay near VOCM. Through the demodulator's hold, where
+the reset falls, the driver parks the carrier at mid-supply, so the
+demodulated step does not depend on the clock's duty cycle. A switching
+demodulator with an RC low-pass returns the signal to baseband, 5 fF test
+capacitors give a full-scale self-test, and a SystemVerilog sequencer times
+the reset, clamp, demodulator hold and test pattern. A supply-good detector holds the
 sequencer in its reset state until the supply can run the amplifier. The
 amplifier core is drawn in Magic, and every bench simulates its extraction.
 The output is VOP - VON = Vc * dC / Cfb,
