@@ -203,10 +203,10 @@ inputs: all
 	  --out build/inputs/ibias_noise > build/inputs/ibias_noise.log 2>&1; true
 	@# a row missed off the nominal point is a result; a bench without figures is not
 	@for sweep in $(INPUT_SWEEPS); do for bench in demod supply; do \
-	  test $$(grep -c "^$$bench tt $${sweep%%=*}=" build/inputs/$${sweep%%=*}.log) -eq 2 || \
+	  test $$(grep -c "^$$bench tt $${sweep%%=*}=[^ :]*: [a-z_0-9]*=" build/inputs/$${sweep%%=*}.log) -eq 2 || \
 	    { echo "error: $$bench gave no figures for $$sweep"; exit 1; }; done; done
 	@for bench in noise settle; do \
-	  test $$(grep -c "^$$bench tt ibias=" build/inputs/ibias_noise.log) -eq 2 || \
+	  test $$(grep -c "^$$bench tt ibias=[^ :]*: [a-z_0-9]*=" build/inputs/ibias_noise.log) -eq 2 || \
 	    { echo "error: $$bench gave no figures for ibias"; exit 1; }; done
 	grep -h '^[a-z]* tt ' build/inputs/*.log
 

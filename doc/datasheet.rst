@@ -22,7 +22,8 @@ second stage, an rppd nulling resistor and a differential-difference-pair
 CMFB, closed by 100 fF cap_cmim feedback capacitors (Cfb). The amplifier
 output is a square wave at the carrier whose amplitude is Vc * dC / Cfb,
 where dC = C1 - C2 and Vc is half the swing of PM. A switching demodulator
-and an RC low-pass (12.5 kOhm and 40 pF a side) return it to baseband:
+and an RC low-pass (12.5 kOhm a side and 40 pF across the outputs) return
+it to baseband:
 
    VOP - VON = Vc * dC / Cfb
 
@@ -35,7 +36,10 @@ inputs away from VOCM. Each plate is two capacitors in series, together
 equal to one stator, which halves their mismatch, and their middle node is
 returned to VCL with every clamp and reset. The amplifier inputs have no
 DC path, so reset switches across Cfb return inputs and outputs to VOCM once
-every frame of 24 carrier cycles. Two 5 fF test capacitors driven in phase
+every frame of 24 carrier cycles. Through the demodulator's hold, where the
+reset falls, the driver parks PM and the inverted carrier at VDD/2, so the
+reset stores the inputs at the middle of the carrier's swing and the
+demodulated step does not follow the clock's duty cycle. Two 5 fF test capacitors driven in phase
 with PM give a full-scale self-test step with no shaker. A SystemVerilog
 sequencer times the carrier hold, the reset, the input clamp, the
 demodulator hold and the test pattern, and a supply-good detector holds it
@@ -96,9 +100,8 @@ the sequencer's POR_N.
 ---------
 
 The sequencer counts frames of 24 carrier cycles (parameter FRAME of the
-RTL). In every cycle but the first two PM follows CLK. The table below gives
-what each cycle of a frame does. Every phase is defined at PM, which is
-high while CLK is high.
+RTL). The table below gives what each cycle of a frame does. Every phase is
+defined at PM.
 
 .. list-table::
    :header-rows: 1
@@ -109,57 +112,68 @@ high while CLK is high.
      - Clamp (CLP)
      - Demodulator (DEN)
    * - 0
-     - held high
+     - parked at VDD/2
      - open
      - on, SP and SN at VCL
      - held
    * - 1
-     - held high
+     - parked at VDD/2
      - closes at the falling CLK edge, opens at the rising edge that ends
        the cycle
      - off
      - held
    * - 2
-     - falls half a cycle after the reset opens
+     - parked at VDD/2
      - open
      - off
      - held
    * - 3 to 23
-     - follows CLK
+     - follows CLK, VDD/2 +- Vc
      - open
      - off
      - running
 
-The hold of PM is set and cleared by rising-edge registers, so PM carries no
-runt pulse, and no reset edge falls on a carrier edge. The reset is closed
-for half a cycle, a duty of 1/48. The clamp ties the inputs to VCL, a copy
-of VOCM that the amplifier cannot pull, before the reset closes, so the
+While DEN is low the driver parks PM and the inverted carrier of the
+cancellation plates at VDD/2, taken from a divider of two rppd resistors
+decoupled by 1 pF to each rail. The reset therefore stores the inputs with
+PM at the middle of its swing, the amplifier output is a square wave
+symmetric about its reset level, and the demodulated step does not depend
+on the clock's duty cycle (section 4). The sequencer holds CAR high in
+cycles 0 and 1, and the hold is set and cleared by rising-edge registers,
+so no reset edge falls on a carrier edge. The first PM edge after the park,
+at the start of cycle 3, is half a carrier step. The reset is closed for
+half a cycle, a duty of 1/48. The clamp ties the inputs to VCL, a copy of
+VOCM that the amplifier cannot pull, before the reset closes, so the
 amplifier never closes its unity-gain loop from an unknown state.
 
 3.2 Reset and start-up
 ----------------------
 
-While RST_N is low, or while the supply-good detector holds POR_N low, PM
-is held high, the reset is open, the clamp is on and the demodulator is
-held. Both resets are asserted asynchronously and released through the
+While RST_N is low, or while the supply-good detector holds POR_N low, the
+sequencer holds CAR high and DEN low, so PM is parked at VDD/2, the reset
+is open, the clamp is on and the demodulator is held. Both resets are asserted asynchronously and released through the
 same two flip-flops on CLK, so the first frame starts with cycle 0 on the
 third rising CLK edge after the later release.
 
 3.3 Self-test
 -------------
 
-While TEST is high (after two flip-flops of synchronisation), the positive
-test plate moves in phase with PM for 16 PM pulses and the negative plate for
-the next 16, and so on. The plate enables change only at falling PM edges
-outside the hold, so every test charge step falls on a PM edge. The output
-then alternates between +Vc * Ctest / Cfb and -Vc * Ctest / Cfb, 30 mV at
-1.2 V. The self-test stops within three PM pulses of TEST falling.
+While TEST is high (after two flip-flops of synchronisation), the test
+plates take turns frame by frame, starting with the positive plate. An
+enable changes only at the falling CLK edge of cycle 0, inside the hold and
+before the reset, so each frame holds one test state throughout. An enabled
+plate moves in phase with PM and is parked at VDD/2 with PM while DEN is
+low, and a disabled plate rests at VSS. The output then alternates frame by
+frame between +Vc * Ctest / Cfb and -Vc * Ctest / Cfb, 30 mV at 1.2 V. The
+self-test stops at the first cycle 0 that begins more than two rising CLK
+edges after TEST falls, within one frame and two cycles.
 
 4 Input requirements
 ====================
 
 The front end takes its carrier, its reference current and its supply from
-outside. The table below gives what it needs of each.
+outside, and reads a sensor whose stators are not at their nominal value.
+The table below gives what it needs of each.
 
 .. list-table::
    :header-rows: 1
@@ -167,20 +181,24 @@ outside. The table below gives what it needs of each.
    * - Input
      - Requirement
    * - CLK
-     - 1 MHz, 50 % duty cycle, edges of 1 to 20 ns, through up to 1 kOhm
+     - 0.8 to 1.25 MHz, duty cycle 40 to 60 %, edges of 1 to 5 ns, through
+       up to 1 kOhm
    * - IBIAS
      - 10 uA into the pin, from a current source to VDD
    * - VDD
      - 1.08 to 1.32 V, ramps of 1 to 50 us tested, RST_N released before
        or after the ramp ends
+   * - Sensor
+     - stators 50 fF +- 15 %, proof mass to VSS 1 pF
+
+4.1 Inputs moved one at a time
+------------------------------
 
 The main figures were measured at tt with each input moved on its own
 (``make inputs``, which runs the demod, supply, noise and settle benches
-with ``--at``), on commit 8f03a9d, whose circuits are those of the sign-off run. The figures at the nominal
-inputs are those of section 5 at tt.
-
-The table below gives each figure with one input moved from its nominal
-value (1 MHz, 50 %, 1 ns edges, 10 uA).
+with ``--at``), on the circuits and benches of commit a4f7039. The figures
+at the nominal inputs (1 MHz, 50 %, 1 ns edges, 10 uA) are those of
+section 5 at tt. The table below gives each figure with one input moved.
 
 .. list-table::
    :header-rows: 1
@@ -191,64 +209,173 @@ value (1 MHz, 50 %, 1 ns edges, 10 uA).
      - noise (zF/rtHz)
      - settling (ns)
    * - CLK at 1.25 MHz (0.8 us)
-     - 98.78
-     - 0.4467
+     - 98.71
+     - 0.4514
      -
      -
    * - CLK at 0.8 MHz (1.25 us)
-     - 99.25
-     - 0.4458
+     - 99.10
+     - 0.4506
      -
      -
    * - duty cycle 40 %
-     - 118.97
-     - 0.4462
+     - 98.63
+     - 0.4509
      -
      -
    * - duty cycle 60 %
-     - 79.07
-     - 0.4462
+     - 98.77
+     - 0.4509
      -
      -
    * - CLK edges 5 ns
-     - 99.03
-     - 0.4462
-     -
-     -
-   * - CLK edges 20 ns
-     - 99.11
-     - 0.4464
+     - 98.68
+     - 0.4510
      -
      -
    * - IBIAS 8 uA
-     - 98.82
-     - 0.3611
+     - 98.48
+     - 0.3658
      - 9.08
-     - 28.4
+     - 28.0
    * - IBIAS 12 uA
-     - 99.15
-     - 0.5298
+     - 98.87
+     - 0.5346
      - 8.69
-     - 23.4
+     - 23.1
 
-The demodulated step depends on the duty cycle, because the amplifier is
-reset with PM high: its output sits at the reset level for the high part of
-each period and carries the whole charge step for the low part, so the
-filtered output is 2 * (1 - D) * Vc * dC / Cfb for a duty cycle D. Each
-point of duty-cycle error moves the gain by 2 %, so the 5 % gain limit
-leaves a duty cycle of 50 +- 1 % to the clock once the circuit's own error
-is taken. The clock frequency and its edges move the gain by well under
-1 %. The supply current follows IBIAS, about 42 uA for each uA, so IBIAS
-must stay within about 11.3 uA to keep the supply current within
+With CLK edges of 20 ns the demodulator and supply benches stopped with
+"timestep too small" at a control edge, so 20 ns edges are not covered
+(design notes 10.9). The clock frequency and its edges move the gain by
+under 0.5 %. The supply current follows IBIAS, about 42 uA for each uA, so
+IBIAS must stay within about 11.1 uA to keep the supply current within
 0.5 mA at tt.
+
+4.2 Clock duty cycle
+--------------------
+
+The driver parks PM at VDD/2 while the reset stores the inputs (section
+3.1), so the amplifier output is a square wave symmetric about its reset
+level and the demodulated step is Vc * dC / Cfb whatever the duty cycle.
+Before the park each point of duty moved the gain by 2 %. The table below
+gives the gain at every corner at CLK duty cycles of 45, 50 and 55 %, from
+the demodulator bench over whole frames (rows gain and gain_duty of the
+sign-off run of section 5). At tt, 40 and 60 % read 98.63 and 98.77 %
+(section 4.1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 13 11 11 11 11
+
+   * - Figure
+     - Unit
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - gain at CLK duty 45 %
+     - %
+     - 95 to 105
+     - 98.66
+     - 100.23
+     - 100.29
+     - 97.49
+   * - gain at CLK duty 50 %
+     - %
+     - 95 to 105
+     - 98.70
+     - 100.26
+     - 100.32
+     - 97.46
+   * - gain at CLK duty 55 %
+     - %
+     - 95 to 105
+     - 98.73
+     - 100.29
+     - 100.35
+     - 97.42
+
+4.3 Sensor stators
+------------------
+
+The cancellation plates are cap_cmim and follow the kit's capacitor corner,
+while the sensor's stators do not, and a real sensor's stators sit 10 to
+20 % off nominal. Each carrier edge then moves the inputs' common mode by
+the difference of the stators' and the plates' charge over the input
+node's capacitance, and the part of the carrier that the inputs follow is
+lost from the stators' swing. With the park the inputs move to half that
+difference either side of their reset level. The table below gives the
+gain and the settled input common mode (20 ns before each PM edge, from
+VOCM) with both stators 15 % below and above nominal, at every corner
+(rows gain_stators, input_cm_stators_high and input_cm_stators_low of the
+sign-off run of section 5). The lowest level at fast_hot with the stators
+15 % above nominal misses the 30 mV window by 1.55 mV, because the
+cancellation does not yet follow the stators (design notes 10.6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 13 11 11 11 11
+
+   * - Figure
+     - Unit
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - gain, stators 15 % below nominal
+     - %
+     - 95 to 105
+     - 100.74
+     - 102.26
+     - 102.32
+     - 99.58
+   * - settled input common mode, highest, stators 15 % below
+     - mV
+     - at most 30
+     - 7.51
+     - 20.21
+     - 17.08
+     - -1.14
+   * - settled input common mode, lowest, stators 15 % below
+     - mV
+     - at least -30
+     - -17.87
+     - -15.75
+     - -18.82
+     - -14.27
+   * - gain, stators 15 % above nominal
+     - %
+     - 95 to 105
+     - 96.73
+     - 98.33
+     - 98.40
+     - 95.42
+   * - settled input common mode, highest, stators 15 % above
+     - mV
+     - at most 30
+     - 6.69
+     - 5.57
+     - 2.45
+     - 15.82
+   * - settled input common mode, lowest, stators 15 % above
+     - mV
+     - at least -30
+     - -16.81
+     - -1.00
+     - -4.07
+     - -31.55
+
+4.4 Supply and start-up
+-----------------------
 
 The supply-good detector holds the sequencer in its reset state until VDD
 can run the amplifier, so RST_N may be released at any time during the
 ramp. The start-up bench ramps the supply in 1 us and in 50 us, releases
 RST_N during and after the ramp, and starts once from an all-high state.
 The first reset then leaves the output common mode within the figures below
-of VOCM (start-up bench of the sign-off run of ``.ci/run`` on a clean clone
-of commit 07f72dd, the run of section 5).
+of VOCM (start-up bench of the sign-off run of section 5).
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +410,7 @@ of commit 07f72dd, the run of section 5).
      - 0.99
      - 4.55
      - 1.03
-     - -1.08
+     - -1.07
    * - the same start, second reset
      - -2.64
      - 4.08
@@ -302,7 +429,7 @@ The worst, 5.47 mV at fast_hot, is the startup row of section 5, against
 ============================
 
 The figures of this section come from the sign-off run of ``.ci/run`` on
-a clean clone of commit 07f72dd, 2026-12-22 (``signoff run
+a clean clone of commit a4f7039, 2026-12-23 (``signoff run
 signoff/asaph_sense.toml`` and ``signoff run signoff/ota.toml``). In every transistor bench the amplifier core is its
 extracted layout and every other cell is its xschem netlist with junction
 areas and estimated wire loads. The model row is marked as such. The sign-off
@@ -346,7 +473,11 @@ holds it. Noise is an estimate from .noise at a fixed operating point,
 since ngspice has no periodic noise analysis. Two rows miss their limit and
 are recorded as out of reach: noise, set by the PMOS input pair's flicker
 noise (section 6), and the leakage into the inputs at 85 C, gate tunnelling
-of the pair and the switch junctions.
+of the pair and the switch junctions. The gain, self-test and chain rows
+average the filtered output over whole frames of 24 cycles, the
+demodulator's hold and the reset included, as a converter after the front
+end sees it. The rows with the clock and the sensor off nominal are in
+sections 4.2 and 4.3.
 
 .. list-table::
    :header-rows: 1
@@ -366,34 +497,41 @@ of the pair and the switch junctions.
      - 9.14
      - 11.73
      - 8.70
-   * - demodulated 5 fF step, share of Vc * delta C / Cfb
+   * - demodulated 5 fF step, share of Vc * delta C / Cfb, whole frames
      - %
      - 95 to 105
-     - 99.02
+     - 98.70
+     - 100.26
+     - 100.32
+     - 97.46
+   * - self-test step, share of Vc * Ctest / Cfb, whole frames
+     - %
+     - 95 to 105
+     - 100.13
+     - 100.14
+     - 99.19
+     - 100.61
+   * - whole chain with the sequencer, 5 fF step, whole frames
+     - %
+     - 95 to 105
+     - 98.88
      - 100.37
-     - 100.11
-     - 97.49
-   * - self-test step, share of Vc * Ctest / Cfb
+     - 99.89
+     - 97.33
+   * - value held through the hold, from the frame mean, share of full scale
      - %
-     - 95 to 105
-     - 99.07
-     - 98.90
-     - 98.80
-     - 99.25
-   * - whole chain with the sequencer, 5 fF step
-     - %
-     - 95 to 105
-     - 98.96
-     - 100.38
-     - 100.29
-     - 97.52
+     - at most 0.5
+     - 0.16
+     - 0.16
+     - 0.20
+     - 0.43
    * - settling to 0.1 % after a carrier edge
      - ns
      - at most 100
-     - 25.4
-     - 25.7
-     - 29.6
-     - 29.9
+     - 25.0
+     - 25.5
+     - 29.3
+     - 26.3
    * - phase margin, signal loop
      - deg
      - at least 55
@@ -425,24 +563,38 @@ of the pair and the switch junctions.
    * - supply current, IBIAS included
      - mA
      - at most 0.5 (tt)
-     - 0.446
-     - 0.424
-     - 0.426
-     - 0.463
+     - 0.451
+     - 0.428
+     - 0.430
+     - 0.469
    * - input common mode after the reset, from VOCM
      - mV
      - -20 to 20
-     - -5.31
-     - 2.22
-     - -0.89
-     - -9.05
+     - -5.32
+     - 2.20
+     - -0.91
+     - -9.06
+   * - settled input common mode in operation, highest, from VOCM
+     - mV
+     - at most 30
+     - -4.74
+     - 9.45
+     - 6.36
+     - 2.73
+   * - settled input common mode in operation, lowest, from VOCM
+     - mV
+     - at least -30
+     - -5.52
+     - -4.95
+     - -8.06
+     - -18.17
    * - input common-mode drift over a frame
      - mV
      - at most 10
-     - 0.85
-     - 0.27
+     - 0.86
+     - 0.26
      - 0.34
-     - 3.45
+     - 6.87
    * - leakage into each input
      - pA
      - at most 13
@@ -467,10 +619,10 @@ of the pair and the switch junctions.
    * - model against transistors, 5 fF step
      - %
      - at most 3
+     - 0.18
+     - 0.34
      - 0.23
-     - 0.36
-     - 0.24
-     - 0.12
+     - 0.13
    * - worked noise budget against .noise
      - %
      - at most 10
@@ -479,10 +631,12 @@ of the pair and the switch junctions.
      - 0.44
      - 0.60
 
-The supply current at tt, the specification's own row, is
-0.446 mA. The input range row, the first-stage
-margin through the uncancelled carrier step at 1.08 V and cold, reads
-56.8 mV at slow_cold against at least 0.
+The supply current at tt, the specification's own row, is 0.451 mA. The
+input range row, the first-stage margin through the uncancelled carrier
+step at 1.08 V and cold, reads 37.7 mV at slow_cold against at least 0.
+Its bench runs the step twice: with PM parked through the reset, where the
+inputs swing to 72 mV above VOCM, and with PM high through the reset, where
+they fall to 136 mV below it.
 
 5.2 Mismatch
 ------------
@@ -503,18 +657,23 @@ deviations. The table below gives both ends.
    * - input-referred offset, no trim
      - fF
      - -0.5 to 0.5
-     - -0.157
-     - 0.140
+     - -0.171
+     - 0.194
    * - 50 kHz tone at the demodulator, 10 mV at 1.05 MHz on VDD
      - uV
      - at most 100
-     - 2.4
-     - 14.2
+     - -2.1
+     - 21.0
    * - supply rejection, the same tone against 10 mV
      - dB
      - at least 55 (stretch)
-     - 55.3
-     - 68.4
+     - 51.0
+     - 71.1
+
+The stretch supply-rejection row misses by 4.0 dB. Most of the tone comes
+from uneven coupling of SP and SN in the drawn amplifier core, and the
+spread from the mismatch of the input pair, the first-stage sinks and loads
+and the capacitors on the carrier path (design notes 10.8).
 
 5.3 Sequencer
 -------------
@@ -555,6 +714,77 @@ gives them.
      - 0
 
 The flow does not run the kit's density rules on the routed block.
+
+5.4 Carrier ripple and baseband noise
+-------------------------------------
+
+The demodulator's RC low-pass sets both the carrier ripple that reaches
+VOP - VON and the band over which the amplifier's noise is integrated.
+With the park of section 3.1 the amplifier output is symmetric about its
+reset level, so the demodulated signal is nearly constant and the ripple is
+small. The table below gives, at every corner, the ripple (peak to peak
+over the last four carrier periods before the second hold of the
+demodulator bench), the value held through the hold against the mean of
+the carrier periods (row held_value), the low-pass time constant (model
+bench), and the amplifier's noise integrated over the low-pass's noise
+bandwidth 1/(4 RC), referred to the input and at the output. Figures are
+from the sign-off run of section 5, except that the integrated noise is
+worked here from its in_zf and rc_us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - Unit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - carrier ripple, VOP - VON, peak to peak
+     - mV
+     - 0.174
+     - 0.105
+     - 0.121
+     - 0.374
+   * - value held through the hold, from the mean
+     - % of full scale
+     - 0.16
+     - 0.16
+     - 0.20
+     - 0.43
+   * - low-pass time constant RC
+     - us
+     - 1.013
+     - 1.224
+     - 1.248
+     - 0.829
+   * - noise bandwidth 1/(4 RC)
+     - kHz
+     - 247
+     - 204
+     - 200
+     - 302
+   * - input noise over that band, rms
+     - aF
+     - 4.40
+     - 4.13
+     - 5.25
+     - 4.78
+   * - the same at VOP - VON, rms
+     - uV
+     - 26.5
+     - 20.4
+     - 25.8
+     - 35.0
+
+The integrated noise is 0.08 to 0.11 % of the 5 fF full scale. The
+low-pass's own kT/C on its capacitance across VOP and VON (four 81.6 um
+cap_cmim squares, about 40 pF at the kit's 1.5 fF/um2) adds about 10 uV
+rms at the output, well below the amplifier's share. A converter that
+filters further takes less noise in proportion to the square root of its
+own bandwidth. A larger RC would lower both the ripple and the noise, at
+the cost of a slower response to a step, whose time constant is RC.
 
 6 Noise
 =======
@@ -1064,7 +1294,10 @@ long enough to measure it.
 --------
 
 Every figure of this section comes from the budget and noise benches of
-the run of section 5 (commit 07f72dd). The operating-point tables are read
+the sign-off run on commit 07f72dd. The sign-off run of section 5 (commit
+a4f7039), whose noise path differs only by the driver's devices that park
+PM, which are static in these benches, read the same noise at every corner
+to the digits given (8.85, 9.14, 11.73 and 8.70 zF/rtHz). The operating-point tables are read
 from the device lines of the budget bench's log at tt, grouped by the
 budget script's own classes. The amplifier core is its extracted layout,
 and every other cell is simulated from its schematic netlist. Noise is a
@@ -1096,21 +1329,21 @@ bench's 5 fF step. The table below gives both steps at each corner.
      - Transistors (mV)
      - Agreement (%)
    * - tt
-     - 29.650
-     - 29.720
-     - 0.23
+     - 29.666
+     - 29.721
+     - 0.18
    * - slow_cold
-     - 24.587
-     - 24.677
-     - 0.36
+     - 24.604
+     - 24.688
+     - 0.34
    * - slow_hot
-     - 24.558
-     - 24.616
-     - 0.24
+     - 24.571
+     - 24.628
+     - 0.23
    * - fast_hot
-     - 35.649
-     - 35.691
-     - 0.12
+     - 35.664
+     - 35.710
+     - 0.13
 
 The steps come from the model bench of the run of section 5, whose
 transistor side is the demodulator bench with the amplifier core extracted.
@@ -1119,7 +1352,7 @@ The specification holds the agreement to 3 % at every corner.
 7.1 Records
 -----------
 
-``make model-linearity`` on commit 07f72dd ran the model alone at 21 values
+``make model-linearity`` on commit a4f7039 ran the model alone at 21 values
 of delta C from -5 to +5 fF, both signs, and ``make model-noise`` on the
 same commit ran a seeded record of 65536 samples of 10 us with the
 sequencer. Both are model figures, listed below.
@@ -1133,22 +1366,22 @@ sequencer. Both are model figures, listed below.
      - Value
    * - linearity, 21 points from -5 to +5 fF
      - gain
-     - 5.930 mV/fF
+     - 5.933 mV/fF
    * - 
      - gain against Vc / Cfb
-     - 98.80 %
+     - 98.83 %
    * - 
      - offset
-     - 0.018 mV
+     - -0.011 mV
    * - 
      - largest deviation from the fitted line
-     - 1.2e-7 % of full scale
+     - 1.6e-7 % of full scale
    * - noise, 0.655 s at delta C = 0, seed 1
      - output density, 10 Hz to 1 kHz
-     - 59.8 nV/rtHz
+     - 58.1 nV/rtHz
    * - 
      - referred to the input through Vc / Cfb
-     - 9.97 zF/rtHz
+     - 9.68 zF/rtHz
    * - 
      - noise_zf put into the model
      - 8.84 zF/rtHz
@@ -1176,10 +1409,11 @@ records explain in part by the demodulator hold (section 6.4).
 -----------------
 
 The step response below is the whole chain at tt with the sequencer acting
-(chain bench, ``make plots`` on commit 07f72dd), a transistor figure with
-the amplifier core extracted. The ripple is the carrier left by the
-first-order low-pass, and the flat parts are the demodulator's hold at each
-frame start.
+(chain bench, ``make plots`` on commit a4f7039), a transistor figure with
+the amplifier core extracted. The step is taken while the second frame's
+reset is closed, and the output then rises with the low-pass's time
+constant. The carrier ripple left by the low-pass is under 0.2 mV at tt
+(section 5.4).
 
 .. image:: step_response.png
    :alt: whole chain step response at tt
@@ -1251,12 +1485,14 @@ instead of 440 fF. The cells that differ are listed below.
 9.1 Characteristics
 -------------------
 
-The figures below come from ``make variant`` (``signoff run
-signoff/variants/asaph_sense_200ff.toml``) on a clean clone of commit
-19fa229, 2026-12-22, at the four sign-off corners, with the amplifier core
-extracted and every other cell from its schematic netlist. The run ended in
-SIGNOFF FAIL, on the four rows named after the table. The variant's
-configuration is kept outside CI until those rows are met.
+The figures below come from ``signoff run
+signoff/variants/asaph_sense_200ff.toml -j 2``, 2026-12-23, on a working
+tree whose circuits are those of commit a4f7039 (the start-up bench then
+ran at a 5 ns step limit and the range bench held only the parked run), at
+the four sign-off corners, with the amplifier core extracted and every
+other cell from its schematic netlist. The run ended in SIGNOFF FAIL, on
+the rows of section 9.2. The variant's configuration is kept outside CI
+until those rows are met.
 
 .. list-table::
    :header-rows: 1
@@ -1276,34 +1512,41 @@ configuration is kept outside CI until those rows are met.
      - 15.28
      - 19.64
      - 14.35
-   * - demodulated 5 fF step, share of Vc * delta C / Cfb
-     - %
-     - 95 to 105
-     - 96.94
-     - 99.82
-     - 99.30
-     - 93.60
-   * - self-test step, share of Vc * Ctest / Cfb
-     - %
-     - 95 to 105
-     - 98.15
-     - 98.06
-     - 97.78
-     - 98.21
-   * - whole chain with the sequencer, 5 fF step
+   * - demodulated 5 fF step, share of Vc * delta C / Cfb, whole frames
      - %
      - 95 to 105
      - 96.90
-     - 99.90
-     - 99.42
-     - 93.62
+     - 99.60
+     - 99.61
+     - 93.46
+   * - self-test step, share of Vc * Ctest / Cfb, whole frames
+     - %
+     - 95 to 105
+     - 99.19
+     - 99.29
+     - 98.10
+     - 99.60
+   * - whole chain with the sequencer, 5 fF step, whole frames
+     - %
+     - 95 to 105
+     - 96.55
+     - 99.83
+     - 99.07
+     - 93.44
+   * - value held through the hold, from the frame mean, share of full scale
+     - %
+     - at most 0.5
+     - 0.36
+     - 0.32
+     - 0.40
+     - 0.54
    * - settling to 0.1 % after a carrier edge
      - ns
      - at most 100
-     - 41.1
-     - 40.2
-     - 48.6
-     - 49.7
+     - 40.3
+     - 39.8
+     - 47.9
+     - 43.6
    * - phase margin, signal loop
      - deg
      - at least 55
@@ -1335,24 +1578,38 @@ configuration is kept outside CI until those rows are met.
    * - supply current, IBIAS included
      - mA
      - at most 0.5 (tt)
-     - 0.447
-     - 0.424
-     - 0.426
-     - 0.464
+     - 0.452
+     - 0.429
+     - 0.431
+     - 0.470
    * - input common mode after the reset, from VOCM
      - mV
      - -20 to 20
-     - -4.95
-     - 2.46
-     - -0.64
-     - -8.59
+     - -5.02
+     - 2.35
+     - -0.72
+     - -8.65
+   * - settled input common mode in operation, highest, from VOCM
+     - mV
+     - at most 30
+     - 2.22
+     - 11.28
+     - 8.24
+     - 19.58
+   * - settled input common mode in operation, lowest, from VOCM
+     - mV
+     - at least -30
+     - -11.97
+     - -6.40
+     - -9.55
+     - -37.76
    * - input common-mode drift over a frame
      - mV
      - at most 10
      - 0.48
      - 0.15
      - 0.19
-     - 2.04
+     - 3.71
    * - leakage into each input
      - pA
      - at most 13
@@ -1377,9 +1634,9 @@ configuration is kept outside CI until those rows are met.
    * - model against transistors, 5 fF step
      - %
      - at most 3
-     - 0.17
-     - 0.33
-     - 0.26
+     - 0.18
+     - 0.32
+     - 0.25
      - 0.08
    * - worked noise budget against .noise
      - %
@@ -1389,32 +1646,65 @@ configuration is kept outside CI until those rows are met.
      - 0.41
      - 0.53
 
-Under 12 mismatch samples at tt the offset read -0.295 to
-+0.281 fF at three standard deviations, and the 50 kHz tone
-9.2 uV (supply rejection 58.5 dB). The supply
-current at tt is 0.447 mA. The logic and flow
-rows read as in section 5.3. The baseband noise at VOP - VON, the worked
-budget's total_zf, is 15.5, 16.3, 20.8 and 14.9 zF/rtHz at tt, slow_cold,
-slow_hot and fast_hot, with the low-pass resistors at sqrt(2) times their
-share in the 50 fF front end.
+Under 12 mismatch samples at tt the offset read -0.324 to +0.386 fF at
+three standard deviations, and the 50 kHz tone at most 19.9 uV (supply
+rejection 43.1 dB at three standard deviations, the stretch row). The
+supply current at tt is 0.452 mA. The logic and flow rows read as in
+section 5.3. The baseband noise at VOP - VON, the worked budget's total_zf,
+is 15.5, 16.3, 20.8 and 14.9 zF/rtHz at tt, slow_cold, slow_hot and
+fast_hot, with the low-pass resistors at sqrt(2) times their share in the
+50 fF front end.
 
 9.2 Rows not met
 ----------------
 
-Four rows miss their limits. Noise (14.3 to 19.6 zF/rtHz) is out of reach
-as in the 50 fF front end, and higher, since the PMOS pair's flicker noise
-now works into about 700 fF. The leakage into the inputs is that of the 50
-fF front end. The gain and the chain step at fast_hot read 93.60 % and
-93.62 % against 95 %. The cancellation plates are cap_cmim and follow the
-cap corner, while the stators are fixed, so at fast_hot the plates are
-about 10 % smaller than drawn and leave part of the stators' common-mode
-charge uncancelled. The inputs then fall 55.8 mV in each PM-low half
-period, 4.2 % of the 1.32 V PM step, and the stators see the PM step less
-that fall. The same spread at slow_cold over-cancels and lifts the inputs
-towards the 30 mV limit on the input common mode. Plates equal to the
-stator, 2 % below and 4 % below were run, and no plate size meets both: the
-slow_cold limit needs plates of at most about 197.8 fF, and 95 % at
-fast_hot at least about 202 fF. A 150 fF Cfb with plates 2 % below met the
-gain at every corner in a trial, with 0.13 % to spare at fast_hot, at about
-7 % more noise, and was not taken. A trim of the cancellation has not been
-built.
+The rows below miss their limits in that run. Noise is out of reach as in
+the 50 fF front end, and higher, since the PMOS pair's flicker noise now
+works into about 700 fF, and the leakage into the inputs is that of the
+50 fF front end. The others follow from the cancellation. Its plates are
+cap_cmim and follow the cap corner while the stators do not, so at
+fast_hot the plates leave part of the stators' common-mode charge
+uncancelled, the inputs follow part of the carrier, and the stators see
+less than the whole PM step. With the stators 15 % off nominal the error
+grows. The park of PM at VDD/2 through the reset, which made the gain
+independent of the duty cycle, moves the inputs both ways about their
+reset level, so the uncancelled step of the input-range bench now lifts the
+inputs by half the step, which takes the first stage out of saturation at
+slow_cold with the 200 fF stators.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Row
+     - Figure
+     - Reason
+   * - noise
+     - 14.35 to 19.64 zF/rtHz (the row stops on its out_of_reach records)
+     - flicker noise of the PMOS pair
+   * - input_leakage
+     - 54.1 pA at fast_hot
+     - gate tunnelling, as in the 50 fF front end
+   * - gain, chain, gain_duty
+     - 93.46, 93.44 and 93.45 % at fast_hot, against 95
+     - uncancelled carrier at fast_hot
+   * - held_value
+     - 0.539 % at fast_hot, against 0.5
+     - not traced (0.43 % in the 50 fF front end)
+   * - input_cm_low
+     - -37.76 mV at fast_hot, against -30
+     - uncancelled carrier
+   * - gain_stators
+     - 89.12 % at fast_hot with the stators 15 % high
+     - as gain
+   * - input_cm_stators_high, input_cm_stators_low
+     - +47.84 and -66.16 mV at fast_hot with the stators 15 % high
+     - as gain
+   * - input_range
+     - -42.84 mV at slow_cold, against 0
+     - the parked reset lifts the inputs by half the uncancelled step
+
+These need a cancellation that follows the stators (asaph-sense design
+notes 10.6), and the input range needs the top of the parked swing held
+within the first stage's range.
+

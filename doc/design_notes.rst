@@ -1392,3 +1392,220 @@ The noise row is out of reach in this variant as in the 50 fF front end.
 those of b55153a, ended in SIGNOFF FAIL on exactly these four rows with the
 same figures, and met every other row at every corner (datasheet,
 section 9).
+
+The variant was run again on the circuits of commit a4f7039, with the
+carrier parked at VDD/2 through the hold (datasheet, section 9). The gain
+at fast_hot stayed at 93.46 %, and the park brought a new miss: the
+input-range bench's uncancelled step now lifts the inputs by half the step
+above their reset level, and with 200 fF stators that takes the first
+stage 42.84 mV out of saturation at slow_cold. The rows at CLK duty, with
+the stators 15 % off nominal and on the settled input common mode miss at
+fast_hot, for the reason of 9.3. The variant stays outside CI.
+
+10 Sensor and clock tolerance
+=============================
+
+The notes below come from the change that parks the carrier at mid-supply
+through the demodulator's hold, judges the gain over whole frames and
+alternates the self-test frame by frame. Figures are from ``signoff sim
+signoff/asaph_sense.toml BENCH --corner CORNER`` on the schematic with the
+amplifier core extracted, on the state of the design at that step, unless a
+sign-off run is named.
+
+10.1 Gain following the clock's duty cycle
+------------------------------------------
+
+The reset stored the inputs with PM high, so the amplifier output was a
+square wave between the reset level and the whole charge step, and its mean,
+(1 - D) of the step for a duty cycle D, passed the demodulator. The gain
+moved 2 points for each point of duty (118.97 % at 40 %, 79.07 % at 60 %).
+With PM at level P during the reset, the demodulated output is
+(delta C / Cfb) * (Vc + (P - VDD/2) * (1 - 2D)), so the duty term vanishes
+when the reset sees PM at the middle of its swing. Four ways were weighed.
+Equal demodulation windows in both half periods need two timed windows a
+period from a one-shot or a faster clock, and at 45 % duty they throw away
+a tenth of every period, which costs signal and baseband noise. Removing
+the output's mean before the switches needs a high-pass well below the
+carrier, whose recovery after each reset then lasts a good part of the
+24-cycle frame. Alternating the carrier phase of the reset from frame to
+frame cancels the term only over pairs of frames and leaves a frame-rate
+tone of 2 % of the step for each point of duty. Parking PM at VDD/2 while
+the demodulator holds was taken. It needs no clock edge of its own, since
+DEN already frames cycles 0 to 2, and it costs a divider of two 130 kOhm
+rppd with 1 pF to each rail, a NAND and a NOR in place of each inverter of
+the PM and PMB output stages, and one transmission gate on each. The
+divider is connected only while the demodulator holds, so it adds no noise
+in operation. The first edge after the park is half a carrier step, which
+settles sooner than a whole one.
+
+The demodulated step at tt read 98.98, 99.02 and 99.06 % at 45, 50 and 55 %
+duty with the park in the driver alone, against about 2 points a point of
+duty before. A residue of the same form remains from the divider's error,
+P - VDD/2, which is a few millivolts for rppd of 250 um length, so under
+0.1 % of gain for 5 points of duty.
+
+10.2 Test plates parked whether enabled or not
+----------------------------------------------
+
+The first cut parked both test plates at VDD/2 while DEN was low, whatever
+their enable. A disabled plate then stepped from VDD/2 to VSS when DEN rose,
+which put a constant VDD/2 * Ctest / Cfb on the output, and the demodulator
+passed (2D - 1) of it: the self-test read 89.23, 99.28 and 109.33 % at 45,
+50 and 55 % duty. A plate's control is CAR AND its enable, and CAR is high
+through the hold, so the control itself tells an enabled plate there. The
+park switch now closes only while the control is high and DEN low, and a
+disabled plate stays at VSS. With the self-test's plates alternating every
+16 cycles, a plate could still be enabled at one reset and disabled later
+in the frame, so the sequencer now changes the enables only inside the
+hold, at the falling CLK edge of cycle 0, and gives each frame one test
+state. The self-test then read 99.195 and 99.194 % at 45 and 55 % duty.
+
+10.3 Inverted carrier in phase with PM
+--------------------------------------
+
+The first cut of the parked driver built the cancellation stage's NAND and
+NOR from a copy of CAR, so PMB moved with PM and the plates added to the
+stators' common-mode charge instead of cancelling it. The inputs swung
+about 160 mV with the carrier. The stage now takes its gates from CARB.
+
+10.4 Enable edge at the end of the hold
+---------------------------------------
+
+DEN rises on the rising CLK edge that starts cycle 3, where CAR rises too.
+If the output stage saw DEN before the carrier's buffered copy PREA, it
+would drive PM low for a moment before pulling it high. The driver now
+passes DEN through a slow inverter and a buffer (DEND), about 0.3 to
+0.44 ns over the corners. DEND then arrives within 40 ps of PREA, and PM
+dips at most 3 mV on its way up from VDD/2, read on the driver alone at
+tt, ss, ff, sf and fs.
+
+10.5 Held value and carrier ripple
+----------------------------------
+
+The demodulator holds through cycles 0 to 2, and a converter after the
+front end averages whole frames, so the value held must be the output's
+mean. Before the park the amplifier output carried a mean of half the step
+at the carrier, the low-pass passed about 21 mV peak to peak of ripple at
+fast_hot, and the hold kept a point of it: the whole-frame step read
+101.16 % at fast_hot against 97.52 % between the holds. With the park the
+output is symmetric about its reset level and the demodulator returns
+nearly a constant, so the ripple on VOP - VON fell to 0.10 to 0.37 mV peak
+to peak (demod bench, ripple_mv, last four carrier periods before the
+second hold), and the value held through the second hold sits 0.11 to
+0.43 % of full scale from the mean of the carrier periods before it (row
+held_value, limit 0.5 %). The worst is fast_hot, where the low-pass is
+fastest (RC of 0.83 us). The gain rows now judge the whole frame, hold and
+reset included. The whole-frame step differs from the step over the
+carrier periods alone by at most 0.07 point (demod bench, step_mv against
+carrier_step_mv, at every corner).
+
+10.6 Cancellation against the stators (open)
+--------------------------------------------
+
+The cancellation plates are cap_cmim and follow the kit's cap corner, while
+a sensor's stators do not and sit 10 to 20 % off nominal. Each carrier edge
+then moves the inputs' common mode by the difference of the two charges
+over the input node's capacitance. With the reset at PM high, the inputs
+moved between their reset level and the whole difference. With the park of
+10.1 they move to half the difference either side of it, so the excursion
+for a given error is halved. With the bench sensor's stators 15 % below and
+above nominal, the gain reads 95.42 to 102.36 % over the corners, and the
+settled input common mode stays within 30 mV of VOCM everywhere but at
+fast_hot with the stators 15 % high, where it falls to -31.55 mV (sign-off
+run of the README). The remaining mean offset of the inputs, -5 to -9 mV
+from the reset's injection and the gate leakage of the frame, takes what
+the halving gave.
+
+An input common-mode loop was proposed and reviewed (design review,
+section 7). A continuous loop at the inputs with a time constant near
+40 ns leaves a tail on every carrier edge that breaks the settling row, and
+it takes about 18 deg from the common-mode and reset loops. The reviewed
+form is a feed-forward square wave on the CMFB reference, switched with the
+carrier, with its two levels learned by a slow servo from the settled input
+common mode and frozen through the hold. Its sensing must sit at the
+amplifier's tail, not on the inputs, to keep the noise within 2 % of the
+signed-off figures, and for the 200 fF sensor it would need about 348 mV of
+output common-mode swing. A servo on the swing of the inverted carrier
+would need adjustable rails for the PMB stage and a sampled integrator.
+A first cut of the servo on the inverted carrier's swing was simulated
+from a SPICE netlist, outside the project's cells: two 0.3/0.13 um PMOS
+followers on SP and SN (0.25 fF on each input at tt) sample the inputs'
+common-mode step on 100 fF, a weak-inversion pair integrates it into a
+PMOS rail for the PMB stage with a 5 pF reservoir refilled while CAR is
+high, and the plates grow by 12 %. On the demodulator bench the lowest
+settled level at fast_hot with the stators 15 % high rose from -31.55 to
+-27.28 mV (gain 96.49 %), and at slow_cold 15 % low the highest fell from
+20.21 to 13.48 mV. Noise rose 1.4 to 1.6 % at every corner and the phase
+margins held, but the rail starts off its settled value, so the first
+frame is off centre and held_value read 0.51 to 1.33 % in three of the
+cases, the supply current at tt rose by 18 uA, and fast_hot with the
+stators high runs the rail at the top of its range. It was not taken, so
+the 200 fF variant still misses its gain at fast_hot (section 9) and the
+row input_cm_stators_low stands open. A full version needs a start that
+presets the rail in the first hold, the servo's offset under mismatch, the
+200 fF plates and rail, the model's driver and an xschem drawing.
+
+10.7 Run time of the transient benches
+--------------------------------------
+
+The whole CI run took 140 minutes of CPU time before this change, and the
+rows at two duty cycles and two stator values add four demodulator runs a
+corner. Each bench's tolerances were set from runs at both settings on the
+same deck. The offset bench at reltol 1e-4 and a 10 ns step limit read
+0.05542 and -0.01230 fF on two samples against 0.05526 and -0.01233 fF at
+1e-5 and 2 ns, in 30 s of CPU time instead of about 75. The supply-ripple
+bench at reltol 1e-4 and 5 ns read 8.684 and 4.240 uV on two samples
+against 8.690 and 4.217 uV at 1e-5 and 1 ns, in 65 s instead of about
+190. The start-up bench at a 10 ns step limit gave the same common-mode
+figures to four digits at tt and fast_hot in 280 s of CPU time. The
+demodulator and self-test benches run at 1e-4 and 10 ns, which read the
+same demodulated level to about 1 ppm as 1e-5 and 2 ns on one 13 us run at
+tt in a third of the time, and judge the frame from 9 to 33 us, six
+low-pass time constants after the demodulator starts. The supply bench
+averages its current at a 10 ns step limit. The CPU time of the whole run is
+in the run times.
+
+10.8 Supply rejection (stretch)
+-------------------------------
+
+The stretch row supply_rejection_stretch reads 51.03 dB at 3 sigma over
+the 12 samples, against 55.27 dB before this change; the mean is about the
+same (61.1 dB against 61.8) and the spread grew (3.35 dB against 2.19),
+mostly from one sample (54.46 dB). Runs on copies of single samples, with
+the mismatch of one block at a time set to its nominal value through a
+copy of the kit's models, split the 50 kHz tone into two parts. A fixed
+9.2 uV needs no mismatch at all. It is zero with the amplifier's schematic
+and with the extracted amplifier's capacitances made symmetric, and comes
+from uneven coupling of SP and SN in the drawn core (to VOCM 0.23 against
+0.70 fF, to the first-stage drains 1.65 against 1.25 fF, to the tail 4.01
+against 3.72 fF), driven by the ripple on the amplifier's own supply and
+bias and, in the opposite sense, by the 5 mV of carrier amplitude ripple
+on PM and PMB. A mismatch part adds 0.65 to 9.7 uV a sample: the input
+pair and the first-stage sinks and loads (3.5 to 5.5 uV on the two samples
+split), the cancellation capacitors through the driver's supply ripple (0.2
+to 3.5 uV) and the feedback capacitors (up to 2.5 uV). The demodulator,
+bias, test plates and VDD/2 divider add under 0.1 uV. The reltol and step
+limit of the bench moved one sample by 0.15 %. Because the row takes
+3 sigma of decibels, a large fixed tone keeps the spread small, and
+removing the fixed part alone gives only 52.6 dB. Margin needs the
+mismatch part halved as well: about four times the area in the input pair
+and the first-stage sinks and loads, together with symmetric coupling of
+SP and SN in the core's layout and a filtered supply for the driver's
+output stages, projects to about 59 dB on the same samples. None of these
+was made in this change.
+
+10.9 CLK edges of 20 ns (open)
+------------------------------
+
+``make inputs`` on the circuits and benches of commit a4f7039 ran the
+demodulator and supply benches at tt with 5 and 20 ns CLK edges. At 20 ns
+both stopped with "timestep too small", trouble with node vdd, about 8 ns
+into a rising control edge (8.009 and 4.008 us). Copies of the supply run stopped in the same way with a 2 ns
+step limit, with a 0.1 ns print step, with abstol 1e-10 and vntol 1e-5,
+with rshunt 1e12 and with gmin 1e-10, each at a different edge, with the
+carrier source written as a plain pulse instead of the bench's maximum of
+clock and hold, and with the driver of commit 5b6e372 (before the park) in
+place of the present one, which stopped at the reset's rising edge. On
+commit 8f03a9d, before this change, the same sweep ran at 20 ns (99.11 %).
+The cause was not found, so the input requirement of the datasheet gives
+the edges that were run to the end, 1 and 5 ns.

@@ -7,75 +7,101 @@
 asaph-sense run times
 =====================
 
-1 Benches
+1 Whole CI run
+==============
+
+``.ci/run`` with an empty HOME on a clean clone of commit a4f7039 took
+186 minutes of CPU time, user and system together, read by
+``/usr/bin/time`` around the whole run (11095 s user, 64 s system), and
+51 minutes of wall time on an 8-core machine that ran other simulations
+beside it (about 14 ngspice jobs at a time), against 140 minutes of CPU
+time before this change. The CPU time holds under the 200 minutes that the
+project allows. On a machine of 2 cores the sign-off runs would take about
+half the CPU time in wall time, about 95 minutes, within the 120 minutes
+allowed; this was worked from the CPU time and not run. The run
+covers ``make all`` (netlists, layout, sequencer, model and the routed
+sequencer), the Tcl tests, the sequencer testbenches, ``signoff run`` on
+``signoff/asaph_sense.toml`` with its three planted faults and ``signoff
+run`` on ``signoff/ota.toml``.
+
+2 Benches
 =========
 
-The times below are wall times of single runs inside the whole sign-off run
-of commit 768b24d, on an 8-core machine, with every bench spread over the
-cores by signoff, so that each run shared the machine with seven others.
-Alone, a run takes about half as long. ngspice runs on one thread in every
-deck. The amplifier core is its extracted layout in every bench, which is
-slower than the schematic was: the chain bench took 62 s for 34 us of the
-first landing and now takes about 7.5 minutes for 83 us.
+The table below gives each bench's runs in that sign-off run and the sum of
+their wall times. The machine was shared, so each wall time is about twice
+the CPU time that the run itself took: the sum over every run was 20218 s
+against 11159 s of CPU time for the whole CI run. ngspice runs on one
+thread in every deck, and the amplifier core is its extracted layout in
+every bench.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated
-     - Time at tt
-   * - noise
-     - .op, .ac and .noise at 1 MHz
-     - 4 s
-   * - stability
-     - .op twice and eight .ac sweeps
-     - 9 s
-   * - margins
-     - .op, amplify and reset
-     - under 10 s
-   * - range
-     - 6.6 us at slow_cold, cancellation held
-     - 44 s
-   * - settle
-     - one reset and the run to the delta C step and after it
-     - 112 s
+     - Runs
+     - Wall time, sum (s)
    * - demod
-     - two runs of 13 us
-     - 198 s
-   * - selftest
-     - two runs, one for each test plate
-     - 225 s
-   * - offset
-     - 13 us per sample
-     - 90 s per sample, 12 samples
-   * - psrr
-     - 28 us per sample
-     - 219 s per sample, 12 samples
-   * - supply
-     - 13 us
-     - 47 s
+     - two runs of 33 us, nominal, two duty cycles and two stator values
+     - 20
+     - 7118
+   * - chain
+     - 86 us with the sequencer in d_cosim, four frames of 24 cycles
+     - 4
+     - 2596
    * - startup
      - 245 us, five starts in one run
-     - 406 s
-   * - chain
-     - 83 us with the sequencer in d_cosim, three frames of 24 cycles
-     - 458 s
+     - 4
+     - 2315
+   * - psrr
+     - 28 us per sample
+     - 12
+     - 2006
+   * - selftest
+     - two runs of 33 us
+     - 4
+     - 1670
+   * - model
+     - block decks, the model, and the demodulator deck again
+     - 4
+     - 1357
+   * - offset
+     - 13 us per sample
+     - 12
+     - 920
+   * - settle
+     - one reset and the run to the delta C step and after it
+     - 4
+     - 913
+   * - logic
+     - block decks, the model and the sequencer testbenches
+     - 4
+     - 706
+   * - supply
+     - 13 us
+     - 4
+     - 238
+   * - range
+     - two runs of 6.6 us at slow_cold
+     - 1
+     - 172
+   * - stability, noise, budget, margins, flow
+     - operating points, .ac and .noise, and the flow's reports
+     - 20
+     - 207
 
-The start-up and chain benches are the longest single runs, above the four
-minutes that the plan sets for a transient run. The start-up bench must
-reach the reset one frame after a start whose first reset waits for the
-supply, and d_cosim cannot rerun its logic after a reset, so its starts
-cannot be split over several runs. The chain bench must hold three whole
-frames. Its run is bounded at 20 minutes in the configuration.
+The planted faults rerun the self-test bench at four corners, the logic
+bench and the supply bench at tt: 400 s of wall time in that run.
 
-2 Whole sign-off run
-====================
+3 Where the time went
+=====================
 
-``signoff run signoff/asaph_sense.toml`` on commit 768b24d took 22 minutes
-of wall time for its rows (four corners of every bench, 12 samples of each
-mismatch bench), on 8 cores. The planted supply fault adds its own runs of
-the supply bench. ``signoff run signoff/ota.toml`` (DRC, LVS, extraction and
-the loop bench at four corners) takes about 16 s, and ``make layout`` 2 s.
-``make test`` adds the netlists, the Tcl tests and the sequencer testbench,
-under a minute in all. The whole CI run is therefore near 25 minutes on
-8 cores against the 30 minutes aimed at, and about 90 minutes on 2 cores.
+The rows at CLK duty 45 and 55 % and with the stators 15 % off nominal add
+16 demodulator runs, so the demodulator bench is a third of the whole. To
+make room, each transient bench's tolerances were set from runs at both
+settings (asaph-sense design notes 10.7): the offset bench runs at
+reltol 1e-4 and a 10 ns step limit, the supply-ripple bench at 1e-4 and
+5 ns, the start-up and supply benches at a 10 ns step limit, and the
+demodulator and self-test benches at 1e-4 and 10 ns over 33 us. The model
+bench runs the demodulator deck again for its transistor step, which a
+later change could take from the demodulator bench itself.
