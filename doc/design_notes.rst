@@ -1438,9 +1438,11 @@ divider is connected only while the demodulator holds, so it adds no noise
 in operation. The first edge after the park is half a carrier step, which
 settles sooner than a whole one.
 
-The demodulated step at tt read 98.98, 99.02 and 99.06 % at 45, 50 and 55 %
-duty with the park in the driver alone, against about 2 points a point of
-duty before. A residue of the same form remains from the divider's error,
+With the park in the driver alone, the demodulator bench of that time (two
+carrier periods after the first reset) read 98.98, 99.02 and 99.06 % at
+tt at 45, 50 and 55 % duty, against about 2 points a point of duty before.
+Over whole frames, in the sign-off run of the README, the gain at 45 and
+55 % lies within 0.07 point of that at 50 % at every corner. A residue of the same form remains from the divider's error,
 P - VDD/2, which is a few millivolts for rppd of 250 um length, so under
 0.1 % of gain for 5 points of duty.
 
@@ -1458,7 +1460,9 @@ disabled plate stays at VSS. With the self-test's plates alternating every
 16 cycles, a plate could still be enabled at one reset and disabled later
 in the frame, so the sequencer now changes the enables only inside the
 hold, at the falling CLK edge of cycle 0, and gives each frame one test
-state. The self-test then read 99.195 and 99.194 % at 45 and 55 % duty.
+state. The self-test bench of that time, with the plate enabled through
+the hold, then read 99.195 and 99.194 % at tt at 45 and 55 % duty. The
+self-test bench is not run at other duty cycles in the sign-off run.
 
 10.3 Inverted carrier in phase with PM
 --------------------------------------

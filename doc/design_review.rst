@@ -531,7 +531,7 @@ say otherwise.
      - Tolerances of the longer transient benches set from runs at both
        settings (design notes 10.7).
      - CPU time of the whole ``.ci/run``, in the run times.
-     - Fixed. 186 minutes of CPU time for the whole CI run, 51 minutes of wall time on 8 cores (run times).
+     - Fixed. 174 minutes of CPU time for the whole CI run, 27 minutes of wall time on 8 cores (run times).
    * - G5
      - Over whole frames, holds included, the chain's step read 101.16 % at
        fast_hot against the bench's 97.52 %, because the low-pass held the
@@ -641,7 +641,7 @@ and decks of the landed cells.
      - minor
      - The transient benches were made cheaper (G4).
      - CPU time of the whole CI run.
-     - 186 minutes of CPU time for the whole CI run.
+     - 174 minutes of CPU time for the whole CI run.
 
 The reviewer also worked through the noise of the common-mode path, the
 gate leakage at the inputs, the settling of VMID after the hold (a dip of

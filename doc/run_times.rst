@@ -10,27 +10,29 @@ asaph-sense run times
 1 Whole CI run
 ==============
 
-``.ci/run`` with an empty HOME on a clean clone of commit a4f7039 took
-186 minutes of CPU time, user and system together, read by
-``/usr/bin/time`` around the whole run (11095 s user, 64 s system), and
-51 minutes of wall time on an 8-core machine that ran other simulations
-beside it (about 14 ngspice jobs at a time), against 140 minutes of CPU
-time before this change. The CPU time holds under the 200 minutes that the
-project allows. On a machine of 2 cores the sign-off runs would take about
-half the CPU time in wall time, about 95 minutes, within the 120 minutes
-allowed; this was worked from the CPU time and not run. The run
-covers ``make all`` (netlists, layout, sequencer, model and the routed
-sequencer), the Tcl tests, the sequencer testbenches, ``signoff run`` on
-``signoff/asaph_sense.toml`` with its three planted faults and ``signoff
-run`` on ``signoff/ota.toml``.
+``.ci/run`` with an empty HOME on a clean clone of commit 6e03856, whose
+circuits and benches are those of a4f7039, took 174 minutes of CPU time,
+user and system together, read by ``/usr/bin/time`` around the whole run
+(10368 s user, 56 s system), and 27 minutes of wall time on an 8-core
+machine with no other simulation running, against 140 minutes of CPU time
+before this change. The same run on a clean clone of a4f7039, on the same
+machine while about six other ngspice jobs ran beside it, took 186 minutes
+of CPU time and 51 minutes of wall time, and gave the same figures. The CPU
+time holds under the 200 minutes that the project allows. On a machine of 2
+cores the run would take about half its CPU time in wall time, about 90
+minutes, within the 120 minutes allowed; this was worked from the CPU time
+and not run. The run covers ``make all`` (netlists, layout, sequencer,
+model and the routed sequencer), the Tcl tests, the sequencer testbenches,
+``signoff run`` on ``signoff/asaph_sense.toml`` with its three planted
+faults and ``signoff run`` on ``signoff/ota.toml``.
 
 2 Benches
 =========
 
-The table below gives each bench's runs in that sign-off run and the sum of
-their wall times. The machine was shared, so each wall time is about twice
-the CPU time that the run itself took: the sum over every run was 20218 s
-against 11159 s of CPU time for the whole CI run. ngspice runs on one
+The table below gives each bench's runs in the sign-off run on a4f7039 and
+the sum of their wall times. The machine was shared, so each wall time is
+about twice the CPU time that the run itself took: the sum over every run
+was 20218 s against 11159 s of CPU time for the whole CI run. ngspice runs on one
 thread in every deck, and the amplifier core is its extracted layout in
 every bench.
 
