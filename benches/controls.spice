@@ -11,9 +11,9 @@
 * frame beyond any bench. Every time scales with clk_period, and the
 * falling clock edges follow clk_duty, so a bench can move the clock with
 * --at. Each signal leaves its source with clk_edge edges through 1 kOhm.
-* The test plates follow the carrier inside their windows, which open and
-* close while PM is low. delay adds to the carrier and demodulator phase
-* alone.
+* The test plates follow the carrier inside their windows, which open at
+* time zero or while PM is low, and close while PM is low. delay adds to the
+* carrier and demodulator phase alone.
 
 .param clk_period = 1u
 .param clk_duty   = 0.5

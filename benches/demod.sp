@@ -33,6 +33,7 @@ xsen   PM SP SN 0 sensor dc={delta} brownian=0
 .csparam period = {clk_period}
 .csparam duty   = {clk_duty}
 .csparam stator = {sensor_stator * stator_scale}
+.csparam scale  = {stator_scale}
 
 * Cfb probe: 100 mV step on one plate, charge into the other
 xcfb   FSP FSN FOP FON 0 0 FVOCM VDD 0 feedback
@@ -126,10 +127,14 @@ let cm_min_mv = 500 * (cm_min + cm_min_0 - abs(cm_min - cm_min_0))
 print vc_mv cfb_ff ideal_mv step_mv gain_pct carrier_step_mv held_error_pct ripple_mv
 print cm_max_mv cm_min_mv
 
-* The rows judge the level near VOCM. A level below the input range of the
-* plan's rule 3, VOCM - dVcm - 30 mV, would leave the pair out of
-* saturation, so the run's figures would not stand.
+* settled input common mode within the input range of the plan's rule 3,
+* VOCM - dVcm - 30 mV to VOCM + 30 mV
+* With the stators off nominal the rows on the level judge the top end, so
+* those runs print their figure rather than stop.
 let range_low_mv = -1000 * vc * 2 * stator / (2 * stator + 220e-15) - 30
+if cm_max_mv > 30 and abs(scale - 1) < 1e-6
+  echo "Error: input common mode rises $&cm_max_mv mV above VOCM, beyond 30 mV"
+end
 if cm_min_mv < range_low_mv
   echo "Error: input common mode falls $&cm_min_mv mV below VOCM, beyond $&range_low_mv mV"
 end

@@ -85,22 +85,23 @@ let cm_pm_low_mv = 1000 * {$run_0}.cm_pm_low
 
 * lowest margin of each first-stage device after the release of the reset,
 * the worse of the two runs
+* A failed meas keeps its 1e6, so each run is checked before the worse is
+* taken.
 foreach device $first_stage
-  setplot $run_1
-  let margin = 1000 * (@n.xota.{$device}[vds] - @n.xota.{$device}[vdss])
-  let low = 1e6
-  meas tran low min margin from=2.05u to=6.6u
-  set parked = "$&low"
-  setplot $run_0
-  let margin = 1000 * (@n.xota.{$device}[vds] - @n.xota.{$device}[vdss])
-  let low = 1e6
-  meas tran low min margin from=2.05u to=6.6u
-  let both = ($parked + low - abs($parked - low)) / 2
-  if both > 999e3
-    echo "Error: margin of $device not measured"
-    let failed = 1
+  set lowest = 1e6
+  foreach runplot $run_1 $run_0
+    setplot $runplot
+    let margin = 1000 * (@n.xota.{$device}[vds] - @n.xota.{$device}[vdss])
+    let low = 1e6
+    meas tran low min margin from=2.05u to=6.6u
+    if low > 999e3
+      echo "Error: margin of $device not measured in $runplot"
+      let failed = 1
+    end
+    let both = ($lowest + low - abs($lowest - low)) / 2
+    set lowest = "$&both"
   end
-  echo "device_margin range_margin_mv $device $&both"
+  echo "device_margin range_margin_mv $device $lowest"
 end
 
 if failed = 0

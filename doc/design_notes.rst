@@ -1613,3 +1613,19 @@ place of the present one, which stopped at the reset's rising edge. On
 commit 8f03a9d, before this change, the same sweep ran at 20 ns (99.11 %).
 The cause was not found, so the input requirement of the datasheet gives
 the edges that were run to the end, 1 and 5 ns.
+
+10.10 Bench slips on the way
+----------------------------
+
+The input-range bench's first two-run version named each run's plot as
+``$run_$park`` and stopped with "run_: no such variable", since ngspice
+reads the name up to the second dollar. The runs are now taken from a list
+of the two plots. Its first working version took the lower of the two runs'
+margins before checking them, so a margin that failed to measure in the
+parked run would have been hidden by the other run's. Each run's margin is
+now checked before the lower is taken. ``make inputs`` counted the lines of
+each sweep by their prefix, and ``signoff sim --at`` also runs a bench's
+rows at their own duty cycles and stator values, so the count no longer
+matched, while a run that stopped with an error still counted as one with
+figures. The check now counts only lines that carry a figure for the
+sweep's own point.
