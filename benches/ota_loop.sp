@@ -52,12 +52,12 @@ xsen   PM SP SN 0 sensor dc=0 brownian=0
 * cancellation (driver), test (test capacitor cell) and feedback capacitors
 VPMB   PMB    0      0
 VTD    TD     0      0
-* each cancellation stator is a series pair (100 fF and 103 fF) whose
+* each cancellation stator is a series pair (100 fF and 111 fF) whose
 * middle node floats in the signal phase, as in the driver cell
 XCCP   MP     SP     cap_cmim w=8.11u l=8.11u
-XCMP   PMB    MP     cap_cmim w=8.23u l=8.23u
+XCMP   PMB    MP     cap_cmim w=8.55u l=8.55u
 XCCN   MN     SN     cap_cmim w=8.11u l=8.11u
-XCMN   PMB    MN     cap_cmim w=8.23u l=8.23u
+XCMN   PMB    MN     cap_cmim w=8.55u l=8.55u
 RMP    MP     0      1g noisy=0
 RMN    MN     0      1g noisy=0
 XCTP   TD     SP     cap_cmim w=1.77u l=1.77u

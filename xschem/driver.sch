@@ -296,18 +296,19 @@ T {a quarter of the PM switch,
 for about 110 fF of plates} 1260 1020 0 0 0.2 0.2 {}
 N 1700 740 1700 790 {lab=SP}
 C {sg13g2_pr/cap_cmim.sym} 1700 820 0 0 {name=XC1 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
-T {100 fF in series with XC3 (103 fF),
-together one stator} 1820 790 0 0 0.2 0.2 {}
+T {100 fF in series with XC3 (111 fF): 52.6 fF,
+5 % above a stator, which centres stators
+15 % off and the cap corner on the reset level} 1820 790 0 0 0.2 0.2 {}
 N 1700 850 1700 880 {lab=MP}
 C {lab_pin.sym} 1700 870 0 0 {name=l82 lab=MP}
-C {sg13g2_pr/cap_cmim.sym} 1700 910 0 0 {name=XC3 model=cap_cmim w=8.23u l=8.23u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 910 0 0 {name=XC3 model=cap_cmim w=8.55u l=8.55u m=1 spiceprefix=X}
 N 1700 940 1700 1000 {lab=PMB}
 N 2300 740 2300 790 {lab=SN}
 C {sg13g2_pr/cap_cmim.sym} 2300 820 0 0 {name=XC2 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
 T {XC2 and XC4 identical to XC1 and XC3} 2420 800 0 0 0.2 0.2 {}
 N 2300 850 2300 880 {lab=MN}
 C {lab_pin.sym} 2300 870 0 0 {name=l83 lab=MN}
-C {sg13g2_pr/cap_cmim.sym} 2300 910 0 0 {name=XC4 model=cap_cmim w=8.23u l=8.23u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 910 0 0 {name=XC4 model=cap_cmim w=8.55u l=8.55u m=1 spiceprefix=X}
 N 2300 940 2300 1000 {lab=PMB}
 T {wire estimates} -60 1460 0 0 0.3 0.3 {}
 C {capa.sym} 0 1560 0 0 {name=Cw1 m=1 value=2f}
