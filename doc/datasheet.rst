@@ -261,7 +261,7 @@ Before the park each point of duty moved the gain by 2 %. The table below
 gives the gain at every corner at CLK duty cycles of 45, 50 and 55 %, from
 the demodulator bench over whole frames (rows gain and gain_duty of the
 sign-off run of section 5). At tt, 40 and 60 % read 98.63 and 98.77 %
-(section 4.1).
+on the circuits of commit a4f7039 (section 4.1).
 
 .. list-table::
    :header-rows: 1
@@ -277,24 +277,24 @@ sign-off run of section 5). At tt, 40 and 60 % read 98.63 and 98.77 %
    * - gain at CLK duty 45 %
      - %
      - 95 to 105
-     - 98.66
-     - 100.23
-     - 100.29
-     - 97.49
+     - 99.16
+     - 100.75
+     - 100.80
+     - 98.01
    * - gain at CLK duty 50 %
      - %
      - 95 to 105
-     - 98.70
-     - 100.26
-     - 100.32
-     - 97.46
+     - 99.19
+     - 100.78
+     - 100.83
+     - 97.97
    * - gain at CLK duty 55 %
      - %
      - 95 to 105
-     - 98.73
-     - 100.29
-     - 100.35
-     - 97.42
+     - 99.23
+     - 100.80
+     - 100.86
+     - 97.92
 
 4.3 Sensor stators
 ------------------
@@ -309,9 +309,13 @@ difference either side of their reset level. The table below gives the
 gain and the settled input common mode (20 ns before each PM edge, from
 VOCM) with both stators 15 % below and above nominal, at every corner
 (rows gain_stators, input_cm_stators_high and input_cm_stators_low of the
-sign-off run of section 5). The lowest level at fast_hot with the stators
-15 % above nominal misses the 30 mV window by 1.55 mV, because the
-cancellation does not yet follow the stators (design notes 10.6).
+sign-off run of section 5). The plates are sized 5 % above a stator, so that the window of stators
+15 % off and the capacitor corner is centred on the reset level of each
+corner (design notes 10.11). Every level then lies within the 30 mV
+window, the lowest at fast_hot with the stators 15 % above nominal, 1.72 mV
+inside it. The cancellation does not follow the stators, so a sensor
+further off nominal moves that level by about 0.9 mV more for each point
+(design notes 10.6).
 
 .. list-table::
    :header-rows: 1
@@ -327,45 +331,45 @@ cancellation does not yet follow the stators (design notes 10.6).
    * - gain, stators 15 % below nominal
      - %
      - 95 to 105
-     - 100.74
-     - 102.26
-     - 102.32
-     - 99.58
+     - 101.24
+     - 102.78
+     - 102.83
+     - 100.10
    * - settled input common mode, highest, stators 15 % below
      - mV
      - at most 30
-     - 7.51
-     - 20.21
-     - 17.08
-     - -1.14
+     - 10.56
+     - 23.08
+     - 19.93
+     - 2.76
    * - settled input common mode, lowest, stators 15 % below
      - mV
      - at least -30
-     - -17.87
-     - -15.75
-     - -18.82
-     - -14.27
+     - -20.86
+     - -18.56
+     - -21.63
+     - -17.33
    * - gain, stators 15 % above nominal
      - %
      - 95 to 105
-     - 96.73
-     - 98.33
-     - 98.40
-     - 95.42
+     - 97.23
+     - 98.85
+     - 98.91
+     - 95.93
    * - settled input common mode, highest, stators 15 % above
      - mV
      - at most 30
-     - 6.69
-     - 5.57
-     - 2.45
-     - 15.82
+     - 3.69
+     - 2.75
+     - -0.37
+     - 13.23
    * - settled input common mode, lowest, stators 15 % above
      - mV
      - at least -30
-     - -16.81
-     - -1.00
-     - -4.07
-     - -31.55
+     - -13.77
+     - 1.86
+     - -1.22
+     - -28.28
 
 4.4 Supply and start-up
 -----------------------
@@ -429,7 +433,7 @@ The worst, 5.47 mV at fast_hot, is the startup row of section 5, against
 ============================
 
 The figures of this section come from the sign-off run of ``.ci/run`` on
-a clean clone of commit a4f7039, 2026-12-23 (``signoff run
+a clean clone of commit 1a8a42b, 2026-12-23 (``signoff run
 signoff/asaph_sense.toml`` and ``signoff run signoff/ota.toml``). In every transistor bench the amplifier core is its
 extracted layout and every other cell is its xschem netlist with junction
 areas and estimated wire loads. The model row is marked as such. The sign-off
@@ -493,56 +497,56 @@ sections 4.2 and 4.3.
    * - input-referred noise at 1 MHz (.noise estimate)
      - zF/rtHz
      - at most 5
-     - 8.85
-     - 9.14
-     - 11.73
-     - 8.70
+     - 8.88
+     - 9.19
+     - 11.78
+     - 8.73
    * - demodulated 5 fF step, share of Vc * delta C / Cfb, whole frames
      - %
      - 95 to 105
-     - 98.70
-     - 100.26
-     - 100.32
-     - 97.46
+     - 99.19
+     - 100.78
+     - 100.83
+     - 97.97
    * - self-test step, share of Vc * Ctest / Cfb, whole frames
      - %
      - 95 to 105
      - 100.13
      - 100.14
-     - 99.19
+     - 99.18
      - 100.61
    * - whole chain with the sequencer, 5 fF step, whole frames
      - %
      - 95 to 105
-     - 98.88
-     - 100.37
-     - 99.89
-     - 97.33
+     - 99.38
+     - 100.72
+     - 100.41
+     - 97.58
    * - value held through the hold, from the frame mean, share of full scale
      - %
      - at most 0.5
      - 0.16
      - 0.16
-     - 0.20
-     - 0.43
+     - 0.21
+     - 0.48
    * - settling to 0.1 % after a carrier edge
      - ns
      - at most 100
-     - 25.0
-     - 25.5
-     - 29.3
-     - 26.3
+     - 25.3
+     - 25.7
+     - 29.6
+     - 26.4
    * - phase margin, signal loop
      - deg
      - at least 55
-     - 95.2
+     - 95.1
      - 102.0
      - 94.6
      - 89.8
    * - phase margin, common-mode loop
      - deg
      - at least 55
-     - 68.5
+     - 68.6
      - 74.9
      - 68.6
      - 60.3
@@ -551,7 +555,7 @@ sections 4.2 and 4.3.
      - at least 45
      - 57.7
      - 67.3
-     - 60.2
+     - 60.1
      - 48.9
    * - output common mode after the first reset, worst start
      - mV
@@ -570,31 +574,31 @@ sections 4.2 and 4.3.
    * - input common mode after the reset, from VOCM
      - mV
      - -20 to 20
-     - -5.32
-     - 2.20
-     - -0.91
-     - -9.06
+     - -5.30
+     - 2.22
+     - -0.89
+     - -9.03
    * - settled input common mode in operation, highest, from VOCM
      - mV
      - at most 30
-     - -4.74
-     - 9.45
-     - 6.36
-     - 2.73
+     - -1.69
+     - 12.31
+     - 9.22
+     - 0.22
    * - settled input common mode in operation, lowest, from VOCM
      - mV
      - at least -30
-     - -5.52
-     - -4.95
-     - -8.06
-     - -18.17
+     - -8.52
+     - -7.77
+     - -10.87
+     - -14.88
    * - input common-mode drift over a frame
      - mV
      - at most 10
      - 0.86
      - 0.26
      - 0.34
-     - 6.87
+     - 7.94
    * - leakage into each input
      - pA
      - at most 13
@@ -619,17 +623,17 @@ sections 4.2 and 4.3.
    * - model against transistors, 5 fF step
      - %
      - at most 3
-     - 0.18
+     - 0.21
      - 0.34
-     - 0.23
-     - 0.13
+     - 0.22
+     - 0.08
    * - worked noise budget against .noise
      - %
      - at most 10
-     - 0.48
-     - 0.43
+     - 0.49
      - 0.44
-     - 0.60
+     - 0.44
+     - 0.61
 
 The supply current at tt, the specification's own row, is 0.451 mA. The
 input range row, the first-stage margin through the uncancelled carrier
@@ -657,20 +661,20 @@ deviations. The table below gives both ends.
    * - input-referred offset, no trim
      - fF
      - -0.5 to 0.5
-     - -0.171
-     - 0.194
+     - -0.181
+     - 0.195
    * - 50 kHz tone at the demodulator, 10 mV at 1.05 MHz on VDD
      - uV
      - at most 100
-     - -2.1
-     - 21.0
+     - -2.8
+     - 21.4
    * - supply rejection, the same tone against 10 mV
      - dB
      - at least 55 (stretch)
-     - 51.0
-     - 71.1
+     - 50.1
+     - 72.6
 
-The stretch supply-rejection row misses by 4.0 dB. Most of the tone comes
+The stretch supply-rejection row misses by 4.9 dB. Most of the tone comes
 from uneven coupling of SP and SN in the drawn amplifier core, and the
 spread from the mismatch of the input pair, the first-stage sinks and loads
 and the capacitors on the carrier path (design notes 10.8).
@@ -699,16 +703,16 @@ gives them.
      - 0
    * - worst setup slack, slow Liberty corner (ns)
      - at least 0
-     - 498.2
+     - 498.0
    * - worst hold slack, slow Liberty corner (ns)
      - at least 0
-     - 0.282
+     - 0.293
    * - worst setup slack, fast Liberty corner (ns)
      - at least 0
-     - 498.9
+     - 498.8
    * - worst hold slack, fast Liberty corner (ns)
      - at least 0
-     - 0.119
+     - 0.124
    * - routing and KLayout DRC violations of the routed block
      - 0
      - 0
@@ -744,15 +748,15 @@ worked here from its in_zf and rc_us.
    * - carrier ripple, VOP - VON, peak to peak
      - mV
      - 0.174
-     - 0.105
+     - 0.106
      - 0.121
-     - 0.374
+     - 0.407
    * - value held through the hold, from the mean
      - % of full scale
      - 0.16
      - 0.16
-     - 0.20
-     - 0.43
+     - 0.21
+     - 0.48
    * - low-pass time constant RC
      - us
      - 1.013
@@ -767,16 +771,16 @@ worked here from its in_zf and rc_us.
      - 302
    * - input noise over that band, rms
      - aF
-     - 4.40
-     - 4.13
-     - 5.25
-     - 4.78
+     - 4.41
+     - 4.15
+     - 5.27
+     - 4.80
    * - the same at VOP - VON, rms
      - uV
      - 26.5
      - 20.4
-     - 25.8
-     - 35.0
+     - 25.9
+     - 35.1
 
 The integrated noise is 0.08 to 0.11 % of the 5 fF full scale. The
 low-pass's own kT/C on its capacitance across VOP and VON (four 81.6 um
@@ -789,7 +793,7 @@ the cost of a slower response to a step, whose time constant is RC.
 6 Noise
 =======
 
-The input-referred noise at 1 MHz reads 8.70 to 11.73 zF/rtHz over the
+The input-referred noise at 1 MHz reads 8.73 to 11.78 zF/rtHz over the
 corners against a limit of 5 zF/rtHz, and is recorded as out of reach. The
 specification names a PMOS input pair, and the kit's sg13_lv PMOS has its
 flicker corner above 1 MHz, so the pair alone carries 81 to 84 % of the
@@ -965,8 +969,8 @@ that the fold gain scales.
      - 99.96
    * - stator C1 and its frame capacitance (bench sensor model)
      - 150.00
-   * - cancellation plates, 100 fF and 103 fF in series
-     - 50.71
+   * - cancellation plates, 100 fF and 111 fF in series
+     - 52.60
    * - test capacitor
      - 4.98
    * - wiring outside the amplifier (estimate)
@@ -982,15 +986,15 @@ that the fold gain scales.
    * - reset and clamp switches, junction and overlap
      - 1.25
    * - Ctot, fold nodes still
-     - 438.2
+     - 440.1
    * - Ctot,A, fold gain A = 2.65
-     - 396.3
+     - 398.2
 
 The fold node sees the cascode's gm + gmb + gds and the drain conductance of
 the pair and both sinks, so the cascode takes k = 0.856 of a fold-node
 current and the fold gain is A = 2.65. With Vc = 0.5998 V and
 Cfb = 99.96 fF, the contributors are worked as follows. The budget takes
-the mean of the two inputs, 438.4 fF for Ctot and 396.5 fF for Ctot,A,
+the mean of the two inputs, 440.3 fF for Ctot and 398.4 fF for Ctot,A,
 since SN's wiring differs from SP's. The last column is the same group read
 from the .noise plot, as a cross-check only.
 
@@ -1003,29 +1007,29 @@ from the .noise plot, as a cross-check only.
      - Budget (zF/rtHz)
      - .noise (zF/rtHz)
    * - input pair
-     - 10.4 pA/rtHz over 1.337 mS is 7.79 nV/rtHz, times 438.4 fF is 3.42e-21 C/rtHz per side. Correlated gate noise adds 0.6 % in power.
-     - 8.080
-     - 8.031
+     - 10.4 pA/rtHz over 1.337 mS is 7.79 nV/rtHz, times 440.3 fF is 3.43e-21 C/rtHz per side. Correlated gate noise adds 0.6 % in power.
+     - 8.114
+     - 8.065
    * - pair gate current
      - 15.6 pA of tunnelling current, 2.24 fA/rtHz over omega per side
      - 0.839
      - 0.839
    * - CMFB sinks
-     - 3.23 pA/rtHz times 438.4 fF over 1.337 mS
-     - 2.496
-     - 2.498
+     - 3.23 pA/rtHz times 440.3 fF over 1.337 mS
+     - 2.507
+     - 2.508
    * - fold sinks
-     - 2.85 pA/rtHz times 438.4 fF over 1.337 mS
-     - 2.207
-     - 2.209
+     - 2.85 pA/rtHz times 440.3 fF over 1.337 mS
+     - 2.217
+     - 2.218
    * - PMOS loads
-     - 1.69 pA/rtHz times 396.5 fF over 0.856 * 1.337 mS
-     - 1.380
-     - 1.381
+     - 1.69 pA/rtHz times 398.4 fF over 0.856 * 1.337 mS
+     - 1.386
+     - 1.387
    * - cascodes
-     - 2.44 pA/rtHz over 1.337 mS times abs(396.5 / 0.856 - 438.4) fF
-     - 0.107
-     - 0.108
+     - 2.44 pA/rtHz over 1.337 mS times abs(398.4 / 0.856 - 440.3) fF
+     - 0.109
+     - 0.109
    * - test-plate drivers
      - 2.65 pA/rtHz over 0.41 mS is 6.4 nV/rtHz on each 4.98 fF plate
      - 0.075
@@ -1035,12 +1039,12 @@ from the .noise plot, as a cross-check only.
      - 0.066
      - 0.059
    * - second stage
-     - 13.0 pA/rtHz times omega * 797 fF over 1.144 mS * 0.959 mS, times 396.5 fF
-     - 0.055
+     - 13.0 pA/rtHz times omega * 797 fF over 1.144 mS * 0.959 mS, times 398.4 fF
+     - 0.056
      - 0.065
    * - resistors
      - Rz = 2254 Ohm in series with Cc = 797 fF, low-pass 12.5 kOhm
-     - 0.025
+     - 0.026
      - 0.026
    * - clamp, reset
      - switches open
@@ -1052,10 +1056,10 @@ from the .noise plot, as a cross-check only.
      - 0.055, 0.008, 0.0006
    * - root sum of squares
      - budget against the noise bench's in_zf
-     - 8.889
-     - 8.846
+     - 8.927
+     - 8.884
 
-The budget reads 0.48 % above the .noise estimate at tt. The input pair
+The budget reads 0.49 % above the .noise estimate at tt. The input pair
 carries 83 % of the budget's power, the two sinks 14 % and the loads
 2.4 %. The groups that reach the output only through common-mode paths
 (bias, CMFB, clamp and reset) are below the .noise plot's figures, because
@@ -1079,35 +1083,35 @@ to 10 %.
      - slow_hot
      - fast_hot
    * - input pair
-     - 8.080
-     - 8.401
-     - 10.808
-     - 7.855
+     - 8.114
+     - 8.439
+     - 10.857
+     - 7.887
    * - pair gate current
      - 0.839
      - 0.542
      - 0.585
      - 1.424
    * - CMFB sinks
-     - 2.496
-     - 2.504
-     - 3.175
-     - 2.448
+     - 2.507
+     - 2.515
+     - 3.190
+     - 2.458
    * - fold sinks
-     - 2.207
-     - 2.320
-     - 2.889
-     - 2.152
+     - 2.217
+     - 2.330
+     - 2.903
+     - 2.160
    * - PMOS loads
-     - 1.380
-     - 1.346
-     - 1.782
-     - 1.476
+     - 1.386
+     - 1.353
+     - 1.791
+     - 1.482
    * - cascodes
-     - 0.107
-     - 0.052
-     - 0.073
-     - 0.190
+     - 0.109
+     - 0.053
+     - 0.075
+     - 0.191
    * - test-plate drivers
      - 0.075
      - 0.096
@@ -1119,12 +1123,12 @@ to 10 %.
      - 0.078
      - 0.061
    * - second stage
-     - 0.055
+     - 0.056
      - 0.059
      - 0.091
      - 0.054
    * - resistors
-     - 0.025
+     - 0.026
      - 0.028
      - 0.042
      - 0.024
@@ -1146,7 +1150,7 @@ to 10 %.
    * - demodulator switches
      - 0.0005
      - 0.0006
-     - 0.0011
+     - 0.0012
      - 0.0006
    * - CMFB
      - 0.0003
@@ -1154,20 +1158,20 @@ to 10 %.
      - 0.0004
      - 0.0003
    * - budget_zf
-     - 8.889
-     - 9.184
-     - 11.781
-     - 8.752
+     - 8.927
+     - 9.226
+     - 11.835
+     - 8.786
    * - noise_zf (.noise, as the noise bench)
-     - 8.846
-     - 9.145
-     - 11.730
-     - 8.700
+     - 8.884
+     - 9.185
+     - 11.783
+     - 8.733
    * - error_pct
-     - 0.48
-     - 0.43
+     - 0.49
      - 0.44
-     - 0.60
+     - 0.44
+     - 0.61
 
 The operating-point figures behind the table are listed below.
 
@@ -1191,15 +1195,15 @@ The operating-point figures behind the table are listed below.
      - 109.85
      - 90.11
    * - Ctot (fF)
-     - 438.4
-     - 456.5
-     - 454.6
-     - 420.3
+     - 440.3
+     - 458.6
+     - 456.7
+     - 422.0
    * - Ctot,A (fF)
-     - 396.5
-     - 403.4
-     - 397.7
-     - 390.4
+     - 398.4
+     - 405.5
+     - 399.7
+     - 392.1
    * - gm1 per side (mS)
      - 1.337
      - 1.453
@@ -1266,26 +1270,26 @@ corner are listed below.
      - 4.80
      - 2.91
    * - in_zf at 1 MHz (zF/rtHz)
-     - 8.85
-     - 9.14
-     - 11.73
-     - 8.70
+     - 8.88
+     - 9.19
+     - 11.78
+     - 8.73
    * - total_zf at VOP - VON (zF/rtHz)
-     - 9.48
-     - 9.98
-     - 12.68
-     - 9.17
+     - 9.51
+     - 10.02
+     - 12.72
+     - 9.21
 
 The .noise share exceeds sqrt(8kTR) by 0.4 to 0.6 %, the on-resistance of
 the closed switches. With the switches static, the amplifier's own noise at
 10 kHz, mostly the pair's flicker noise, passes straight to VOP - VON
-(364.7 nV/rtHz at tt), while in operation the demodulator moves it to 1 MHz
+(365.4 nV/rtHz at tt), while in operation the demodulator moves it to 1 MHz
 and the low-pass removes it, so that figure is not one of the front end in
 operation.
 
 The demodulator is held for three cycles of every frame of 24, and the
 low-pass keeps its value meanwhile. The model's long record (section 7.2)
-reads the baseband output 12.7 % above the in_zf put into it, of which the
+reads the baseband output 12.0 % above the in_zf put into it, of which the
 hold explains sqrt(24/21), 6.9 %, so the density at VOP - VON in operation
 lies above total_zf by about that much. No transistor bench runs a record
 long enough to measure it.
@@ -1294,10 +1298,11 @@ long enough to measure it.
 --------
 
 Every figure of this section comes from the budget and noise benches of
-the sign-off run on commit 07f72dd. The sign-off run of section 5 (commit
-a4f7039), whose noise path differs only by the driver's devices that park
-PM, which are static in these benches, read the same noise at every corner
-to the digits given (8.85, 9.14, 11.73 and 8.70 zF/rtHz). The operating-point tables are read
+the sign-off run of section 5 (commit 1a8a42b), except the operating-point
+table of section 6.2, which was read on commit 07f72dd. The driver's park
+devices and the grown cancellation plates, the changes in the noise path
+since, do not set the amplifier's bias, and the new run's budget reads the
+same gm1 per side (1.337 mS at tt). The operating-point tables are read
 from the device lines of the budget bench's log at tt, grouped by the
 budget script's own classes. The amplifier core is its extracted layout,
 and every other cell is simulated from its schematic netlist. Noise is a
@@ -1329,21 +1334,21 @@ bench's 5 fF step. The table below gives both steps at each corner.
      - Transistors (mV)
      - Agreement (%)
    * - tt
-     - 29.666
-     - 29.721
-     - 0.18
+     - 29.807
+     - 29.869
+     - 0.21
    * - slow_cold
-     - 24.604
-     - 24.688
+     - 24.730
+     - 24.814
      - 0.34
    * - slow_hot
-     - 24.571
-     - 24.628
-     - 0.23
+     - 24.698
+     - 24.753
+     - 0.22
    * - fast_hot
-     - 35.664
-     - 35.710
-     - 0.13
+     - 35.855
+     - 35.885
+     - 0.08
 
 The steps come from the model bench of the run of section 5, whose
 transistor side is the demodulator bench with the amplifier core extracted.
@@ -1352,7 +1357,7 @@ The specification holds the agreement to 3 % at every corner.
 7.1 Records
 -----------
 
-``make model-linearity`` on commit a4f7039 ran the model alone at 21 values
+``make model-linearity`` on commit 1a8a42b ran the model alone at 21 values
 of delta C from -5 to +5 fF, both signs, and ``make model-noise`` on the
 same commit ran a seeded record of 65536 samples of 10 us with the
 sequencer. Both are model figures, listed below.
@@ -1366,25 +1371,25 @@ sequencer. Both are model figures, listed below.
      - Value
    * - linearity, 21 points from -5 to +5 fF
      - gain
-     - 5.933 mV/fF
+     - 5.961 mV/fF
    * - 
      - gain against Vc / Cfb
-     - 98.83 %
+     - 99.32 %
    * - 
      - offset
-     - -0.011 mV
+     - -0.033 mV
    * - 
      - largest deviation from the fitted line
-     - 1.6e-7 % of full scale
+     - 1.4e-7 % of full scale
    * - noise, 0.655 s at delta C = 0, seed 1
      - output density, 10 Hz to 1 kHz
-     - 58.1 nV/rtHz
+     - 59.7 nV/rtHz
    * - 
      - referred to the input through Vc / Cfb
-     - 9.68 zF/rtHz
+     - 9.94 zF/rtHz
    * - 
      - noise_zf put into the model
-     - 8.84 zF/rtHz
+     - 8.88 zF/rtHz
 
 The model is linear in delta C by its equations, so the deviation is
 rounding, and the transfer curve below is a model figure. The transistor
@@ -1399,7 +1404,7 @@ benches measure the step at 5 fF only (section 5).
 The long record gives the baseband spectrum below, a model figure. It is
 white down to the lowest bin, 6.1 Hz, because the model carries the
 amplifier's noise as white at the carrier and the reset each frame removes
-any drift. Its level lies 12.7 % above the density put in, which the model
+any drift. Its level lies 12.0 % above the density put in, which the model
 records explain in part by the demodulator hold (section 6.4).
 
 .. image:: baseband_noise.png
@@ -1409,7 +1414,7 @@ records explain in part by the demodulator hold (section 6.4).
 -----------------
 
 The step response below is the whole chain at tt with the sequencer acting
-(chain bench, ``make plots`` on commit a4f7039), a transistor figure with
+(chain bench, ``make plots`` on commit 1a8a42b), a transistor figure with
 the amplifier core extracted. The step is taken while the second frame's
 reset is closed, and the output then rises with the low-pass's time
 constant. The carrier ripple left by the low-pass is under 0.2 mV at tt
@@ -1690,7 +1695,7 @@ slow_cold with the 200 fF stators.
      - uncancelled carrier at fast_hot
    * - held_value
      - 0.539 % at fast_hot, against 0.5
-     - not traced (0.43 % in the 50 fF front end)
+     - the carrier ripple at fast_hot, which the inputs' level moves, as in the 50 fF front end (0.48 % there, asaph-sense design notes 10.11)
    * - input_cm_low
      - -37.76 mV at fast_hot, against -30
      - uncancelled carrier

@@ -1513,10 +1513,11 @@ over the input node's capacitance. With the reset at PM high, the inputs
 moved between their reset level and the whole difference. With the park of
 10.1 they move to half the difference either side of it, so the excursion
 for a given error is halved. With the bench sensor's stators 15 % below and
-above nominal, the gain reads 95.42 to 102.36 % over the corners, and the
-settled input common mode stays within 30 mV of VOCM everywhere but at
-fast_hot with the stators 15 % high, where it falls to -31.55 mV (sign-off
-run of the README). The remaining mean offset of the inputs, -5 to -9 mV
+above nominal, the gain read 95.42 to 102.32 % over the corners, and the
+settled input common mode stayed within 30 mV of VOCM everywhere but at
+fast_hot with the stators 15 % high, where it fell to -31.55 mV (sign-off
+run on a4f7039). With the plates centred on the window (section 10.11) it
+reads -28.28 mV there (sign-off run of the README). The remaining mean offset of the inputs, -5 to -9 mV
 from the reset's injection and the gate leakage of the frame, takes what
 the halving gave.
 
@@ -1544,8 +1545,8 @@ margins held, but the rail starts off its settled value, so the first
 frame is off centre and held_value read 0.51 to 1.33 % in three of the
 cases, the supply current at tt rose by 18 uA, and fast_hot with the
 stators high runs the rail at the top of its range. It was not taken, so
-the 200 fF variant still misses its gain at fast_hot (section 9) and the
-row input_cm_stators_low stands open. A full version needs a start that
+the 200 fF variant still misses its gain at fast_hot (section 9), and the
+row input_cm_stators_low stood open until the plates of section 10.11. A full version needs a start that
 presets the rail in the first hold, the servo's offset under mismatch, the
 200 fF plates and rail, the model's driver and an xschem drawing.
 
@@ -1629,3 +1630,46 @@ rows at their own duty cycles and stator values, so the count no longer
 matched, while a run that stopped with an error still counted as one with
 figures. The check now counts only lines that carry a figure for the
 sweep's own point.
+
+10.11 Plates centred on the stators' window
+-------------------------------------------
+
+The inputs' level in operation is the reset level with half the
+uncancelled step either side. The reset level is not VOCM: the output
+common mode through the reset sits -2.6 mV (tt) to -5.5 mV (fast_hot) and
++4.7 mV (slow_cold) from VOCM, and the release of the reset switch next to
+SP and SN takes a further 2.7 to 3.6 mV off the inputs. The low end at
+fast_hot with the stators 15 % high (-31.55 mV) carried -9 mV of this,
+while the high end at slow_cold with the stators 15 % low (+20.21 mV) had
+10 mV to spare.
+
+A dummy switch was tried first. Half-size NMOS dummies on SP and SN, their
+gates driven by a third inverter that turns them on after the reset gates
+are off, took the release charge back to within 0.4 to 0.7 mV (reset level
+-5.37 to -3.06 mV at tt and -9.05 to -6.18 mV at fast_hot, demodulator
+bench with the amplifier core extracted, ``signoff sim`` on the circuits of
+commit e64a3d1 with the dummies added), and the low end at fast_hot with
+the stators high rose to -28.51 mV. The held value at fast_hot then read
+0.578 % against 0.5, because the carrier ripple there grew from 0.374 to
+0.478 mV. Copies with the dummies' gates on VSS (0.413 %, 0.360 mV) and on
+VDD (0.457 %, 0.390 mV) showed that both the dummies' channels and the
+higher input level raise the ripple at fast_hot. The dummies were not
+taken.
+
+The cancellation plates were grown instead, so that the window of stators
+15 % off and the cap corner is centred on the reset level that each corner
+has. XC3 and XC4 of the driver went from 8.23 to 8.55 um a side, and each
+plate pair from 50.7 to 52.6 fF. At 8.62 um (53.0 fF) the low end at
+fast_hot with the stators high was -27.59 mV, but the held value at
+fast_hot nominal rose from 0.430 to 0.488 %, so the smaller step was
+taken. With 8.55 um the demodulator bench gives the settled input common
+mode from -28.28 mV (fast_hot, stators 15 % high) to +23.08 mV (slow_cold,
+stators 15 % low), gain 95.93 to 102.83 % with the stators off nominal, and
+a held value of at most 0.477 % (fast_hot); the noise bench gives 8.733 to
+11.783 zF/rtHz (0.4 % above the sign-off figures), and the input-range
+bench 38.06 mV at slow_cold (``signoff sim`` on commit 1a8a42b, amplifier
+core extracted). The held value at fast_hot is left with 0.023 point of
+margin, since it rises with every step that moves the inputs' level up
+there. This centres the window but does not make the cancellation follow
+the stators, so the 200 fF variant, with four times the stator charge, is
+unchanged (section 10.6).

@@ -500,7 +500,7 @@ say otherwise.
        demodulator holds, so the reset stores them at the middle of their
        swing (design notes 10.1).
      - Row gain_duty, demod bench at 45 and 55 % duty, every corner.
-     - Fixed. 97.42 to 100.35 % at 45 and 55 %, within 0.07 point of 50 % at every corner; 98.63 and 98.77 % at 40 and 60 % at tt.
+     - Fixed. 97.92 to 100.86 % at 45 and 55 %, within 0.05 point of 50 % at every corner; 98.63 and 98.77 % at 40 and 60 % at tt (``make inputs`` on a4f7039).
    * - G2
      - With the stators 10 % below nominal the demod bench stopped on its
        30 mV common-mode guard at slow_cold, and 10 % above it read
@@ -510,10 +510,12 @@ say otherwise.
        cancellation error, since the inputs now move both ways about their
        reset level. A first cut of a servo on the inverted carrier's swing
        was simulated and not taken, because its first frame starts off
-       centre (design notes 10.6).
+       centre (design notes 10.6). The plates were then grown to 52.6 fF,
+       which centres the window of stators 15 % off and the cap corner on
+       each corner's reset level (design notes 10.11).
      - Rows gain_stators, input_cm_stators_high and input_cm_stators_low,
        stators 15 % below and above nominal, every corner.
-     - Open. Gain 95.42 to 102.32 %; settled input common mode +20.21 to -31.55 mV, the low row missed by 1.55 mV at fast_hot with the stators 15 % high.
+     - Still open (listed as cancellation_loop). The rows of the 50 fF front end are met: gain 95.93 to 102.83 %, settled input common mode +23.08 to -28.28 mV (-31.55 mV before the plates grew). The cancellation does not follow the stators, so the 200 fF variant still misses them (G3).
    * - G3
      - The 200 fF variant missed gain and chain at fast_hot (93.60 and
        93.62 %).
@@ -531,7 +533,7 @@ say otherwise.
      - Tolerances of the longer transient benches set from runs at both
        settings (design notes 10.7).
      - CPU time of the whole ``.ci/run``, in the run times.
-     - Fixed. 174 minutes of CPU time for the whole CI run, 27 minutes of wall time on 8 cores (run times).
+     - Fixed. 151 minutes of CPU time for the whole CI run on 1a8a42b (174 on 6e03856), 27 to 31 minutes of wall time on 8 cores (run times).
    * - G5
      - Over whole frames, holds included, the chain's step read 101.16 % at
        fast_hot against the bench's 97.52 %, because the low-pass held the
@@ -542,7 +544,7 @@ say otherwise.
        ripple that the low-pass carries falls to under 0.4 mV (design notes
        10.5).
      - Rows gain and chain on whole frames, row held_value.
-     - Fixed. Gain 97.46 to 100.32 %, chain 97.33 to 100.37 % over whole frames; held value 0.16 to 0.43 % of full scale; ripple 0.10 to 0.37 mV.
+     - Fixed. Gain 97.97 to 100.83 %, chain 97.58 to 100.72 % over whole frames; held value 0.16 to 0.48 % of full scale; ripple 0.11 to 0.41 mV.
 
 7 Review of the cancellation and duty change
 ============================================
@@ -574,7 +576,7 @@ and decks of the landed cells.
        feed-forward square wave to the reference, switched with the
        carrier, with its levels learned by a slow servo.
      - Row settling.
-     - Loop not built; settling 25.0 to 29.3 ns with the park.
+     - Loop not built; settling 25.3 to 29.6 ns with the park.
    * - R2
      - The outer loop takes about 18 deg from the common-mode and reset
        loops' phase margin.
@@ -626,7 +628,7 @@ and decks of the landed cells.
      - minor
      - None needed: the offset row holds the whole-frame effect.
      - Rows offset and held_value.
-     - Offset 0.194 fF at 3 sigma against 0.5 fF; held value at most 0.43 %.
+     - Offset 0.195 fF at 3 sigma against 0.5 fF; held value at most 0.48 %.
    * - R9
      - DEN rises at the edge where CAR rises at the end of the hold, so a
        NAND or NOR stage that sees DEN before the buffered carrier puts a
@@ -641,7 +643,7 @@ and decks of the landed cells.
      - minor
      - The transient benches were made cheaper (G4).
      - CPU time of the whole CI run.
-     - 174 minutes of CPU time for the whole CI run.
+     - 151 minutes of CPU time for the whole CI run on 1a8a42b.
 
 The reviewer also worked through the noise of the common-mode path, the
 gate leakage at the inputs, the settling of VMID after the hold (a dip of

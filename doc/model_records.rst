@@ -66,23 +66,24 @@ Parameter     tt          slow_cold   slow_hot    fast_hot    Unit       Measure
 vdd_v         1.2         1.08        1.08        1.32        V          supply at the cells
 vc_v          0.6         0.54        0.54        0.66        V          half the PM swing between plateaus
 pm_delay_ns   0.631       0.9275      0.912       0.455       ns         CAR to PM, at half swing
-ctest_ff      4.9669      5.4457      5.4430      4.4926      fF         charge into SP per VDD on TDP
-cfb_ff        99.944      109.829     109.854     90.129      fF         charge step on the feedback cell
-tau_ns        3.602       3.764       4.185       3.632       ns         63.2 % to 86.5 % of the step
-loop_gain_db  68.18       72.83       70.16       61.79       dB         loop gain where its phase is zero
-offset_ff     -0.00028    -0.0093     -0.0093     0.0098      fF         step at 0 fF, referred to the input
-noise_zf      8.841       9.142       11.725      8.697       zF/rtHz    output noise at 1 MHz * Cfb / Vc
-vocm_v        0.3307      0.3294      0.3426      0.3231      V          VOCM of the bias cell
-cm_ratio      -0.00039    -0.013      -0.013      0.014                  input common-mode step per PM step
-rc_us         1.0126      1.2243      1.2484      0.8293      us         63.2 % to 86.5 % of an input step
-dem_on_ns     1.2915      1.78        1.963       1.063       ns         DEM to the next switch gate
+ctest_ff      4.967       5.4471      5.4421      4.4927      fF         charge into SP per VDD on TDP
+cfb_ff        99.962      109.83      109.84      90.081      fF         charge step on the feedback cell
+tau_ns        3.636       3.788       4.213       3.648       ns         63.2 % to 86.5 % of the step
+loop_gain_db  68.114      72.721      70.048      61.746      dB         loop gain where its phase is zero
+offset_ff     -0.0038546  -0.012942   -0.01293    0.0062457   fF         step at 0 fF, referred to the input
+noise_zf      8.8798      9.183       11.776      8.7259      zF/rtHz    output noise at 1 MHz * Cfb / Vc
+vocm_v        0.33067     0.3294      0.34254     0.32308     V          VOCM of the bias cell
+cm_ratio      -0.0054301  -0.018503   -0.018489   0.0086914              input common-mode step per PM step
+rc_us         1.0126      1.2243      1.2484      0.82927     us         63.2 % to 86.5 % of an input step
+dem_on_ns     1.2915      1.7795      1.963       1.063       ns         DEM to the next switch gate
 dem_off_ns    0.398       0.6195      0.5905      0.285       ns         DEM to the closed switch gate
 ============  ==========  ==========  ==========  ==========  =========  ======================================
 
 The cancellation capacitors are cap_cmim and follow the capacitor corner,
-while the bench sensor's stators are fixed, so cm_ratio changes sign
-between the worst-speed and best-speed corners and moves the step by about
-1.3 % either way.
+while the bench sensor's stators are fixed, and they are sized 5 % above a
+stator. cm_ratio is therefore -0.005 at tt and changes sign between the
+worst-speed and best-speed corners (-0.019 and +0.009), which moves the
+step by up to 1.9 % one way and 0.9 % the other.
 
 3 Agreement with the transistors
 ================================
@@ -97,15 +98,15 @@ corner's header and netlist. The table below holds the step at each corner.
 =========  ==============  ===================  =========
 Corner     Model (mV)      Transistors (mV)     Agreement
 =========  ==============  ===================  =========
-tt         29.666          29.721               0.183 %
-slow_cold  24.604          24.688               0.338 %
-slow_hot   24.571          24.628               0.231 %
-fast_hot   35.664          35.710               0.128 %
+tt         29.807          29.869               0.208 %
+slow_cold  24.730          24.814               0.341 %
+slow_hot   24.698          24.753               0.223 %
+fast_hot   35.855          35.885               0.083 %
 =========  ==============  ===================  =========
 
 The specification holds the agreement to 3 % at every corner. The
 parameters of section 2 and the figures above come from the model bench in
-the sign-off run of ``.ci/run`` on a clean clone of commit a4f7039
+the sign-off run of ``.ci/run`` on a clean clone of commit 1a8a42b
 (``signoff run signoff/asaph_sense.toml``, four corners).
 
 4 Linearity
@@ -115,20 +116,22 @@ the sign-off run of ``.ci/run`` on a clean clone of commit a4f7039
 timing at 21 values of delta C from -5 to +5 fF, with the tt parameters of
 section 2, and writes ``build/model/linearity.dat`` (delta C in fF, output
 in mV). The line is fitted by least squares, and full scale is the fitted
-output at 5 fF. The figures of the run on commit a4f7039 are listed below.
+output at 5 fF. The figures of the run on commit 1a8a42b are listed below.
 
 =========================  ============  =========
 Figure                     Value         Unit
 =========================  ============  =========
-gain                       5.93333       mV/fF
-gain against Vc / Cfb      98.833        %
-offset                     -0.0114       mV
-largest deviation          1.6e-7        % of full scale
+gain                       5.96135       mV/fF
+gain against Vc / Cfb      99.318        %
+offset                     -0.0327       mV
+largest deviation          1.4e-7        % of full scale
 =========================  ============  =========
 
 The model is linear in delta C by its equations, so the deviation is
-rounding. The gain is 1.2 % under Vc / Cfb, the share that the settling of
-each half period takes after the demodulator switch closes.
+rounding. The gain is 0.7 % under Vc / Cfb: the settling of each half
+period after the demodulator switch closes takes about 1.2 %, and the
+inputs' common-mode step (cm_ratio of -0.005 at tt) gives back about
+0.5 %.
 
 5 Noise
 =======
@@ -140,27 +143,28 @@ section 2. It records VOP - VON as the mean over each 10 us, 65536 samples
 over segments of 16384 samples overlapping by half, which gives bins of
 6.1 Hz from 6.1 Hz to 50 kHz. ``build/model/noise_spectrum.dat`` holds
 frequency in Hz and the density of VOP - VON in V/rtHz. The figures of the
-run on commit a4f7039 are listed below, as the mean density from 10 Hz to
+run on commit 1a8a42b are listed below, as the mean density from 10 Hz to
 1 kHz.
 
 =====================================  ==========  =========
 Figure                                 Value       Unit
 =====================================  ==========  =========
-output density, VOP - VON              58.090      nV/rtHz
-referred to the input through Vc/Cfb   9.676       zF/rtHz
-noise_zf put into the model            8.841       zF/rtHz
+output density, VOP - VON              59.671      nV/rtHz
+referred to the input through Vc/Cfb   9.941       zF/rtHz
+noise_zf put into the model            8.880       zF/rtHz
 =====================================  ==========  =========
 
 The output noise is white at baseband. Referred through the ideal Vc / Cfb
-it reads 9.4 % above the density put in. The demodulator is held open for
+it reads 12.0 % above the density put in. The demodulator is held open for
 three of the 24 cycles of every frame (DEN low through the hold and the
 reset), and the low-pass keeps its value meanwhile, so the output averages
 the amplifier's noise over 21/24 of the time. That alone raises the
 baseband density by sqrt(24/21), 6.9 %, and the gain of section 4 lowers it
-by 1.2 %. The remaining 3.6 % was not traced. On commit 07f72dd, before
-the carrier was parked through the hold, the same record read 59.822
-nV/rtHz, 12.7 % above the density put in, and 59.835 nV/rtHz with seed 2;
-the record with seed 2 was not run again. The model's parameters and the demodulator bench's
+by 0.7 %. The remaining 5.4 % was not traced. On commit a4f7039, with the
+plates 1.9 fF smaller, the same record read 58.090 nV/rtHz, 9.4 % above
+the density put in (gain 98.833 %, 3.6 % not traced), and on commit
+07f72dd, before the carrier was parked through the hold, 59.822 nV/rtHz,
+12.7 % above it, and 59.835 nV/rtHz with seed 2; the record with seed 2 was not run again. The model's parameters and the demodulator bench's
 timing are those of the transistor benches, so the model predicts the same
 rise for the circuit's baseband output, which no transistor bench has
 measured over a record this long.

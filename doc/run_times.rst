@@ -10,21 +10,22 @@ asaph-sense run times
 1 Whole CI run
 ==============
 
-``.ci/run`` with an empty HOME on a clean clone of commit 6e03856, whose
-circuits and benches are those of a4f7039, took 174 minutes of CPU time,
-user and system together, read by ``/usr/bin/time`` around the whole run
-(10368 s user, 56 s system), and 27 minutes of wall time on an 8-core
-machine with no other simulation running, against 140 minutes of CPU time
-before this change. The same run on a clean clone of a4f7039, on the same
-machine while about six other ngspice jobs ran beside it, took 186 minutes
-of CPU time and 51 minutes of wall time, and gave the same figures. The CPU
-time holds under the 200 minutes that the project allows. On a machine of 2
-cores the run would take about half its CPU time in wall time, about 90
-minutes, within the 120 minutes allowed; this was worked from the CPU time
-and not run. The run covers ``make all`` (netlists, layout, sequencer,
-model and the routed sequencer), the Tcl tests, the sequencer testbenches,
-``signoff run`` on ``signoff/asaph_sense.toml`` with its three planted
-faults and ``signoff run`` on ``signoff/ota.toml``.
+``.ci/run`` with an empty HOME on a clean clone of commit 1a8a42b took 151
+minutes of CPU time, user and system together, read by ``/usr/bin/time``
+around the whole run (9035 s user, 27 s system), and 31 minutes of wall
+time on an 8-core machine on which two other jobs ran up to four ngspice
+processes beside it. The same run on a clean clone of commit 6e03856, whose
+circuits and benches are those of a4f7039, took 174 minutes of CPU time
+(10368 s user, 56 s system) and 27 minutes of wall time with no other
+simulation running, against 140 minutes of CPU time before the rows at two
+duty cycles and two stator values were added. The CPU time holds under the
+200 minutes that the project allows. On a machine of 2 cores the run would
+take about half its CPU time in wall time, 76 to 87 minutes, within the
+120 minutes allowed; this was worked from the CPU time and not run. The run
+covers ``make all`` (netlists, layout, sequencer, model and the routed
+sequencer), the Tcl tests, the sequencer testbenches, ``signoff run`` on
+``signoff/asaph_sense.toml`` with its three planted faults and ``signoff
+run`` on ``signoff/ota.toml``.
 
 2 Benches
 =========
