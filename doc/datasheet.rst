@@ -245,7 +245,8 @@ section 5 at tt. The table below gives each figure with one input moved.
      - 23.1
 
 With CLK edges of 20 ns the demodulator and supply benches stopped with
-"timestep too small" at a control edge, so 20 ns edges are not covered
+"timestep too small" at a control edge, a numerical failure of the
+simulator rather than of the circuit, so 20 ns edges are not covered
 (design notes 10.9). The clock frequency and its edges move the gain by
 under 0.5 %. The supply current follows IBIAS, about 42 uA for each uA, so
 IBIAS must stay within about 11.1 uA to keep the supply current within

@@ -1550,6 +1550,33 @@ row input_cm_stators_low stood open until the plates of section 10.11. A full ve
 presets the rail in the first hold, the servo's offset under mismatch, the
 200 fF plates and rail, the model's driver and an xschem drawing.
 
+A second first cut, on the circuits of commit e64a3d1 and again from a
+SPICE netlist outside the project's cells, sampled the inputs' step at the
+rising PM edge through the same followers, with a twin sampling node to
+cancel its switch's charge, integrated it in a two-stage Miller integrator
+(0.5 pF, 1.1 pF for the 200 fF sensor) that corrects half (fast_hot) to
+nearly all (slow_cold) of the error each period and settles in about four
+periods, and drove a PMOS follower rail with a 4 pF reservoir (15 pF for
+200 fF) refilled while CAR is high. A flag charged while DEN is high
+preset the integrator in the first hold only. The plates grew by 12 % for
+50 fF and to 1.35 stators for 200 fF. On the demodulator bench the 50 fF
+front end met every stator row (gain 96.22 to 98.83 %, settled input
+common mode +18.75 to -26.10 mV) with noise 1.4 to 1.6 % above the
+sign-off figures and the supply current up by 4 to 5 uA, but the held
+value read 0.53 % at slow_cold with the stators 15 % low, and the settle
+bench's 0.1 % settling rose from 25 to 29 ns to 45 to 69 ns, for a reason
+not found. The 200 fF variant met its gain at every corner (96.74 to
+98.17 %, 89.12 % before) but missed the input common-mode rows in five of
+twelve cases (down to -68.11 mV) and the held value in seven (up to 1.92 %).
+The reset of the first hold stores the inputs with the inverted carrier
+parked at the preset level, so once the servo settles the whole first
+frame sits off centre by the plates' charge at the difference between the
+preset and the settled park level over the input node, about +-29 mV from
+the stators alone on the 200 fF sensor. It was not taken. A servo of both
+levels of the inverted carrier, parked at VMID and set at the end of the
+hold, would centre the first frame after its first period and was not
+built.
+
 10.7 Run time of the transient benches
 --------------------------------------
 
@@ -1605,15 +1632,44 @@ was made in this change.
 ``make inputs`` on the circuits and benches of commit a4f7039 ran the
 demodulator and supply benches at tt with 5 and 20 ns CLK edges. At 20 ns
 both stopped with "timestep too small", trouble with node vdd, about 8 ns
-into a rising control edge (8.009 and 4.008 us). Copies of the supply run stopped in the same way with a 2 ns
-step limit, with a 0.1 ns print step, with abstol 1e-10 and vntol 1e-5,
-with rshunt 1e12 and with gmin 1e-10, each at a different edge, with the
-carrier source written as a plain pulse instead of the bench's maximum of
-clock and hold, and with the driver of commit 5b6e372 (before the park) in
-place of the present one, which stopped at the reset's rising edge. On
-commit 8f03a9d, before this change, the same sweep ran at 20 ns (99.11 %).
-The cause was not found, so the input requirement of the datasheet gives
-the edges that were run to the end, 1 and 5 ns.
+into a rising control edge (8.009 and 4.008 us). Copies of the supply run
+stopped in the same way with a 2 ns step limit, a 0.1 ns print step,
+abstol 1e-10 and vntol 1e-5, rshunt 1e12, gmin 1e-10, the carrier written
+as a plain pulse, and the driver of commit 5b6e372 in place of the present
+one.
+
+The cause is numerical, not a circuit that misbehaves on a slow edge. On
+the supply deck at tt the accepted steps grew from 0.29 to 4.06 ns along
+the edge while nothing switched, with CAR and DEM at 0.51 V, just short of
+the first inverters' thresholds. The next step then spanned the switching
+of the whole carrier path and of the demodulator's phases at once, and
+that solve went to NaN at every node (``set ngdebug``), from which no
+shorter step recovered; raising itl4 to 500 changed nothing. The kit's PSP
+models carry no voltage limiting. With a step limit of 0.25 to 1 ns the
+deck ran, and the waveforms along every edge from 3 to 13 us were smooth
+and repeated period to period. Removing one part at a time (the test-plate
+sources, the park devices, the rppd models, a slow CAR or a slow DEM
+alone) did not clear it, while the driver alone or with only the amplifier
+or only the feedback cell ran. The earlier design also failed at 15 ns; its
+run at 20 ns had passed only with a 2 ns print step.
+
+Breakpoints at every eighth of each control edge (a zero source in the
+bench controls that drives nothing) stop ngspice from stepping across a
+slow edge in one solve. By hand at tt, on the circuits of commit e64a3d1,
+ten edge times from 12 to 50 ns then ran, and the demodulator and supply benches at tt gave 99.76 % and
+0.4515 mA with 20 ns edges (on the circuits of the demodulator change of
+section 10.12). In the whole CI run with the breakpoints and that
+demodulator change, three runs at 1 ns edges stopped with "timestep too
+small" instead (demodulator at tt with the stators 15 % low, start-up at
+tt, one supply-ripple sample), and the CPU time of the whole run rose from
+151 to 198 minutes, against the 200 that the project allows. Run again on
+their own, the demodulator run stopped only with both changes, the
+start-up run stopped with the demodulator change alone, and the
+supply-ripple sample ran with either alone. The
+breakpoints were not taken, so 20 ns edges stay uncovered and the input
+requirement of the datasheet gives the edges that were run, 1 and 5 ns.
+A breakpoint scheme that costs little CPU time, for example one breakpoint
+at the middle of each edge and only for edges above 5 ns, was not tried.
 
 10.10 Bench slips on the way
 ----------------------------
@@ -1673,3 +1729,32 @@ margin, since it rises with every step that moves the inputs' level up
 there. This centres the window but does not make the cancellation follow
 the stators, so the 200 fF variant, with four times the stator charge, is
 unchanged (section 10.6).
+
+10.12 Demodulator held through each carrier edge (not taken)
+------------------------------------------------------------
+
+The carrier ripple at fast_hot, and with it the held value of 0.477 %
+against 0.5 %, comes mostly from the amplifier output turning at each
+carrier edge: for a few nanoseconds after the demodulator switches the
+output still has the old sign, and the low-pass takes that dip in. The
+demodulator's non-overlap was stretched so that the switches stay open
+through the turn and the low-pass holds. The first delay inverters of both
+non-overlap chains went from 0.9 to 3 um long with 80 fF of cap_cmim on
+their outputs, which puts 12.6 ns (fast_hot) to 22.2 ns (slow_cold)
+between one phase opening and the other closing (model bench, dem_on_ns).
+On the demodulator bench (``signoff sim`` on the circuits of commit
+1a8a42b with the change) the held value fell to 0.193 % at fast_hot,
+0.029 % at slow_cold and 0.045 % at slow_hot, the ripple at fast_hot from
+0.407 to 0.185 mV, and the gain rose by about 1 point at every corner
+(98.97 % at fast_hot). The model follows through dem_on_ns and agreed to
+0.001 % at fast_hot and 0.095 % at slow_cold. With 80 fF and 0.9 um the
+stretch was 4 ns at fast_hot and the held value 0.297 %.
+
+In the whole CI run the start-up bench at tt then stopped with "timestep
+too small" at 32.5 us, and it stopped there again when rerun without the
+breakpoints of section 10.9, while the same deck with the present
+demodulator ran. The cause was not found, so the change was not taken and
+the held value keeps its margin of 0.023 point at fast_hot. What remains
+at fast_hot after the stretch, about 0.19 mV of ripple, was not traced
+either.
+

@@ -512,7 +512,9 @@ say otherwise.
        was simulated and not taken, because its first frame starts off
        centre (design notes 10.6). The plates were then grown to 52.6 fF,
        which centres the window of stators 15 % off and the cap corner on
-       each corner's reset level (design notes 10.11).
+       each corner's reset level (design notes 10.11). A second first cut
+       of the servo settled within four periods but still started the
+       first frame off centre (design notes 10.6).
      - Rows gain_stators, input_cm_stators_high and input_cm_stators_low,
        stators 15 % below and above nominal, every corner.
      - Still open (listed as cancellation_loop). The rows of the 50 fF front end are met: gain 95.93 to 102.83 %, settled input common mode +23.08 to -28.28 mV (-31.55 mV before the plates grew). The cancellation does not follow the stators, so the 200 fF variant still misses them (G3).
