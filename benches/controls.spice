@@ -19,6 +19,23 @@
 .param clk_duty   = 0.5
 .param clk_edge   = 1n
 
+* breakpoints along slow control edges
+* On an edge slower than 5 ns ngspice can step across the switching of the
+* whole carrier path in one solve, which the PSP models, having no voltage
+* limiting, take to NaN. edge_marks drives nothing and puts a breakpoint at
+* every eighth of each edge. Edges of 5 ns and less run without it, so it
+* is left out there.
+.subckt edge_marks VSS shift=0
+.param step = {clk_edge / 8}
+.param fall = {clk_duty * clk_period}
+VMARK  mark  VSS  pwl(0 0  {step} 0  {2 * step} 0  {3 * step} 0  {4 * step} 0
++                     {5 * step} 0  {6 * step} 0  {7 * step} 0  {8 * step} 0
++                     {fall} 0  {fall + step} 0  {fall + 2 * step} 0  {fall + 3 * step} 0
++                     {fall + 4 * step} 0  {fall + 5 * step} 0  {fall + 6 * step} 0
++                     {fall + 7 * step} 0  {fall + 8 * step} 0  {clk_period} 0)
++                 r=0 td={shift}
+.ends edge_marks
+
 .subckt controls CAR RST CLP DEM DEN TDP TDN VSS
 +                p_on=0 p_off=0 n_on=0 n_off=0 delay=0 frame=1000
 
@@ -54,5 +71,11 @@ RCLP  clp0  CLP  1k
 RDEN  den0  DEN  1k
 RTDP  tdp0  TDP  1k
 RTDN  tdn0  TDN  1k
+
+* edge breakpoints, the carrier's shifted by delay
+.if (clk_edge > 5n)
+XMARKCAR  VSS  edge_marks  shift={delay}
+XMARKCTL  VSS  edge_marks
+.endif
 
 .ends controls
