@@ -181,7 +181,7 @@ The table below gives what it needs of each.
    * - Input
      - Requirement
    * - CLK
-     - 0.8 to 1.25 MHz, duty cycle 40 to 60 %, edges of 1 to 5 ns, through
+     - 0.8 to 1.25 MHz, duty cycle 40 to 60 %, edges of 1 to 20 ns, through
        up to 1 kOhm
    * - IBIAS
      - 10 uA into the pin, from a current source to VDD
@@ -233,6 +233,11 @@ section 5 at tt. The table below gives each figure with one input moved.
      - 0.4510
      -
      -
+   * - CLK edges 20 ns (commit 4d01a19)
+     - 98.74
+     - 0.4513
+     -
+     -
    * - IBIAS 8 uA
      - 98.48
      - 0.3658
@@ -244,10 +249,11 @@ section 5 at tt. The table below gives each figure with one input moved.
      - 8.69
      - 23.1
 
-With CLK edges of 20 ns the demodulator and supply benches stopped with
-"timestep too small" at a control edge, a numerical failure of the
-simulator rather than of the circuit, so 20 ns edges are not covered
-(design notes 10.9). The clock frequency and its edges move the gain by
+The row at 20 ns edges comes from the demodulator and supply benches at
+tt on commit 4d01a19, whose benches put breakpoints along control edges
+slower than 5 ns; without them ngspice stopped with "timestep too small",
+a numerical failure of the simulator rather than of the circuit (design
+notes 10.9). The clock frequency and its edges move the gain by
 under 0.5 %. The supply current follows IBIAS, about 42 uA for each uA, so
 IBIAS must stay within about 11.1 uA to keep the supply current within
 0.5 mA at tt.

@@ -1626,8 +1626,8 @@ SP and SN in the core's layout and a filtered supply for the driver's
 output stages, projects to about 59 dB on the same samples. None of these
 was made in this change.
 
-10.9 CLK edges of 20 ns (open)
-------------------------------
+10.9 CLK edges of 20 ns
+-----------------------
 
 ``make inputs`` on the circuits and benches of commit a4f7039 ran the
 demodulator and supply benches at tt with 5 and 20 ns CLK edges. At 20 ns
@@ -1656,8 +1656,8 @@ run at 20 ns had passed only with a 2 ns print step.
 Breakpoints at every eighth of each control edge (a zero source in the
 bench controls that drives nothing) stop ngspice from stepping across a
 slow edge in one solve. By hand at tt, on the circuits of commit e64a3d1,
-ten edge times from 12 to 50 ns then ran, and the demodulator and supply benches at tt gave 99.76 % and
-0.4515 mA with 20 ns edges (on the circuits of the demodulator change of
+ten edge times from 12 to 50 ns then ran, and the demodulator and supply
+benches at tt gave 99.76 % and 0.4515 mA with 20 ns edges (on the circuits of the demodulator change of
 section 10.12). In the whole CI run with the breakpoints and that
 demodulator change, three runs at 1 ns edges stopped with "timestep too
 small" instead (demodulator at tt with the stators 15 % low, start-up at
@@ -1665,11 +1665,16 @@ tt, one supply-ripple sample), and the CPU time of the whole run rose from
 151 to 198 minutes, against the 200 that the project allows. Run again on
 their own, the demodulator run stopped only with both changes, the
 start-up run stopped with the demodulator change alone, and the
-supply-ripple sample ran with either alone. The
-breakpoints were not taken, so 20 ns edges stay uncovered and the input
-requirement of the datasheet gives the edges that were run, 1 and 5 ns.
-A breakpoint scheme that costs little CPU time, for example one breakpoint
-at the middle of each edge and only for edges above 5 ns, was not tried.
+supply-ripple sample ran with either alone. Breakpoints on every edge
+were therefore not taken.
+
+The same breakpoints are now placed only for edges slower than 5 ns (an
+``.if`` on clk_edge in the bench controls), so the runs at 1 and 5 ns are
+those of the sign-off run unchanged: the demodulator bench at tt reads
+99.19358 % again. At 20 ns the demodulator bench at tt ran its five runs
+(gain 98.74 %, 98.70 and 98.78 % at 45 and 55 % duty, held value
+0.189 %) and the supply bench read 0.4513 mA (``signoff sim --at
+clk_edge=20n`` on commit 4d01a19).
 
 10.10 Bench slips on the way
 ----------------------------
