@@ -1763,3 +1763,19 @@ the held value keeps its margin of 0.023 point at fast_hot. What remains
 at fast_hot after the stretch, about 0.19 mV of ripple, was not traced
 either.
 
+10.13 Input range outside its corner
+------------------------------------
+
+The input-range bench holds the cancellation still, so the whole stator
+step reaches the inputs at each PM edge. Its row is judged at slow_cold,
+as the specification asks, and reads 38.06 mV there. Run at every corner
+while the plates of section 10.11 were checked (``signoff sim`` of the
+range bench, amplifier core extracted), it read 68.03 mV at tt and
+39.41 mV at slow_hot, but -62.36 mV at fast_hot: for a few nanoseconds
+after the PM edge at 3.5 us, first-stage devices of the amplifier lose
+their saturation margin while the held run's inputs sit 191 mV below VOCM.
+The same run with the plates of commit 3cdd5eb read -63.08 mV, so the
+plates did not cause it. In operation the cancellation takes that step,
+and the settled-level rows at fast_hot are met (section 10.11). It was not
+traced further, and no row judges it.
+

@@ -14,13 +14,19 @@ asaph-sense run times
 minutes of CPU time, user and system together, read by ``/usr/bin/time``
 around the whole run (9035 s user, 27 s system), and 31 minutes of wall
 time on an 8-core machine on which two other jobs ran up to four ngspice
-processes beside it. The same run on a clean clone of commit 6e03856, whose
+processes beside it. The runs on clean clones of commits 203ccc1 and
+c45e9fa, whose circuits are those of 1a8a42b and whose benches differ only
+by breakpoints on edges slower than 5 ns (commit 4d01a19), which no CI
+run uses, took 158 minutes each (9449 and 9427 s user, 30 and 28 s system) and 25
+minutes of wall time, and gave the same figures. A run with breakpoints on
+every edge and the demodulator change of design notes 10.12 took 198
+minutes (design notes 10.9). The same run on a clean clone of commit 6e03856, whose
 circuits and benches are those of a4f7039, took 174 minutes of CPU time
 (10368 s user, 56 s system) and 27 minutes of wall time with no other
 simulation running, against 140 minutes of CPU time before the rows at two
 duty cycles and two stator values were added. The CPU time holds under the
 200 minutes that the project allows. On a machine of 2 cores the run would
-take about half its CPU time in wall time, 76 to 87 minutes, within the
+take about half its CPU time in wall time, 76 to 79 minutes, within the
 120 minutes allowed; this was worked from the CPU time and not run. The run
 covers ``make all`` (netlists, layout, sequencer, model and the routed
 sequencer), the Tcl tests, the sequencer testbenches, ``signoff run`` on
