@@ -637,6 +637,40 @@ injection and read -27.5 mV for two starts at tt whose waveforms matched the
 others to 0.01 mV. The figure is now the mean over the last 100 ns before
 each reset opens.
 
+3.9 Supply-good threshold under mismatch
+----------------------------------------
+
+The detector compared a divider tap at 0.70 VDD with a reference 0.29 V
+below VDD, made by one sixth of IBIAS in an rppd resistor. Its rising
+threshold was IBIAS times that resistance over 0.30, so it followed the
+resistor corner and IBIAS in full, and the comparator's offset came through
+3.3 times. On the detector bench (por, ``signoff sim`` at the four sign-off
+corners with 40 mismatch samples, on commit 3acbd84) slow_hot read a mean
+of 1.011 V with a sigma of 25.0 mV, so 1.086 V at mean + 3 sigma against
+the lowest supply of 1.08 V, and slow_cold 1.082 V. At 11 uA slow_hot read
+1.207 V, and 19 of its 80 samples at 10 and 11 uA left PORN low with VDD
+held at 1.08 V. The nominal threshold ran from 0.787 V (ss devices with
+bcs passives at -20 C) to 1.016 V (slow_hot).
+
+The reference is now the source-gate voltage of one PMOS, MDET (5/10 um),
+with (1 - k) VDD across its gate from the divider; the supply is good once
+it carries more than the IBIAS copy in MDETS. At that current density its
+VSG has no temperature coefficient, so the threshold VSG / (1 - k) follows
+the device corner, and IBIAS by about 25 mV a microampere through VSG's
+square law, with no resistor in the reference. Offsets come through 1.44
+times. On the same bench the mean + 3 sigma reads 0.952, 1.014, 1.016 and
+0.872 V at tt, slow_cold, slow_hot and fast_hot with 10 uA, and 0.974,
+1.035, 1.041 and 0.897 V with 11 uA, with sigmas of 8.4 to 9.4 mV, and
+every sample's PORN is high at 1.08 V. The start-up bench's worst start is
+unchanged at each sign-off corner (5.47 mV at fast_hot).
+
+At the crossing slow_cold_fast_rc the start-up bench read 26.1 mV on commit
+3acbd84, with the early start's first reset opening at 0.853 V. With the new
+detector the same bench stopped there with "timestep too small" at 185.3 us,
+while the amplifier's output common mode swung by about 0.4 V at VDD 0.67 V
+with the sequencer held in reset. Rerun with a 5 ns step limit, which the
+bench does not use, it read 2.19 mV, the first reset opening at 1.079 V.
+
 4 Benches
 =========
 
