@@ -51,7 +51,11 @@ startup benches. Each figure is the worst of the bench at that corner. The
 supply row alone comes from a later run, ``signoff sim`` of the supply bench
 on commit ddab066 (slow_cold from signoff/asaph_sense.toml, the three
 crossings from signoff/crossings/asaph_sense_crossings.toml), after the bias
-mirror was cascoded. The other rows were not run again after that change.
+mirror was cascoded. The startup and supply_good_threshold rows come from
+``signoff sim`` of the start-up and detector benches on the circuits of
+commit bf040f2, after the supply-good detector was redrawn (design notes
+3.9), the detector bench with 40 mismatch samples at each corner and IBIAS
+at 10 and 11 uA. The other rows were not run again after these changes.
 
 .. list-table::
    :header-rows: 1
@@ -94,10 +98,16 @@ mirror was cascoded. The other rows were not run again after that change.
      - 65.5
    * - startup (mV)
      - at most 20
-     - 4.4
-     - 2.5
-     - 19.5
-     - 4.5
+     - 4.08
+     - 2.61
+     - stopped, 2.19 with a 5 ns step
+     - 4.68
+   * - supply_good_threshold (V)
+     - at most 1.08
+     - 1.035
+     - 0.897
+     - 1.034
+     - 0.897
    * - settling (ns)
      - at most 100
      - 25.8
@@ -129,15 +139,20 @@ mirror was cascoded. The other rows were not run again after that change.
      - 5.0
      - 49.6
 
-Every block kept working at every crossing. Two figures need a word.
+Every block kept working at every crossing. Three figures need a word.
 
-The start-up row reads 19.5 mV at slow_cold_fast_rc against 20 mV. The
-figure comes from the start whose RST_N is released during a 50 us ramp, so
-its first reset ends with the supply just above the supply-good threshold,
-and the low resistor corner puts VOCM at 270 mV. Every other start reads
-2.1 mV there. The row is met, with little margin, and it is not added as a
-row of its own, since the sign-off run already holds the same row at every
-corner.
+At slow_cold_fast_rc the start-up bench stopped with "timestep too small"
+at 185.3 us, 31 us into the 50 us ramp of its early start, with VDD at
+0.67 V and the sequencer held in reset by the detector, while the
+amplifier's output common mode swung by about 0.4 V. Run again with a 5 ns
+step limit, which the bench does not use, every start read 2.19 mV, the
+early start's first reset opening at 1.079 V. Before the detector was
+redrawn the bench ran there and read 26.1 mV on commit 3acbd84 (19.5 mV on
+0e51f44), its early start's first reset opening at 0.853 V.
+
+The supply_good_threshold row is the highest mean + 3 sigma of 40 samples,
+at 11 uA. The detector bench ramps its own supply, so fast_hot_low and
+fast_hot read the same.
 
 The supply current read 0.508 mA at fast_hot_slow_rc in the first run,
 above the 0.5 mA that the specification sets at the typical corner only.

@@ -184,7 +184,9 @@ The table below gives what it needs of each.
      - 0.8 to 1.25 MHz, duty cycle 40 to 60 %, edges of 1 to 20 ns, through
        up to 1 kOhm
    * - IBIAS
-     - 10 uA into the pin, from a current source to VDD
+     - 10 uA +- 10 % (9 to 11 uA) into the pin, from a current source to
+       VDD; over this range the supply-good detector releases below 1.08 V
+       at every corner, at mean + 3 sigma under mismatch (section 4.4)
    * - VDD
      - 1.08 to 1.32 V, ramps of 1 to 50 us tested, RST_N released before
        or after the ramp ends
@@ -254,9 +256,11 @@ tt on commit 4d01a19, whose benches put breakpoints along control edges
 slower than 5 ns; without them ngspice stopped with "timestep too small",
 a numerical failure of the simulator rather than of the circuit (design
 notes 10.9). The clock frequency and its edges move the gain by
-under 0.5 %. The supply current follows IBIAS, about 42 uA for each uA, so
-IBIAS must stay within about 11.1 uA to keep the supply current within
-0.5 mA at tt.
+under 0.5 %. The supply current follows IBIAS, about 42 uA for each uA,
+and stays within 0.5 mA at tt up to about 11.1 uA, above the top of the
+tolerance in the input table. The supply-good threshold also rises with
+IBIAS, by about 25 mV a microampere (section 4.4), so the 8 and 12 uA rows,
+outside that tolerance, are figures at tt alone.
 
 4.2 Clock duty cycle
 --------------------
@@ -383,10 +387,62 @@ further off nominal moves that level by about 0.9 mV more for each point
 
 The supply-good detector holds the sequencer in its reset state until VDD
 can run the amplifier, so RST_N may be released at any time during the
-ramp. The start-up bench ramps the supply in 1 us and in 50 us, releases
-RST_N during and after the ramp, and starts once from an all-high state.
-The first reset then leaves the output common mode within the figures below
-of VOCM (start-up bench of the sign-off run of section 5).
+ramp. It releases once a PMOS with a fixed share of VDD across its gate
+carries more than a copy of IBIAS. At that current density the PMOS's
+source-gate voltage has no temperature coefficient, so the threshold
+follows the device corner and IBIAS, by about 25 mV a microampere, but not
+the resistor corner or the temperature. The table below gives its
+thresholds from the detector bench (por), which ramps VDD from 0 to 1.4 V
+and back in 200 us each and reads PORN at half of VDD. The mean + 3 sigma
+rows come from 40 mismatch samples at each corner in the sign-off run of
+section 5, the nominal rows from ``signoff sim --samples 0`` of the same
+bench on the same commit. In that sign-off run, with VDD held at 1.08 V
+for 300 us, PORN was high in every sample at 10 and 11 uA, and with IBIAS
+missing it stayed below 0.002 % of VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Supply-good detector (V)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - rising threshold, IBIAS 10 uA
+     - 0.925
+     - 0.987
+     - 0.991
+     - 0.846
+   * - rising threshold, mean + 3 sigma, IBIAS 10 uA
+     - 0.952
+     - 1.014
+     - 1.016
+     - 0.872
+   * - rising threshold, mean + 3 sigma, IBIAS 11 uA
+     - 0.974
+     - 1.035
+     - 1.041
+     - 0.897
+   * - falling threshold, IBIAS 10 uA
+     - 0.885
+     - 0.945
+     - 0.948
+     - 0.809
+
+The hysteresis is 37 to 43 mV. At the crossings of the specification's
+ranges, 40 samples each with 11 uA, the rising threshold reads at most
+1.034 V at mean + 3 sigma with ss devices and bcs passives at -20 C, and
+0.897 V with ff devices and wcs passives at 85 C (``signoff sim`` of the
+detector bench with signoff/crossings/asaph_sense_crossings.toml on commit
+bf040f2). With the nominal sample, 8 and 12 uA put the rising threshold at
+0.877 and 0.968 V at tt and at 0.938 and 1.039 V at slow_hot (``signoff
+sim --at ibias``, the same commit).
+
+The start-up bench ramps the supply in 1 us and in 50 us, releases RST_N
+during and after the ramp, and starts once from an all-high state. The
+first reset then leaves the output common mode within the figures below of
+VOCM (start-up bench of the sign-off run of section 5).
 
 .. list-table::
    :header-rows: 1
@@ -418,20 +474,20 @@ of VOCM (start-up bench of the sign-off run of section 5).
      - 1.03
      - -5.47
    * - 50 us ramp, RST_N released 5 us into it, first reset
-     - 0.99
-     - 4.55
+     - 0.40
+     - 4.08
      - 1.03
-     - -1.07
+     - -0.59
    * - the same start, second reset
      - -2.64
      - 4.08
      - 1.03
      - -5.47
    * - VDD when the early start's first reset opens (V)
-     - 1.020
-     - 1.069
+     - 1.044
      - 1.079
-     - 0.990
+     - 1.079
+     - 0.963
 
 The worst, 5.47 mV at fast_hot, is the startup row of section 5, against
 20 mV.
@@ -440,7 +496,7 @@ The worst, 5.47 mV at fast_hot, is the startup row of section 5, against
 ============================
 
 The figures of this section come from the sign-off run of ``.ci/run`` on
-a clean clone of commit 1a8a42b, 2026-12-23 (``signoff run
+a clean clone of commit bf040f2, 2026-12-23 (``signoff run
 signoff/asaph_sense.toml`` and ``signoff run signoff/ota.toml``). In every transistor bench the amplifier core is its
 extracted layout and every other cell is its xschem netlist with junction
 areas and estimated wire loads. The model row is marked as such. The sign-off
@@ -525,9 +581,9 @@ sections 4.2 and 4.3.
    * - whole chain with the sequencer, 5 fF step, whole frames
      - %
      - 95 to 105
-     - 99.38
+     - 99.39
      - 100.72
-     - 100.41
+     - 100.42
      - 97.58
    * - value held through the hold, from the frame mean, share of full scale
      - %
@@ -562,22 +618,30 @@ sections 4.2 and 4.3.
      - at least 45
      - 57.7
      - 67.3
-     - 60.1
+     - 60.2
      - 48.9
    * - output common mode after the first reset, worst start
      - mV
      - at most 20
      - 2.64
-     - 4.55
+     - 4.08
      - 1.03
      - 5.47
    * - supply current, IBIAS included
      - mA
      - at most 0.5 (tt)
-     - 0.451
+     - 0.449
+     - 0.426
      - 0.428
-     - 0.430
-     - 0.469
+     - 0.467
+   * - supply-good rising threshold, mean + 3 sigma of 40 samples, IBIAS
+       10 and 11 uA, the higher
+     - V
+     - at most 1.08
+     - 0.974
+     - 1.035
+     - 1.041
+     - 0.897
    * - input common mode after the reset, from VOCM
      - mV
      - -20 to 20
@@ -642,9 +706,9 @@ sections 4.2 and 4.3.
      - 0.44
      - 0.61
 
-The supply current at tt, the specification's own row, is 0.451 mA. The
+The supply current at tt, the specification's own row, is 0.449 mA. The
 input range row, the first-stage margin through the uncancelled carrier
-step at 1.08 V and cold, reads 37.7 mV at slow_cold against at least 0.
+step at 1.08 V and cold, reads 38.1 mV at slow_cold against at least 0.
 Its bench runs the step twice: with PM parked through the reset, where the
 inputs swing to 72 mV above VOCM, and with PM high through the reset, where
 they fall to 136 mV below it.
@@ -654,7 +718,8 @@ they fall to 136 mV below it.
 
 Offset and supply rejection are run on 12 mismatch samples at tt with
 fixed seeds, and read as the mean plus and minus three standard
-deviations. The table below gives both ends.
+deviations. The table below gives both ends. The supply-good detector's
+rows run 40 samples at every corner (section 4.4).
 
 .. list-table::
    :header-rows: 1
@@ -1305,7 +1370,7 @@ long enough to measure it.
 --------
 
 Every figure of this section comes from the budget and noise benches of
-the sign-off run of section 5 (commit 1a8a42b), except the operating-point
+the sign-off run of section 5 (commit bf040f2), except the operating-point
 table of section 6.2, which was read on commit 07f72dd. The driver's park
 devices and the grown cancellation plates, the changes in the noise path
 since, do not set the amplifier's bias, and the new run's budget reads the

@@ -582,8 +582,9 @@ with VDD at 0.23 V and the output common mode 202 mV from VOCM, against
 did, so the clamp at every reset recovered the amplifier, but the first
 reset must wait for the supply. A supply-good detector (por) now holds the
 sequencer in its reset state through a second reset input, POR_N, until VDD
-passes 0.86 to 1.02 V depending on the corner. The early start's first
-reset then ends with VDD at 1.02 V and reads -2.9 mV at tt.
+passes its threshold, at first 0.86 to 1.02 V depending on the corner (3.9
+gives the detector that replaced it). The early start's first reset then
+ended with VDD at 1.02 V and read -2.9 mV at tt.
 
 3.4 Supply-good detector reading good at 0.5 V
 ----------------------------------------------
@@ -1112,7 +1113,7 @@ signoff/asaph_sense.toml logic model --corner tt``, model agreement
 0.22 %).
 
 8.6 Plot target stopped by the noise row
----------------------------------------
+-----------------------------------------
 
 ``make plots`` runs the noise and chain benches at tt for its spectrum and
 step, and stopped there because ``signoff sim`` exits non-zero when a row is
@@ -1714,7 +1715,7 @@ clk_edge=20n`` on commit 4d01a19).
 ----------------------------
 
 The input-range bench's first two-run version named each run's plot as
-``$run_$park`` and stopped with "run_: no such variable", since ngspice
+``$run_$park`` and stopped with ``run_: no such variable``, since ngspice
 reads the name up to the second dollar. The runs are now taken from a list
 of the two plots. Its first working version took the lower of the two runs'
 margins before checking them, so a margin that failed to measure in the

@@ -269,12 +269,18 @@ through a concrete case in the same way as the findings above.
        them.
      - No change to the circuit.
    * - Supply-good detector (por) and the POR_N input of the sequencer
-     - The detector's rising threshold is 0.86 V at fast_hot and 1.02 V at
-       slow_hot, below the 1.08 V minimum supply, with 35 to 46 mV of
-       hysteresis. A dip below the falling threshold restarts the sequencer
-       with a clamped reset. With IBIAS missing, PORN stays low. It draws
-       about 7 uA.
-     - The start-up row is judged with the detector in place.
+     - The rising threshold is a PMOS source-gate voltage at a copy of
+       IBIAS, at the density where it has no temperature coefficient: 0.85
+       to 0.99 V over the corners, at most 1.041 V at mean + 3 sigma of 40
+       samples with 11 uA, below the 1.08 V minimum supply, with 37 to
+       43 mV of hysteresis. A dip below the falling threshold restarts the
+       sequencer with a clamped reset. With IBIAS missing, PORN stays low.
+       It draws 4.9 uA at tt.
+     - Rows supply_good_threshold, supply_good_low_supply and
+       supply_good_no_bias on the detector bench, and the start-up row with
+       the detector in place. The first detector's threshold followed IBIAS
+       and the resistor corner, 1.086 V at mean + 3 sigma at slow_hot
+       (design notes 3.9).
 
 4 Review of the first landing
 =============================
@@ -535,7 +541,7 @@ say otherwise.
      - Tolerances of the longer transient benches set from runs at both
        settings (design notes 10.7).
      - CPU time of the whole ``.ci/run``, in the run times.
-     - Fixed. 151 minutes of CPU time for the whole CI run on 1a8a42b (174 on 6e03856), 27 to 31 minutes of wall time on 8 cores (run times).
+     - Fixed. 177 minutes of CPU time for the whole CI run on bf040f2, with the detector bench (151 on 1a8a42b, 174 on 6e03856), 24 to 31 minutes of wall time on 8 cores (run times).
    * - G5
      - Over whole frames, holds included, the chain's step read 101.16 % at
        fast_hot against the bench's 97.52 %, because the low-pass held the
@@ -645,7 +651,7 @@ and decks of the landed cells.
      - minor
      - The transient benches were made cheaper (G4).
      - CPU time of the whole CI run.
-     - 151 minutes of CPU time for the whole CI run on 1a8a42b.
+     - 177 minutes of CPU time for the whole CI run on bf040f2.
 
 The reviewer also worked through the noise of the common-mode path, the
 gate leakage at the inputs, the settling of VMID after the hold (a dip of

@@ -64,16 +64,16 @@ below gives the parameters at each corner.
 Parameter     tt          slow_cold   slow_hot    fast_hot    Unit       Measured as
 ============  ==========  ==========  ==========  ==========  =========  ======================================
 vdd_v         1.2         1.08        1.08        1.32        V          supply at the cells
-vc_v          0.6         0.54        0.54        0.66        V          half the PM swing between plateaus
+vc_v          0.6         0.54        0.54        0.65999     V          half the PM swing between plateaus
 pm_delay_ns   0.631       0.9275      0.912       0.455       ns         CAR to PM, at half swing
 ctest_ff      4.967       5.4471      5.4421      4.4927      fF         charge into SP per VDD on TDP
 cfb_ff        99.962      109.83      109.84      90.081      fF         charge step on the feedback cell
-tau_ns        3.636       3.788       4.213       3.648       ns         63.2 % to 86.5 % of the step
+tau_ns        3.635       3.789       4.213       3.648       ns         63.2 % to 86.5 % of the step
 loop_gain_db  68.114      72.721      70.048      61.746      dB         loop gain where its phase is zero
-offset_ff     -0.0038546  -0.012942   -0.01293    0.0062457   fF         step at 0 fF, referred to the input
+offset_ff     -0.0038551  -0.012942   -0.01293    0.0062457   fF         step at 0 fF, referred to the input
 noise_zf      8.8798      9.183       11.776      8.7259      zF/rtHz    output noise at 1 MHz * Cfb / Vc
 vocm_v        0.33067     0.3294      0.34254     0.32308     V          VOCM of the bias cell
-cm_ratio      -0.0054301  -0.018503   -0.018489   0.0086914              input common-mode step per PM step
+cm_ratio      -0.0054302  -0.018503   -0.018489   0.0086917              input common-mode step per PM step
 rc_us         1.0126      1.2243      1.2484      0.82927     us         63.2 % to 86.5 % of an input step
 dem_on_ns     1.2915      1.7795      1.963       1.063       ns         DEM to the next switch gate
 dem_off_ns    0.398       0.6195      0.5905      0.285       ns         DEM to the closed switch gate
@@ -101,12 +101,12 @@ Corner     Model (mV)      Transistors (mV)     Agreement
 tt         29.807          29.869               0.208 %
 slow_cold  24.730          24.814               0.341 %
 slow_hot   24.698          24.753               0.223 %
-fast_hot   35.855          35.885               0.083 %
+fast_hot   35.855          35.885               0.084 %
 =========  ==============  ===================  =========
 
 The specification holds the agreement to 3 % at every corner. The
 parameters of section 2 and the figures above come from the model bench in
-the sign-off run of ``.ci/run`` on a clean clone of commit 1a8a42b
+the sign-off run of ``.ci/run`` on a clean clone of commit bf040f2
 (``signoff run signoff/asaph_sense.toml``, four corners).
 
 4 Linearity

@@ -10,7 +10,18 @@ asaph-sense run times
 1 Whole CI run
 ==============
 
-``.ci/run`` with an empty HOME on a clean clone of commit 1a8a42b took 151
+``.ci/run`` with an empty HOME on a clean clone of commit bf040f2 took 177
+minutes of CPU time, user and system together, read by ``/usr/bin/time``
+around the whole run (10555 s user, 69 s system), and 28 minutes of wall
+time on an 8-core machine on which up to two other ngspice processes ran
+beside it for its first minutes. That commit added the detector bench,
+whose 324 runs took 408 s of CPU time when run alone (``signoff sim`` at
+the four corners with its mismatch samples), and a fourth planted fault.
+On a machine of 2 cores the run would take about half its CPU time in wall
+time, about 89 minutes, within the 120 minutes allowed; this was worked
+from the CPU time and not run.
+
+Earlier runs: ``.ci/run`` on a clean clone of commit 1a8a42b took 151
 minutes of CPU time, user and system together, read by ``/usr/bin/time``
 around the whole run (9035 s user, 27 s system), and 31 minutes of wall
 time on an 8-core machine on which two other jobs ran up to four ngspice
@@ -25,12 +36,10 @@ circuits and benches are those of a4f7039, took 174 minutes of CPU time
 (10368 s user, 56 s system) and 27 minutes of wall time with no other
 simulation running, against 140 minutes of CPU time before the rows at two
 duty cycles and two stator values were added. The CPU time holds under the
-200 minutes that the project allows. On a machine of 2 cores the run would
-take about half its CPU time in wall time, 76 to 79 minutes, within the
-120 minutes allowed; this was worked from the CPU time and not run. The run
+200 minutes that the project allows. The run
 covers ``make all`` (netlists, layout, sequencer, model and the routed
 sequencer), the Tcl tests, the sequencer testbenches, ``signoff run`` on
-``signoff/asaph_sense.toml`` with its three planted faults and ``signoff
+``signoff/asaph_sense.toml`` with its four planted faults and ``signoff
 run`` on ``signoff/ota.toml``.
 
 2 Benches

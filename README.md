@@ -60,18 +60,18 @@ with their reason, in `signoff/pending`.
 | input-referred noise at 1 MHz, estimated from .noise | at most 5 | 11.783 | zF/rtHz | slow_hot | 8.7331 | 11.783 | core extracted | missed |
 | demodulated output for a 5 fF delta C, as a share of Vc * delta C / Cfb | at least 95, at most 105 | 97.972 | % | fast_hot | 97.972 | 100.83 | core extracted | met |
 | self-test step as a share of Vc * Ctest / Cfb | at least 95, at most 105 | 99.179 | % | slow_hot | 99.179 | 100.61 | core extracted | met |
-| input-referred offset under mismatch, no trim | at least -0.5, at most 0.5 | 0.19531 | fF | tt, 3sigma of 12 samples | -0.18056 | 0.19531 | core extracted | met |
-| 50 kHz tone at the demodulator output before the low-pass, for 10 mV at 1.05 MHz on VDD, delta C = 0 | at most 100 | 21.432 | uV | tt, 3sigma of 12 samples | -2.8264 | 21.432 | core extracted | met |
+| input-referred offset under mismatch, no trim | at least -0.5, at most 0.5 | 0.19537 | fF | tt, 3sigma of 12 samples | -0.18058 | 0.19537 | core extracted | met |
+| 50 kHz tone at the demodulator output before the low-pass, for 10 mV at 1.05 MHz on VDD, delta C = 0 | at most 100 | 21.434 | uV | tt, 3sigma of 12 samples | -2.8312 | 21.434 | core extracted | met |
 | phase margin of the signal loop with sensor and feedback load | at least 55 | 89.849 | deg | fast_hot | 89.849 | 102 | core extracted | met |
 | phase margin of the common-mode feedback loop | at least 55 | 60.339 | deg | fast_hot | 60.339 | 74.893 | core extracted | met |
 | phase margin with the reset switches closed (feedback factor near 1), differential and common mode, the lower of the two | at least 45 | 48.91 | deg | fast_hot | 48.91 | 67.292 | core extracted | met |
-| output common mode from VOCM at the end of the first reset, worst of slow and fast supply ramps and an all-high start | at most 20 | 5.4677 | mV | fast_hot | 1.0344 | 5.4677 | core extracted | met |
-| average supply current in operation, bias current included | at most 0.5 | 0.45093 | mA | tt | 0.45093 | 0.45093 | core extracted | met |
-| charge amplifier settles to 0.1 % after a carrier edge | at most 100 | 29.567 | ns | slow_hot | 25.305 | 29.567 | core extracted | met |
-| whole chain with the sequencer acting, typical corner: 5 fF step as a share of Vc * delta C / Cfb | at least 95, at most 105 | 99.38 | % | tt | 99.38 | 99.38 | core extracted | met |
+| output common mode from VOCM at the end of the first reset, worst of slow and fast supply ramps and an all-high start | at most 20 | 5.4677 | mV | fast_hot | 1.0343 | 5.4677 | core extracted | met |
+| average supply current in operation, bias current included | at most 0.5 | 0.44917 | mA | tt | 0.44917 | 0.44917 | core extracted | met |
+| charge amplifier settles to 0.1 % after a carrier edge | at most 100 | 29.567 | ns | slow_hot | 25.304 | 29.567 | core extracted | met |
+| whole chain with the sequencer acting, typical corner: 5 fF step as a share of Vc * delta C / Cfb | at least 95, at most 105 | 99.387 | % | tt | 99.387 | 99.387 | core extracted | met |
 | whole chain with the sequencer acting: 5 fF step as a share of Vc * delta C / Cfb | at least 95, at most 105 | 97.577 | % | fast_hot | 97.577 | 100.72 | core extracted | met |
-| model against transistors on the 5 fF step, model parameters from block runs at the same corner | at most 3 | 0.34097 | % | slow_cold | 0.083447 | 0.34097 | model and core extracted | met |
-| worked noise budget against the .noise estimate | at most 10 | 0.60893 | % | fast_hot | 0.44097 | 0.60893 | core extracted | met |
+| model against transistors on the 5 fF step, model parameters from block runs at the same corner | at most 3 | 0.34151 | % | slow_cold | 0.08362 | 0.34151 | model and core extracted | met |
+| worked noise budget against the .noise estimate | at most 10 | 0.60897 | % | fast_hot | 0.44089 | 0.60897 | core extracted | met |
 | self-checking testbench of the sequencer around the model | at most 0 | 0 |  | tt | 0 | 0 | RTL and model | met |
 | unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | RTL | met |
 | worst setup slack at the slow corner, 5 % derate | at least 0 | 498.01 | ns | routed block | 498.01 | 498.01 | routed sequencer | met |
@@ -80,27 +80,33 @@ with their reason, in `signoff/pending`.
 | worst hold slack at the fast corner, 5 % derate | at least 0 | 0.1238 | ns | routed block | 0.1238 | 0.1238 | routed sequencer | met |
 | routing and DRC violations of the routed sequencer | at most 0 | 0 |  | routed block | 0 | 0 | routed sequencer | met |
 | input-referred noise at the sensor's Brownian floor (stretch) | at most 3.5 | 11.783 | zF/rtHz | slow_hot | 8.7331 | 11.783 | core extracted | missed |
-| 10 mV at 1.05 MHz on VDD against the 50 kHz tone at the demodulator output (stretch) | at least 55 | 50.14 | dB | tt, 3sigma of 12 samples | 50.14 | 72.558 | core extracted | missed |
-| net leakage into each input node, PM held high and held low (project) | at most 13 | 54.199 | pA | fast_hot | 4.7501 | 54.199 | core extracted | missed |
-| input common mode after the reset, from VOCM (project) | at least -20, at most 20 | -9.0269 | mV | fast_hot | -9.0269 | 2.2189 | core extracted | met |
-| smallest first-stage drain-source margin over vdss with the cancellation held still (project) | at least 0 | 38.061 | mV | slow_cold | 38.061 | 38.061 | core extracted | met |
-| smallest first-stage drain-source margin over vdss, reset open (project) | at least 50 | 65.663 | mV | slow_hot | 65.663 | 105.6 | core extracted | met |
-| smallest first-stage drain-source margin over vdss, reset closed (project) | at least 50 | 65.665 | mV | slow_hot | 65.665 | 105.57 | core extracted | met |
+| 10 mV at 1.05 MHz on VDD against the 50 kHz tone at the demodulator output (stretch) | at least 55 | 50.138 | dB | tt, 3sigma of 12 samples | 50.138 | 72.565 | core extracted | missed |
+| net leakage into each input node, PM held high and held low (project) | at most 13 | 54.205 | pA | fast_hot | 4.7509 | 54.205 | core extracted | missed |
+| input common mode after the reset, from VOCM (project) | at least -20, at most 20 | -9.0268 | mV | fast_hot | -9.0268 | 2.2188 | core extracted | met |
+| smallest first-stage drain-source margin over vdss with the cancellation held still (project) | at least 0 | 38.063 | mV | slow_cold | 38.063 | 38.063 | core extracted | met |
+| smallest first-stage drain-source margin over vdss, reset open (project) | at least 50 | 65.665 | mV | slow_hot | 65.665 | 105.6 | core extracted | met |
+| smallest first-stage drain-source margin over vdss, reset closed (project) | at least 50 | 65.667 | mV | slow_hot | 65.667 | 105.57 | core extracted | met |
 | drift of the input common mode over one whole frame (project) | at most 10 | 7.9386 | mV | fast_hot | 0.26123 | 7.9386 | core extracted | met |
 | demodulated output for a 5 fF delta C at CLK duty 45 and 55 %, whole frames (project) | at least 95, at most 105 | 97.923 | % | fast_hot clk_duty=0.55 | 97.923 | 100.86 | core extracted | met |
-| value held through the demodulator's hold, from the mean of the carrier periods, share of full scale (project) | at most 0.5 | 0.47712 | % | fast_hot | 0.16446 | 0.47712 | core extracted | met |
+| value held through the demodulator's hold, from the mean of the carrier periods, share of full scale (project) | at most 0.5 | 0.47709 | % | fast_hot | 0.16449 | 0.47709 | core extracted | met |
 | demodulated output for a 5 fF delta C with both stators 15 % below and above nominal, whole frames (project) | at least 95, at most 105 | 95.932 | % | fast_hot stator_scale=1.15 | 95.932 | 102.83 | core extracted | met |
 | highest settled input common mode from VOCM (project) | at most 30 | 12.315 | mV | slow_cold | -1.6902 | 12.315 | core extracted | met |
-| lowest settled input common mode from VOCM (project) | at least -30 | -14.884 | mV | fast_hot | -14.884 | -7.7672 | core extracted | met |
-| highest settled input common mode from VOCM, stators 15 % below and above nominal (project) | at most 30 | 23.078 | mV | slow_cold stator_scale=0.85 | -0.36662 | 23.078 | core extracted | met |
+| lowest settled input common mode from VOCM (project) | at least -30 | -14.884 | mV | fast_hot | -14.884 | -7.7673 | core extracted | met |
+| highest settled input common mode from VOCM, stators 15 % below and above nominal (project) | at most 30 | 23.078 | mV | slow_cold stator_scale=0.85 | -0.36666 | 23.078 | core extracted | met |
 | lowest settled input common mode from VOCM, stators 15 % below and above nominal (project) | at least -30 | -28.285 | mV | fast_hot stator_scale=1.15 | -28.285 | 1.8617 | core extracted | met |
-| average supply current in operation at every corner, bias current included (project) | at most 0.5 | 0.46889 | mA | fast_hot | 0.42803 | 0.46889 | core extracted | met |
+| average supply current in operation at every corner, bias current included (project) | at most 0.5 | 0.46698 | mA | fast_hot | 0.42646 | 0.46698 | core extracted | met |
+| VDD at which the supply-good detector releases the sequencer, rising, mean + 3 sigma under mismatch, IBIAS 10 and 11 uA (project) | at most 1.08 | 1.041 | V | slow_hot ibias=11u, 3sigma of 40 samples | 0.81951 | 1.041 | bias and por schematics | met |
+| PORN after 300 us with VDD held at 1.08 V, share of VDD, every mismatch sample, IBIAS 10 and 11 uA (project) | at least 90 | 99.974 | % | fast_hot ibias=10u sample 14 | 99.974 | 100 | bias and por schematics | met |
+| highest PORN with IBIAS missing while VDD is above 0.5 V, share of VDD (project) | at most 10 | 0.001543 | % | fast_hot ibias=0 | 0.0003068 | 0.001543 | bias and por schematics | met |
 
-Run: `.ci/run` with an empty HOME on a clean clone of commit 1a8a42b,
+Run: `.ci/run` with an empty HOME on a clean clone of commit bf040f2,
 2026-12-23, whose `signoff run signoff/asaph_sense.toml` ran tt, slow_cold,
 slow_hot and fast_hot, with 12 mismatch samples at tt for the offset and
-supply-ripple rows, and the rows at CLK duty 45 and 55 % and with the
-stators 15 % below and above nominal at every corner. It ended in SIGNOFF
+supply-ripple rows, 40 at every corner with IBIAS at 10 and 11 uA for the
+supply-good detector's threshold and low-supply rows, and the rows at CLK
+duty 45 and 55 % and with the stators 15 % below and above nominal at every
+corner. The detector's rows simulate the bias and por cells alone, from
+their schematics. It ended in SIGNOFF
 OPEN for the front end (only the listed noise and leakage rows failed, the
 noise row stopping on the records of its locked limit as `signoff/pending`
 says, and every planted fault was caught) and SIGNOFF PASS for the drawn
@@ -207,7 +213,7 @@ The front end (`afe`) has the ports below.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| IBIAS | input | 10 uA reference current into the pin |
+| IBIAS | input | 10 uA +- 10 % reference current into the pin |
 | CAR, RST, CLP, TDP, TDN, DEM, DEN | input | sequencer outputs |
 | PM | output | carrier to the proof mass |
 | SP, SN | input | stator connections |
