@@ -10,6 +10,17 @@ asaph-sense run times
 1 Whole CI run
 ==============
 
+``.ci/run`` with an empty HOME on a clean clone of commit 258edd6, whose
+circuits and benches are those of bf040f2, took 204 minutes of CPU time
+(12178 s user, 83 s system) and 32 minutes of wall time on an 8-core
+machine with no other simulation running. That is above the 200 minutes
+that the project allows. The summed wall times of the benches, read from
+the times of their run folders' files, were 3 to 32 % above those of the
+run on bf040f2 below, which did the same simulations (all but the noise
+bench, 21 s against 23 s), so the machine ran slower; the detector bench took 449 s of the sum against
+341 s in that run. On a machine of 2 cores this run would take about
+102 minutes of wall time, worked from its CPU time and not run.
+
 ``.ci/run`` with an empty HOME on a clean clone of commit bf040f2 took 177
 minutes of CPU time, user and system together, read by ``/usr/bin/time``
 around the whole run (10555 s user, 69 s system), and 28 minutes of wall
@@ -36,7 +47,8 @@ circuits and benches are those of a4f7039, took 174 minutes of CPU time
 (10368 s user, 56 s system) and 27 minutes of wall time with no other
 simulation running, against 140 minutes of CPU time before the rows at two
 duty cycles and two stator values were added. The CPU time holds under the
-200 minutes that the project allows. The run
+200 minutes that the project allows in every run but that on 258edd6.
+The run
 covers ``make all`` (netlists, layout, sequencer, model and the routed
 sequencer), the Tcl tests, the sequencer testbenches, ``signoff run`` on
 ``signoff/asaph_sense.toml`` with its four planted faults and ``signoff
