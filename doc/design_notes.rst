@@ -665,6 +665,24 @@ times. On the same bench the mean + 3 sigma reads 0.952, 1.014, 1.016 and
 every sample's PORN is high at 1.08 V. The start-up bench's worst start is
 unchanged at each sign-off corner (5.47 mV at fast_hot).
 
+The first cut of this detector, MDET 4/10 um with the tap at 0.296 VDD,
+read 0.963 V at tt and 1.019 and 1.036 V at slow_cold and slow_hot: at that
+density VSG still rose with temperature. MDET at 5/10 um is at the
+zero-coefficient density (0.970 and 0.974 V at slow_cold and slow_hot with
+the same tap), and the tap was moved to 0.308 VDD to centre the corners.
+A 4/4 um MDETS, to halve the mirror's spread, cut the sigma at slow_hot to
+5.4 mV but moved the nominal threshold there to 1.098 V, since the longer
+copy no longer matches the 2/2 um fingers of the bias cell's MREF, so it
+was not taken. On the previous detector 2 of the 320 sampled runs stopped
+with "timestep too small" at node IBIAS on the down-ramp (tt at 11 uA,
+fast_hot at 10 uA), which no run of the new detector has done.
+
+The bench reads the rising threshold at the last upward crossing of half
+of VDD on the up-ramp, and fails a run whose PORN is not high at the top of
+the ramp, so a glitch of PORN at low supply cannot stand for the threshold;
+every run of the sign-off set gave the same figures as with the first
+crossing.
+
 At the crossing slow_cold_fast_rc the start-up bench read 26.1 mV on commit
 3acbd84, with the early start's first reset opening at 0.853 V. With the new
 detector the same bench stopped there with "timestep too small" at 185.3 us,
@@ -1813,4 +1831,20 @@ The same run with the plates of commit 3cdd5eb read -63.08 mV, so the
 plates did not cause it. In operation the cancellation takes that step,
 and the settled-level rows at fast_hot are met (section 10.11). It was not
 traced further, and no row judges it.
+
+10.14 CI time with the detector bench
+-------------------------------------
+
+The detector bench of 3.9 adds 324 runs of about 1.3 s each to the sign-off
+run. The whole ``.ci/run`` took 177 minutes of CPU time on bf040f2, 204 on
+258edd6 and 183 on 83c8d43, with the same simulations in each: the benches'
+summed wall times in the slowest run were 3 to 32 % above those of the
+first, so the machine's speed moved by more than the margin left under the
+200 minutes that the project allows. Running the detector bench with 2, 4
+or 8 jobs took the same CPU time (212 to 221 s for 162 runs), so the
+parallel runs do not inflate it. The bench's cost is mostly fixed per run:
+a run of half the length took the same 1.3 s. The largest items are the
+demodulator bench's 20 runs, the model bench's second demodulator run and
+the self-test fault's four self-test runs; none was changed, and the item
+stays open (run times).
 

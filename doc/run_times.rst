@@ -10,6 +10,11 @@ asaph-sense run times
 1 Whole CI run
 ==============
 
+``.ci/run`` with an empty HOME on a clean clone of commit 83c8d43, whose
+circuits and benches are those of bf040f2, took 183 minutes of CPU time
+(10918 s user, 72 s system) and 29 minutes of wall time on an 8-core
+machine with no other simulation running, and gave the same figures.
+
 ``.ci/run`` with an empty HOME on a clean clone of commit 258edd6, whose
 circuits and benches are those of bf040f2, took 204 minutes of CPU time
 (12178 s user, 83 s system) and 32 minutes of wall time on an 8-core
