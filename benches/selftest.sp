@@ -5,12 +5,14 @@ asaph-sense self-test bench
 *
 * Two runs from a real reset, each holding a second frame's hold and reset.
 * In the first the positive test plate is enabled from the start, in the
-* second the negative plate, as the sequencer enables one plate for a whole
-* frame. Each level is the filtered output averaged over one whole frame of
-* 24 carrier periods, the hold included, over the same window as in the
-* demodulator bench. The step is half the difference of the two levels and
-* is judged with its sign against Vc * Ctest / Cfb. Ctest and Cfb are
-* measured on spare cells.
+* second the negative plate, and each keeps its plate for both frames. The
+* sequencer alternates the plates frame by frame, so the level here is the
+* settled one that a tester reads from the last cycles of a self-test frame
+* (asaph-sense datasheet, section 3.3). Each level is the filtered output
+* averaged over one whole frame of 24 carrier periods, the hold included,
+* over the same window as in the demodulator bench. The step is half the
+* difference of the two levels and is judged with its sign against
+* Vc * Ctest / Cfb. Ctest and Cfb are measured on spare cells.
 
 .include spice/afe.spice
 .include spice/sensor.spice

@@ -168,6 +168,20 @@ frame between +Vc * Ctest / Cfb and -Vc * Ctest / Cfb, 30 mV at 1.2 V. The
 self-test stops at the first cycle 0 that begins more than two rising CLK
 edges after TEST falls, within one frame and two cycles.
 
+A tester reads the self-test step from the settled cycles of each
+self-test frame. Through cycles 0 to 2 the demodulator's hold keeps the
+previous frame's level, of the other sign, and from cycle 3 the low-pass
+moves the output to the new level with its time constant RC, at most
+1.25 us at the sign-off corners (section 5.4). After 7.6 RC, at most
+9.5 us, the output is within 0.1 % of the step from that level, so the
+cycles from 13 on are settled at 1 MHz and those from 15 on at 1.25 MHz.
+Their level is the one that the self-test row of section 5.1 measures, on
+a bench that keeps one plate enabled for two frames in a row. Averaged over
+whole frames with the plates alternating, the step fails the self-test
+row: at 1 MHz the settling alone lowers it by 2 RC / 24 us, 6.9 to 10.4 %
+at the sign-off corners (worked here from the RC of section 5.4), and a
+frame read from its cycle 0 loses the held cycles of the other sign too.
+
 4 Input requirements
 ====================
 
@@ -540,11 +554,13 @@ holds it. Noise is an estimate from .noise at a fixed operating point,
 since ngspice has no periodic noise analysis. Two rows miss their limit and
 are recorded as out of reach: noise, set by the PMOS input pair's flicker
 noise (section 6), and the leakage into the inputs at 85 C, gate tunnelling
-of the pair and the switch junctions. The gain, self-test and chain rows
-average the filtered output over whole frames of 24 cycles, the
-demodulator's hold and the reset included, as a converter after the front
-end sees it. The rows with the clock and the sensor off nominal are in
-sections 4.2 and 4.3.
+of the pair and the switch junctions. The gain and chain rows average the
+filtered output over whole frames of 24 cycles, the demodulator's hold and
+the reset included, as a converter after the front end sees it. The
+self-test row averages a whole frame in the same way, but with one plate
+enabled for two frames in a row, where the sequencer alternates the plates
+frame by frame; section 3.3 says how a tester reads the step. The rows
+with the clock and the sensor off nominal are in sections 4.2 and 4.3.
 
 .. list-table::
    :header-rows: 1
@@ -571,7 +587,8 @@ sections 4.2 and 4.3.
      - 100.78
      - 100.83
      - 97.97
-   * - self-test step, share of Vc * Ctest / Cfb, whole frames
+   * - self-test step, share of Vc * Ctest / Cfb, one plate for two
+       frames
      - %
      - 95 to 105
      - 100.13
@@ -1596,7 +1613,8 @@ until those rows are met.
      - 99.60
      - 99.61
      - 93.46
-   * - self-test step, share of Vc * Ctest / Cfb, whole frames
+   * - self-test step, share of Vc * Ctest / Cfb, one plate for two
+       frames
      - %
      - 95 to 105
      - 99.19

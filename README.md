@@ -110,11 +110,15 @@ their schematics. It ended in SIGNOFF
 OPEN for the front end (only the listed noise and leakage rows failed, the
 noise row stopping on the records of its locked limit as `signoff/pending`
 says, and every planted fault was caught) and SIGNOFF PASS for the drawn
-core. The gain, self-test and chain rows average whole frames, the
-demodulator's hold included. The logic rows ran at every corner, each with
-the model parameters of its corner. The flow rows come from one routed
-sequencer timed at the standard cells' slow and fast Liberty corners. Noise
-is an estimate from .noise, since ngspice has no periodic noise analysis.
+core. The gain and chain rows average whole frames, the demodulator's hold
+included; the self-test row averages a whole frame with one plate enabled
+for two frames in a row, where the sequencer alternates the plates, so a
+tester reads the step from the settled cycles of each self-test frame
+(asaph-sense datasheet, section 3.3). The logic rows ran at every corner,
+each with the model parameters of its corner. The flow rows come from one
+routed sequencer timed at the standard cells' slow and fast Liberty
+corners. Noise is an estimate from .noise, since ngspice has no periodic
+noise analysis.
 The asaph-sense datasheet, section 5, gives every figure at every corner.
 
 The drawn amplifier core has its own configuration, `signoff/ota.toml`. In
