@@ -10,6 +10,15 @@ asaph-sense run times
 1 Whole CI run
 ==============
 
+``.ci/run`` with an empty HOME on clean clones of commits 2ba436a and
+d01eac7, whose circuits are those of bf040f2 and whose benches differ from
+it only in the detector bench's checks and in comments, took 192 minutes
+(11424 s user, 75 s system) and 196 minutes (11709 s user, 78 s system) of
+CPU time and 30 and 31 minutes of wall time on an 8-core machine with no
+other simulation running, and gave the same figures as the run on 83c8d43.
+The clone of d01eac7 stood where the locked limits are not beside it, so
+its ``signoff run`` compared no lock.
+
 ``.ci/run`` with an empty HOME on a clean clone of commit 83c8d43, whose
 circuits and benches are those of bf040f2, took 183 minutes of CPU time
 (10918 s user, 72 s system) and 29 minutes of wall time on an 8-core
