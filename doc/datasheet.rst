@@ -176,7 +176,9 @@ moves the output to the new level with its time constant RC, at most
 9.5 us, the output is within 0.1 % of the step from that level, so the
 cycles from 13 on are settled at 1 MHz and those from 15 on at 1.25 MHz.
 Their level is the one that the self-test row of section 5.1 measures, on
-a bench that keeps one plate enabled for two frames in a row. Averaged over
+a bench that keeps one plate enabled for two frames in a row; no bench of
+the project runs the self-test with the sequencer acting, so this is worked
+from that bench's window and the RC, not simulated. Averaged over
 whole frames with the plates alternating, the step fails the self-test
 row: at 1 MHz the settling alone lowers it by 2 RC / 24 us, 6.9 to 10.4 %
 at the sign-off corners (worked here from the RC of section 5.4), and a

@@ -1837,9 +1837,9 @@ traced further, and no row judges it.
 
 The detector bench of 3.9 adds 324 runs of about 1.3 s each to the sign-off
 run. The whole ``.ci/run`` took 177 minutes of CPU time on bf040f2, 204 on
-258edd6 and 183 on 83c8d43, with the same simulations in each: the benches'
-summed wall times in the slowest run were 3 to 32 % above those of the
-first, so the machine's speed moved by more than the margin left under the
+258edd6, 183 on 83c8d43, 192 on 2ba436a, 196 on d01eac7 and 228 on
+cf7e701, with the same simulations in each: the benches' summed wall times
+on 258edd6 were 3 to 32 % above those on bf040f2, so the machine's speed moved by more than the margin left under the
 200 minutes that the project allows. Running the detector bench with 2, 4
 or 8 jobs took the same CPU time (212 to 221 s for 162 runs), so the
 parallel runs do not inflate it. The bench's cost is mostly fixed per run:

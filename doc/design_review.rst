@@ -541,7 +541,7 @@ say otherwise.
      - Tolerances of the longer transient benches set from runs at both
        settings (design notes 10.7).
      - CPU time of the whole ``.ci/run``, in the run times.
-     - Open again. With the detector bench the whole CI run took 177 minutes of CPU time on bf040f2 and 204 on 258edd6, the same simulations on a slower machine, against 200 (151 on 1a8a42b, 174 on 6e03856); 24 to 32 minutes of wall time on 8 cores (run times).
+     - Open again. With the detector bench the whole CI run took 177 to 228 minutes of CPU time in six runs of the same simulations on bf040f2 to cf7e701, the machine's speed moving, against 200 (151 on 1a8a42b, 174 on 6e03856); 28 to 35 minutes of wall time on 8 cores (run times).
    * - G5
      - Over whole frames, holds included, the chain's step read 101.16 % at
        fast_hot against the bench's 97.52 %, because the low-pass held the
@@ -651,7 +651,7 @@ and decks of the landed cells.
      - minor
      - The transient benches were made cheaper (G4).
      - CPU time of the whole CI run.
-     - 177 and 204 minutes of CPU time for the whole CI runs on bf040f2 and 258edd6 (G4).
+     - 177 to 228 minutes of CPU time for the whole CI runs on bf040f2 to cf7e701 (G4).
 
 The reviewer also worked through the noise of the common-mode path, the
 gate leakage at the inputs, the settling of VMID after the hold (a dip of

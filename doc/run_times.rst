@@ -10,6 +10,13 @@ asaph-sense run times
 1 Whole CI run
 ==============
 
+``.ci/run`` with an empty HOME on a clean clone of commit cf7e701, whose
+circuits and benches are those of d01eac7, took 228 minutes of CPU time
+(13603 s user, 88 s system) and 35 minutes of wall time on an 8-core
+machine with no other simulation running, and gave the same figures. That
+is above the 200 minutes that the project allows; the same simulations
+took 192 and 196 minutes in the two runs below.
+
 ``.ci/run`` with an empty HOME on clean clones of commits 2ba436a and
 d01eac7, whose circuits are those of bf040f2 and whose benches differ from
 it only in the detector bench's checks and in comments, took 192 minutes
@@ -31,8 +38,8 @@ machine with no other simulation running. That is above the 200 minutes
 that the project allows. The summed wall times of the benches, read from
 the times of their run folders' files, were 3 to 32 % above those of the
 run on bf040f2 below, which did the same simulations (all but the noise
-bench, 21 s against 23 s), so the machine ran slower; the detector bench took 449 s of the sum against
-341 s in that run. On a machine of 2 cores this run would take about
+bench, 21 s against 23 s), so the machine ran slower; the detector bench
+took 449 s of the sum against 341 s in that run. On a machine of 2 cores this run would take about
 102 minutes of wall time, worked from its CPU time and not run.
 
 ``.ci/run`` with an empty HOME on a clean clone of commit bf040f2 took 177
@@ -61,7 +68,8 @@ circuits and benches are those of a4f7039, took 174 minutes of CPU time
 (10368 s user, 56 s system) and 27 minutes of wall time with no other
 simulation running, against 140 minutes of CPU time before the rows at two
 duty cycles and two stator values were added. The CPU time holds under the
-200 minutes that the project allows in every run but that on 258edd6.
+200 minutes that the project allows in every run but those on 258edd6 and
+cf7e701.
 The run
 covers ``make all`` (netlists, layout, sequencer, model and the routed
 sequencer), the Tcl tests, the sequencer testbenches, ``signoff run`` on
